@@ -1,0 +1,1 @@
+"""Measurement and simulation support for the centerstrobe benches and model"""

@@ -1,0 +1,145 @@
+"""Oscillator bench netlist and tank measurements"""
+
+import numpy as np
+
+from centerstrobe import waves
+
+BANDS = 16
+BAND_SOURCE_OHMS = 1000
+TUNE_SOURCE_OHMS = 100
+
+
+class OscillatorError(ValueError):
+    """A band code, tune input or tank waveform from which no oscillation can be read."""
+
+
+def tune_source(volts):
+    """Lines that hold vtune at a DC voltage through a small source resistance."""
+    return f"vtune_source vtune_drive 0 dc {float(volts):.6g}\nrtune_source vtune_drive vtune {TUNE_SOURCE_OHMS}"
+
+
+def netlist(band, tune, kick=True):
+    """Oscillator bench body: bias, core, bank, coil and buffer with their real loads.
+
+    tune is the text of the elements that drive node vtune (tune_source gives a DC one).
+    Supplies come from {vdd}: vcore_supply feeds vdd_vco, vbuffer_supply feeds the buffer and
+    vsupply the rest. The tanks are tank_p and tank_n, and the divider's outputs are div_q and div_qb."""
+    if not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
+        raise OscillatorError(f"band must be an integer code from 0 to {BANDS - 1}, not {band!r}")
+    if not tune.strip():
+        raise OscillatorError("no element drives vtune")
+    lines = [
+        "* supplies and enable",
+        "vsupply vdd 0 {vdd}",
+        "vcore_supply vdd_vco 0 {vdd}",
+        "vbuffer_supply vdd_buffer 0 {vdd}",
+        "venable en 0 {vdd}",
+        "",
+        "* bias, with the pump's input diode on its other output",
+        "xbias en ibias_cp ibias_vco vdd 0 bias",
+        "xpump_diode ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1  ; stands for the pump's bias diode",
+        "",
+        "* oscillator",
+        "xcore tank_p tank_n vtune ibias_vco vdd_vco 0 vco_core",
+        "xbank tank_p tank_n band0 band1 band2 band3 vdd 0 capbank",
+        "xcoil tank_p tank_n 0 coil",
+        "xbuffer tank_p tank_n clk_out clk_div vdd_buffer 0 vco_buffer",
+        "cclock_tree clk_out 0 100f  ; clock tree, wire load estimate",
+        "xdivider clk_div div_q div_qb vdd 0 tspc_div2",
+        "",
+        "* band code",
+    ]
+    for bit in range(4):
+        level = "{vdd}" if band >> bit & 1 else "0"
+        lines += [f"vband{bit} band_drive{bit} 0 {level}", f"rband{bit} band_drive{bit} band{bit} {BAND_SOURCE_OHMS}"]
+    lines += ["", "* tune input", tune.strip()]
+    if kick:
+        lines += ["", "* start-up kick", ".ic v(tank_p)=0.55 v(tank_n)=0.45"]
+    return "\n".join(lines) + "\n"
+
+
+def oscillation(time, plus, minus, start, stop):
+    """Frequency (Hz) and the smaller peak-to-peak swing of the two sides (V) from start to stop.
+
+    The frequency comes from rising differential zero crossings, so it needs at least three of
+    them inside the window."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not time[0] <= start < stop <= time[-1]:
+        raise OscillatorError(f"window {start:g} to {stop:g} s is empty or lies outside the run")
+    try:
+        edges = waves.differential_crossings(time, plus, minus, "rise")
+        frequency = waves.frequency(edges, start, stop)
+    except waves.WaveformError as error:
+        raise OscillatorError(f"no oscillation from {start:g} to {stop:g} s: {error}") from None
+    inside = (time >= start) & (time <= stop)
+    plus = np.asarray(plus, dtype=float)[inside]
+    minus = np.asarray(minus, dtype=float)[inside]
+    swing = min(np.ptp(plus), np.ptp(minus))
+    return frequency, float(swing)
+
+
+def band_overlaps(low, high):
+    """Overlap of each pair of adjacent bands as a share of the narrower fine range.
+
+    low[k] and high[k] are band k's lowest and highest frequencies over the tune window. A higher
+    code must give a lower band, and a gap gives a negative share."""
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 2 or not np.all(np.isfinite(low + high)):
+        raise OscillatorError("band limits must be two finite lists of equal length, at least 2")
+    if np.any(high <= low):
+        raise OscillatorError("a band's highest frequency must lie above its lowest")
+    misordered = np.flatnonzero((low[1:] >= low[:-1]) | (high[1:] >= high[:-1]))
+    if misordered.size:
+        raise OscillatorError(f"band {misordered[0] + 1} does not lie below band {misordered[0]}")
+    narrower = np.minimum(high[:-1] - low[:-1], high[1:] - low[1:])
+    return (high[1:] - low[:-1]) / narrower
+
+
+def transition_times(time, value, swing, start, stop):
+    """Mean 10-90% rise and fall times (s) of a rail-to-rail clock from start to stop."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise OscillatorError(f"window {start:g} to {stop:g} s holds no samples")
+    time = time[inside]
+    value = np.asarray(value, dtype=float)[inside]
+    result = []
+    for edge, first, last in (("rise", 0.1, 0.9), ("fall", 0.9, 0.1)):
+        try:
+            begins = waves.crossings(time, value, first * swing, edge)
+            ends = waves.crossings(time, value, last * swing, edge)
+        except waves.WaveformError as error:
+            raise OscillatorError(str(error)) from None
+        if begins.size < 2 or ends.size < 2:
+            raise OscillatorError(f"fewer than two {edge} edges from {start:g} to {stop:g} s")
+        pairs = np.searchsorted(ends, begins)
+        keep = pairs < ends.size
+        spans = ends[pairs[keep]] - begins[keep]
+        result.append(float(np.mean(spans)))
+    return tuple(result)
+
+
+def input_capacitance(time, current, step, window, settle, volts):
+    """Capacitance (F) from the charge that a source delivers into a node for a step of volts.
+
+    current flows out of the source into the node. Straight lines are fitted to the delivered
+    charge over window before the step and over window from settle after it, and both are taken
+    at the step, so a steady current and a ripple at the oscillator frequency drop out."""
+    if volts == 0:
+        raise OscillatorError("a step of 0 V gives no capacitance")
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or not np.all(np.isfinite(current)):
+        raise OscillatorError("time and current must be finite and of equal length")
+    if not (time[0] <= step - window and step + settle + window <= time[-1]):
+        raise OscillatorError(f"the windows around the step at {step:g} s lie outside the run")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    levels = []
+    for start in (step - window, step + settle):
+        inside = (time >= start) & (time <= start + window)
+        if np.count_nonzero(inside) < 3:
+            raise OscillatorError(f"window from {start:g} s holds fewer than 3 samples")
+        slope, offset = np.polyfit(time[inside] - step, charge[inside], 1)
+        levels.append(offset)
+    return (levels[1] - levels[0]) / volts

@@ -1,0 +1,186 @@
+"""Lock measurement tests"""
+
+import numpy as np
+import pytest
+
+from centerstrobe import lock, waves
+
+PERIOD = 5e-9
+CURRENT = 100e-6
+
+
+def pump_wave(widths, lead=0.3e-9, leak=0.0):
+    """Pump current of one pulse a cycle, width signed (positive pushes charge into vctl)."""
+    time = np.linspace(0, PERIOD * len(widths), 200001)
+    current = np.full(time.size, leak)
+    for k, width in enumerate(widths):
+        start = k * PERIOD + 1e-9 - lead if width < 0 else k * PERIOD + 1e-9
+        inside = (time >= start) & (time < start + abs(width))
+        current[inside] += np.sign(width) * CURRENT
+    reference = 1e-9 + PERIOD * np.arange(len(widths))
+    return time, current, reference
+
+
+def test_reference_edges_cross_half_way_at_the_times_asked():
+    print("lock: reference PWL edges")
+    edges = np.array([3e-9, 8e-9, 13.02e-9])
+    points = np.array(lock.reference_pwl(edges, 1.2, 100e-12, 2.4e-9))
+    time = np.linspace(0, 16e-9, 160001)
+    value = np.interp(time, points[:, 0], points[:, 1])
+    assert waves.crossings(time, value, 0.6, "rise") == pytest.approx(edges, abs=1e-14)
+    assert lock.pwl_text(points[:2]).startswith("pwl(0.000000000e+00 0")
+
+
+def test_reference_edges_out_of_order_fail():
+    print("lock: reference edges out of order or too close")
+    with pytest.raises(lock.LockError):
+        lock.reference_pwl([8e-9, 3e-9], 1.2, 100e-12, 2.4e-9)
+    with pytest.raises(lock.LockError):
+        lock.reference_pwl([3e-9, 4e-9], 1.2, 100e-12, 2.4e-9)
+    with pytest.raises(lock.LockError):
+        lock.reference_pwl([], 1.2, 100e-12, 2.4e-9)
+
+
+def test_cycle_charges_of_known_pulses():
+    print("lock: charge of each cycle")
+    time, current, reference = pump_wave([0.0, 20e-12, -40e-12, 0.0])
+    charges = lock.cycle_charges(time, current, reference - 0.5e-9)
+    assert charges == pytest.approx([0.0, 2e-15, -4e-15], abs=2e-17)
+
+
+def test_correction_ratio_is_one_for_the_right_charge():
+    print("lock: correction of a 20 ps later reference")
+    time, current, reference = pump_wave([0, 0, 0, 0, -20e-12, 0, 0], leak=3e-9)
+    assert lock.correction_ratio(time, current, reference, 4, 20e-12, CURRENT, 1e-9) == pytest.approx(1, abs=0.01)
+
+
+def test_correction_ratio_sign_and_scale():
+    print("lock: wrong sign, twice the charge, earlier reference")
+    time, current, reference = pump_wave([0, 0, 0, 0, 20e-12, 0])
+    assert lock.correction_ratio(time, current, reference, 4, 20e-12, CURRENT, 1e-9) == pytest.approx(-1, abs=0.01)
+    time, current, reference = pump_wave([0, 0, 0, 0, -40e-12, 0])
+    assert lock.correction_ratio(time, current, reference, 4, 20e-12, CURRENT, 1e-9) == pytest.approx(2, abs=0.02)
+    time, current, reference = pump_wave([0, 0, 0, 0, 20e-12, 0])
+    assert lock.correction_ratio(time, current, reference, 4, -20e-12, CURRENT, 1e-9) == pytest.approx(1, abs=0.01)
+
+
+def test_correction_ratio_subtracts_the_cycle_before():
+    print("lock: a standing pulse before the step is taken off")
+    time, current, reference = pump_wave([10e-12, 10e-12, 10e-12, 10e-12, -10e-12, 0])
+    assert lock.correction_ratio(time, current, reference, 4, 20e-12, CURRENT, 1e-9) == pytest.approx(1, abs=0.01)
+    time, current, reference = pump_wave([-10e-12, -10e-12, -10e-12, -10e-12, 10e-12, 0])
+    assert lock.correction_ratio(time, current, reference, 4, 20e-12, CURRENT, 1e-9) == pytest.approx(-1, abs=0.01)
+
+
+def test_correction_ratio_needs_cycles_and_current():
+    print("lock: step at the edge of the run, no current, no step")
+    time, current, reference = pump_wave([0, 0, 0])
+    with pytest.raises(lock.LockError):
+        lock.correction_ratio(time, current, reference, 2, 20e-12, CURRENT, 1e-9)
+    with pytest.raises(lock.LockError):
+        lock.correction_ratio(time, current, reference, 1, 20e-12, 0.0, 1e-9)
+    with pytest.raises(lock.LockError):
+        lock.correction_ratio(time, current, reference, 1, 0.0, CURRENT, 1e-9)
+    with pytest.raises(waves.WaveformError):
+        lock.correction_ratio(time, current[::-1], reference + 20e-9, 1, 20e-12, CURRENT, 1e-9)
+
+
+def test_step_room_on_both_sides():
+    print("lock: crossings around an edge")
+    crossings = np.array([1.0, 2.0, 3.0]) * 1e-9
+    assert lock.step_room(crossings, 2.3e-9) == pytest.approx((0.3e-9, 0.7e-9))
+    assert lock.step_room(crossings, 1.8e-9) == pytest.approx((0.8e-9, 0.2e-9))
+    with pytest.raises(lock.LockError):
+        lock.step_room(crossings, 3.5e-9)
+
+
+def test_supply_power_adds_sourced_power():
+    print("lock: power of two supplies")
+    time = np.linspace(0, 10e-9, 101)
+    core = np.full(time.size, -3e-3)
+    other = np.where(time < 5e-9, -1e-3, -3e-3)
+    assert lock.supply_power(time, [core, other], [1.2, 1.2], 0, 10e-9) == pytest.approx(1.2 * 5e-3, rel=0.005)
+    assert lock.supply_power(time, [core, other], [1.2, 1.2], 5e-9, 10e-9) == pytest.approx(1.2 * 6e-3, rel=0.005)
+    with pytest.raises(lock.LockError):
+        lock.supply_power(time, [core], [1.2, 1.2], 0, 10e-9)
+
+
+def test_top_instances_ground_vss(tmp_path):
+    print("lock: instance list of a top")
+    body = "\n".join(f"x{k} a{k} b vss cell{k}  ; note" for k in range(10))
+    top = tmp_path / "top.sp"
+    top.write_text(f"* Top\n.subckt pll_analog a b vss\n\n* group\n{body}\n.ends pll_analog\n")
+    lines = lock.top_instances(top).splitlines()
+    assert len(lines) == 10
+    assert lines[0] == "x0 a0 b 0 cell0"
+    top.write_text("* Top\n.subckt other a b\nx1 a b cell\n.ends\n")
+    with pytest.raises(lock.LockError):
+        lock.top_instances(top)
+    with pytest.raises(FileNotFoundError):
+        lock.top_instances(tmp_path / "missing.sp")
+
+
+def test_lock_point_finds_the_target_on_either_side():
+    print("lock: lock point on a cubic, above and below the preset")
+    curve = np.array([-1e8, 2e7, 170e6, lock.TARGET - 10e6])
+    volts, gain = lock.lock_point(curve, 0.576, 0.2)
+    assert np.polyval(curve, volts - 0.576) == pytest.approx(lock.TARGET, rel=1e-12)
+    assert volts > 0.576 and gain == pytest.approx(np.polyval(np.polyder(curve), volts - 0.576))
+    curve[-1] = lock.TARGET + 20e6
+    volts, _ = lock.lock_point(curve, 0.576, 0.2)
+    assert volts < 0.576 and np.polyval(curve, volts - 0.576) == pytest.approx(lock.TARGET, rel=1e-12)
+    curve[-1] = lock.TARGET + 200e6
+    with pytest.raises(lock.LockError):
+        lock.lock_point(curve, 0.576, 0.2)
+
+
+def test_taylor_terms_of_a_cubic():
+    print("lock: Taylor terms at an offset")
+    curve = np.array([2.0, -3.0, 5.0, 7.0])
+    value, first, second, third = lock.taylor(curve, 0.5)
+    assert value == pytest.approx(2 * 0.125 - 3 * 0.25 + 5 * 0.5 + 7)
+    assert first == pytest.approx(6 * 0.25 - 6 * 0.5 + 5)
+    assert second == pytest.approx((12 * 0.5 - 6) / 2)
+    assert third == pytest.approx(2.0)
+
+
+def test_first_regular_edge_skips_a_short_start():
+    print("lock: first regular fb edge after a short first cycle")
+    time = np.linspace(0, 20e-9, 200001)
+    fb = np.zeros(time.size)
+    for start, stop in [(0.3e-9, 1.0e-9), (3.0e-9, 6.1e-9), (8.6e-9, 11.1e-9), (13.6e-9, 16.1e-9)]:
+        fb[(time >= start) & (time < stop)] = 1.2
+    assert lock.first_regular_edge(time, fb, 0.6) == pytest.approx(8.6e-9, abs=1e-12)
+    fb[(time >= 6.1e-9) & (time < 6.2e-9)] = 1.2
+    assert lock.first_regular_edge(time, fb, 0.6) == pytest.approx(8.6e-9, abs=1e-12)
+    fb[(time >= 6.1e-9) & (time < 6.3e-9)] = 1.2
+    assert lock.first_regular_edge(time, fb, 0.6) == pytest.approx(13.6e-9, abs=1e-12)
+    with pytest.raises(lock.LockError):
+        lock.first_regular_edge(time, np.where(time > 5e-9, 1.2, 0.0), 0.6)
+
+
+def test_chain_latency_adds_stage_delays():
+    print("lock: latency of a three-stage chain, one stage slower than its clock period")
+    clock = np.arange(0, 30e-9, 156.25e-12)
+    first = clock[::2] + 80e-12
+    second = first[::2] + 150e-12
+    third = second[::8] + 300e-12
+    assert lock.chain_latency([clock, first, second, third], 5e-9) == pytest.approx(530e-12, abs=1e-15)
+    slow = second[::8] + 700e-12
+    assert lock.chain_latency([clock, first, second, slow], 5e-9) == pytest.approx(930e-12, abs=1e-15)
+    assert lock.chain_latency([clock, first], 5e-9) == pytest.approx(80e-12, abs=1e-15)
+    with pytest.raises(lock.LockError):
+        lock.chain_latency([clock, first, second[second < 4e-9]], 5e-9)
+
+
+def test_step_capacitance_ignores_ripple():
+    print("lock: capacitance from a step with ripple on the current")
+    time = np.linspace(0, 20e-9, 400001)
+    ripple = 200e-6 * np.sin(2 * np.pi * 12.8e9 * time)
+    pulse = np.where((time > 10e-9) & (time < 10.1e-9), -150e-15 * 0.02 / 0.1e-9, 0.0)
+    value = lock.step_capacitance(time, ripple + pulse, 10e-9, 0.02, (0.5e-9, 2.0e-9), (2.0e-9, 3.5e-9))
+    assert value == pytest.approx(150e-15, rel=0.01)
+    assert lock.step_capacitance(time, ripple - pulse, 10e-9, 0.02, (0.5e-9, 2.0e-9),
+                                 (2.0e-9, 3.5e-9)) == pytest.approx(-150e-15, rel=0.01)
+    with pytest.raises(lock.LockError):
+        lock.step_capacitance(time, ripple, 19e-9, 0.02, (0.5e-9, 2.0e-9), (2.0e-9, 3.5e-9))

@@ -1,0 +1,115 @@
+# Oscillator bench and measurement tests
+
+import numpy as np
+import pytest
+
+from centerstrobe import oscillator
+
+
+def tank(frequency, plus_swing=1.0, minus_swing=1.0, stop=10e-9, samples=60001):
+    """Two antiphase sines around 0.5 V with the given peak-to-peak swings."""
+    time = np.linspace(0, stop, samples)
+    wave = np.sin(2 * np.pi * frequency * time + 0.3)
+    return time, 0.5 + plus_swing / 2 * wave, 0.5 - minus_swing / 2 * wave
+
+
+def test_netlist_sets_each_band_bit():
+    text = oscillator.netlist(5, oscillator.tune_source(0.48))
+    assert "vband0 band_drive0 0 {vdd}" in text
+    assert "vband1 band_drive1 0 0" in text
+    assert "vband2 band_drive2 0 {vdd}" in text
+    assert "vband3 band_drive3 0 0" in text
+    assert "vtune_source vtune_drive 0 dc 0.48" in text
+    assert ".ic v(tank_p)" in text
+    assert ".ic" not in oscillator.netlist(10, oscillator.tune_source(0.3), kick=False)
+
+
+def test_netlist_rejects_bad_band_and_missing_tune():
+    for band in (-1, 16, 2.0, "3"):
+        with pytest.raises(oscillator.OscillatorError):
+            oscillator.netlist(band, oscillator.tune_source(0.5))
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.netlist(3, "  ")
+
+
+def test_oscillation_reads_frequency_and_smaller_swing():
+    time, plus, minus = tank(6.4e9, 1.0, 0.6)
+    frequency, swing = oscillator.oscillation(time, plus, minus, 2e-9, 9e-9)
+    assert frequency == pytest.approx(6.4e9, rel=1e-5)
+    assert swing == pytest.approx(0.6, rel=1e-3)
+    _, swing = oscillator.oscillation(time, minus, plus, 2e-9, 9e-9)
+    assert swing == pytest.approx(0.6, rel=1e-3)
+    time, plus, minus = tank(3.2e9)
+    frequency, swing = oscillator.oscillation(time, plus, minus, 2e-9, 9e-9)
+    assert frequency == pytest.approx(3.2e9, rel=1e-5)
+    assert swing == pytest.approx(1.0, rel=1e-3)
+
+
+def test_oscillation_fails_without_oscillation_or_window():
+    time, plus, minus = tank(6.4e9)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.oscillation(time, plus, minus, 9e-9, 12e-9)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.oscillation(time, plus, minus, 5e-9, 5e-9)
+    flat = np.full(time.size, 0.5)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.oscillation(time, flat, flat, 2e-9, 9e-9)
+    plus[100] = np.nan
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.oscillation(time, plus, minus, 2e-9, 9e-9)
+
+
+def test_band_overlaps_use_the_narrower_band():
+    low = [6.00, 5.95, 5.90]
+    high = [6.10, 6.05, 5.96]
+    shares = oscillator.band_overlaps(low, high)
+    assert shares == pytest.approx([0.5, (5.96 - 5.95) / 0.06])
+    wide_first = oscillator.band_overlaps([6.00, 5.97], [6.20, 6.02])
+    wide_second = oscillator.band_overlaps([6.10, 5.90], [6.15, 6.12])
+    assert wide_first == pytest.approx([0.4])
+    assert wide_second == pytest.approx([0.4])
+    assert oscillator.band_overlaps([6.1, 5.9], [6.2, 6.0])[0] == pytest.approx(-1.0)
+
+
+def test_band_overlaps_reject_misordered_or_garbled_bands():
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.band_overlaps([5.95, 6.00], [6.05, 6.10])
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.band_overlaps([6.0, 5.9], [6.1])
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.band_overlaps([6.0, np.nan], [6.1, 6.0])
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.band_overlaps([6.1, 5.9], [6.0, 6.0])
+
+
+def test_transition_times_tell_rise_from_fall():
+    period, rise, fall = 156e-12, 20e-12, 30e-12
+    time = np.linspace(0, 3e-9, 300001)
+    phase = np.mod(time, period)
+    value = 1.2 * (np.clip(phase / rise, 0, 1) - np.clip((phase - period / 2) / fall, 0, 1))
+    rising, falling = oscillator.transition_times(time, value, 1.2, 0.5e-9, 2.5e-9)
+    assert rising == pytest.approx(0.8 * rise, rel=1e-3)
+    assert falling == pytest.approx(0.8 * fall, rel=1e-3)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.transition_times(time, 0.5 * value, 1.2, 0.5e-9, 2.5e-9)
+
+
+def test_input_capacitance_ignores_ripple_and_leakage():
+    time = np.linspace(0, 20e-9, 200001)
+    for capacitance, volts in ((200e-15, 0.11), (100e-15, 0.11), (150e-15, -0.11)):
+        ramp = (time >= 10e-9) & (time < 10.02e-9)
+        current = np.where(ramp, capacitance * volts / 20e-12, 0.0)
+        current += 1e-3 * np.sin(2 * np.pi * 12.8e9 * time + 0.7) + 1e-9
+        measured = oscillator.input_capacitance(time, current, 10e-9, 3e-9, 5e-9, volts)
+        assert measured == pytest.approx(capacitance, rel=0.02)
+
+
+def test_input_capacitance_fails_on_bad_step_or_window():
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.zeros(time.size)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.input_capacitance(time, current, 10e-9, 3e-9, 5e-9, 0.0)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.input_capacitance(time, current, 10e-9, 3e-9, 9e-9, 0.1)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.input_capacitance(time, current[:-1], 10e-9, 3e-9, 5e-9, 0.1)
