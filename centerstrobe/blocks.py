@@ -1,0 +1,236 @@
+"""Block runs at one corner, shared by the loop and model benches"""
+
+import re
+import time
+
+import numpy as np
+
+from centerstrobe import kicks, lock, oscillator, spice, waves
+
+PRESET_SHARE = 0.48
+TUNE_LEVELS = (-0.12, -0.06, 0.0, 0.06, 0.12)
+SUPPLY_STEP = 0.03
+
+
+def progress(text):
+    print(text, flush=True)
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+class Stopwatch:
+    """Prints each step's run time as a progress line."""
+
+    def __init__(self):
+        self.start = time.monotonic()
+
+    def lap(self, what):
+        now = time.monotonic()
+        progress(f"{what} took {now - self.start:.0f} s")
+        self.start = now
+
+
+def oscillator_run(corner, name, band, tune, stop, step, extra="", saves=("v(tank_p)", "v(tank_n)")):
+    """Transient of the oscillator bench with extra lines, returning the saved columns by name."""
+    body = oscillator.netlist(band, tune) + extra
+    table = corner.folder / f"{name}.txt"
+    body += f"\n.save {' '.join(saves)}\n" + spice.control(
+        f"tran {step} {stop:.6e}", f"wrdata {table} {' '.join(saves)}")
+    spice.run(corner, name, body)
+    return spice.table(table, ["time", *saves])
+
+
+def filter_drive(volts):
+    """vctl held at volts, with vtune behind the loop filter as in the loop.
+
+    The varactor draws a large current at twice the oscillator frequency, so the frequency at a
+    given DC tune voltage depends on the impedance of the tune node. The band search and the
+    tuning curve see the filter's, as the loop does."""
+    return f"vtune_drive vctl 0 {volts:.6f}\nxfilter vctl vtune 0 loop_filter"
+
+
+def band_frequency(corner, band, volts, cache):
+    """Oscillator frequency of one band with the tune node at volts."""
+    if band not in cache:
+        data = oscillator_run(corner, f"band{band}", band, filter_drive(volts), 14e-9, "2p")
+        frequency, swing = oscillator.oscillation(data["time"], data["v(tank_p)"], data["v(tank_n)"], 8e-9, 14e-9)
+        cache[band] = frequency
+        progress(f"loop: band {band} at {volts:.3f} V gives {frequency / 1e9:.4f} GHz, swing {swing:.2f} V")
+    return cache[band]
+
+
+def choose_band(corner, preset):
+    """Band nearest the target at the preset voltage, by the logic's binary search and neighbour check."""
+    cache = {}
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | 1 << bit
+        if band_frequency(corner, trial, preset, cache) >= lock.TARGET:
+            code = trial
+    candidates = [code] + ([code + 1] if code < oscillator.BANDS - 1 else [])
+    if code == 0 and band_frequency(corner, 0, preset, cache) < lock.TARGET:
+        candidates = [0]
+    return min(candidates, key=lambda band: abs(band_frequency(corner, band, preset, cache) - lock.TARGET))
+
+
+def level_frequency(corner, name, band, tune, supply, stop=14e-9):
+    """Frequency of a fresh run at one tune voltage and core supply, with its table."""
+    netlist_supply = "vcore_supply vdd_vco 0 {vdd}"
+    text = oscillator.netlist(band, tune)
+    if netlist_supply not in text:
+        raise spice.SimulationError("the oscillator bench no longer feeds vdd_vco from vcore_supply")
+    text = text.replace(netlist_supply, f"vcore_supply vdd_vco 0 {supply:.6f}")
+    table = corner.folder / f"{name}.txt"
+    saves = ("v(tank_p)", "v(tank_n)", "i(vtune_drive)")
+    text += f"\n.save {' '.join(saves)}\n" + spice.control(f"tran 2p {stop:.6e}", f"wrdata {table} {' '.join(saves)}")
+    spice.run(corner, name, text)
+    data = spice.table(table, ["time", *saves])
+    frequency, _ = oscillator.oscillation(data["time"], data["v(tank_p)"], data["v(tank_n)"], 8e-9, 14e-9)
+    return frequency, data
+
+
+def tuning(corner, band, preset):
+    """Static tuning curve near the preset, the pushing, and the varactor input capacitance.
+
+    Each point is a fresh run measured over the same window as the band search, because the
+    core's bias settles slowly after a step of vtune."""
+    levels = [preset + offset for offset in TUNE_LEVELS]
+    frequencies = []
+    for index, level in enumerate(levels):
+        frequency, _ = level_frequency(corner, f"tune{index}", band, filter_drive(level), corner.vdd)
+        frequencies.append(frequency)
+        progress(f"loop: band {band}, vtune {level:.3f} V gives {frequency / 1e9:.4f} GHz")
+    curve = np.polyfit(np.array(levels) - preset, frequencies, 3)
+
+    # push the core supply both ways
+    pushed = []
+    for sign in (-1, 1):
+        supply = corner.vdd + sign * SUPPLY_STEP
+        frequency, _ = level_frequency(corner, f"supply{sign:+d}", band, filter_drive(preset), supply)
+        pushed.append(frequency)
+        progress(f"loop: vdd_vco {supply:.3f} V gives {frequency / 1e9:.4f} GHz")
+    pushing = (pushed[1] - pushed[0]) / (2 * SUPPLY_STEP)
+
+    # step vtune once and take its charge between cycle averages
+    step_time, step = 15e-9, 0.02
+    points = [(0.0, preset), (step_time - 0.1e-9, preset), (step_time + 0.1e-9, preset + step)]
+    _, data = level_frequency(corner, "input", band, f"vtune_drive vtune 0 {lock.pwl_text(points)}", corner.vdd,
+                              stop=19e-9)
+    capacitance = lock.step_capacitance(data["time"], data["i(vtune_drive)"], step_time, step,
+                                        before=(0.5e-9, 2.0e-9), after=(2.0e-9, 3.5e-9))
+    return curve, pushing, capacitance
+
+
+def direct_gain(corner, band, volts, step=0.03):
+    """Static gain and frequency at volts with vtune held by a source at the pin, as the PPV kicks drive it."""
+    frequencies = [level_frequency(corner, f"direct{sign:+d}", band, f"vtune_drive vtune 0 {volts + sign * step:.6f}",
+                                   corner.vdd)[0] for sign in (-1, 1)]
+    return (frequencies[1] - frequencies[0]) / (2 * step), (frequencies[0] + frequencies[1]) / 2
+
+
+
+def divider_chain(corner, band, volts):
+    """Latency from the tank to fb, the rise time of fb, the delay of refbuf and the tank's swing, on transistors."""
+    extra = "\n".join([
+        "",
+        "* second prescaler, counter and detector as the load of fb",
+        "xprescale2 div_q quarter quarter_b vdd 0 tspc_div2",
+        "xcounter quarter en fb phase0 phase1 phase2 phase3 vdd 0 div8",
+        *[f"cphase{k} phase{k} 0 2f  ; logic input estimate" for k in range(4)],
+        "vhold hold 0 {vdd}",
+        "xpfd ref fb hold up upb dn dnb vdd 0 pfd",
+        "",
+        "* reference through 50 Ohm",
+        "vreference reference_source 0 pulse(0 {vdd} 2n 100p 100p 2.4n 5n)",
+        "rreference reference_source ref_in 50",
+        "xrefbuf ref_in ref clk_logic vdd 0 refbuf",
+        ".ic v(phase0)=0 v(phase1)=0 v(phase2)=0 v(phase3)=0",
+    ])
+    saves = ("v(tank_p)", "v(tank_n)", "v(clk_div)", "v(div_q)", "v(quarter)", "v(fb)", "v(ref_in)", "v(ref)")
+    data = oscillator_run(corner, "dividers", band, filter_drive(volts), 26e-9, "2p", extra, saves)
+    t = data["time"]
+    half = corner.vdd / 2
+
+    # chain each stage's delay from the rising clock edge before it
+    tank = waves.differential_crossings(t, data["v(tank_p)"], data["v(tank_n)"], "rise")
+    stages = [tank] + [waves.crossings(t, data[name], half, "rise")
+                       for name in ("v(clk_div)", "v(div_q)", "v(quarter)", "v(fb)")]
+    latency = lock.chain_latency(stages, settle=7e-9)
+    low = waves.crossings(t, data["v(fb)"], 0.2 * corner.vdd, "rise")
+    high = waves.crossings(t, data["v(fb)"], 0.8 * corner.vdd, "rise")
+    rise_time = float(np.median(high[1:] - low[np.searchsorted(low, high[1:]) - 1]))
+
+    # time the reference buffer
+    source = waves.crossings(t, data["v(ref_in)"], half, "rise")
+    buffered = waves.crossings(t, data["v(ref)"], half, "rise")
+    delay = float(np.median(buffered[:source.size] - source[:buffered.size]))
+
+    # keep the tank's settled level and single-ended amplitude for the kick
+    settled = t > t[-1] - 5e-9
+    common = float(np.mean(data["v(tank_p)"][settled] + data["v(tank_n)"][settled]) / 2)
+    amplitude = float(np.ptp(data["v(tank_p)"][settled] - data["v(tank_n)"][settled]) / 4)
+    return latency, rise_time, delay, (common, amplitude)
+
+
+def pump_current(corner, volts):
+    """Up and down currents of the transistor pump fed by the bias cell, vctl held at volts."""
+    vdd = f"{corner.vdd:.6f}"
+    body = "\n".join([
+        "vsupply vdd 0 {vdd}",
+        "venable en 0 {vdd}",
+        "xbias en ibias_cp ibias_vco vdd 0 bias",
+        "xvco_diode ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1  ; load of the other output",
+        "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+        f"vhold_vctl vctl 0 {volts:.6f}",
+        "xcp up upb dn dnb ibias_cp vctl vdd 0 cp",
+        spice.control("op", "print i(vhold_vctl)", "alter vup dc=0", f"alter vupb dc={vdd}",
+                      f"alter vdn dc={vdd}", "alter vdnb dc=0", "op", "print i(vhold_vctl)"),
+    ])
+    log = spice.run(corner, "pump", body)
+    values = [float(value) for value in re.findall(r"i\(vhold_vctl\)\s*=\s*([-+0-9.eE]+)", log)]
+    if len(values) != 2:
+        raise spice.SimulationError("the pump run printed no currents")
+    return values[0], -values[1]
+
+
+
+def block_runs(corner, clock):
+    """Band, lock point, PPV, divider latency and pump current at this corner."""
+    preset = PRESET_SHARE * corner.vdd
+    band = choose_band(corner, preset)
+    clock.lap(f"loop: band search chose band {band}")
+    curve, pushing, capacitance = tuning(corner, band, preset)
+    vlock, gain = lock.lock_point(curve, preset, 1.5 * max(np.abs(TUNE_LEVELS)))
+    clock.lap(f"loop: tuning puts the lock point at {vlock:.3f} V")
+    direct, frequency = direct_gain(corner, band, vlock)
+    clock.lap(f"loop: with vtune driven at the pin the core runs at {frequency / 1e9:.4f} GHz")
+    found, _, _ = kicks.extract_ppv(corner, band, vlock, frequency)
+    clock.lap(f"loop: PPV from {kicks.KICKS} kicks")
+    latency, rise, reference_delay, tank = divider_chain(corner, band, vlock)
+    clock.lap("loop: divider and reference buffer timing")
+    up, down = pump_current(corner, vlock)
+    clock.lap("loop: pump current")
+
+    figure("band", band)
+    figure("lock_voltage_v", vlock)
+    figure("tuning_gain_mhz_per_v", gain / 1e6)
+    figure("tuning_gain_direct_mhz_per_v", direct / 1e6)
+    figure("ppv_tune_mean_mhz_per_v", found.mean / 1e6)
+    for n in range(1, found.harmonics + 1):
+        amplitude = np.hypot(found.cosines[n - 1], found.sines[n - 1])
+        progress(f"loop: PPV harmonic {n} of vtune has amplitude {amplitude / 1e6:.1f} MHz/V")
+    figure("pushing_mhz_per_v", pushing / 1e6)
+    figure("varactor_input_ff", capacitance * 1e15)
+    figure("divider_latency_ps", latency * 1e12)
+    figure("fb_rise_ps", rise * 1e12)
+    figure("reference_delay_ps", reference_delay * 1e12)
+    figure("pump_up_ua", up * 1e6)
+    figure("pump_down_ua", down * 1e6)
+    figure("pump_current_ua", (up + down) / 2 * 1e6)
+    return band, dict(vlock=vlock, static=lock.taylor(curve, vlock - preset), pushing=pushing, ppv=found,
+                      latency=latency, cin=capacitance, rise=rise, reference_delay=reference_delay,
+                      pump_current=(up + down) / 2, tank=tank)
+
+
