@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -25,6 +26,16 @@ DESCRIPTION = {
     "fast_hot_low": "ff, 1.14 V, 125 C, passives bcs",
     "slow_fast_passives": "ss, 1.14 V, 125 C, passives bcs",
     "fast_slow_passives": "ff, 1.26 V, -40 C, passives wcs",
+}
+
+ABOUT = {
+    "divider": "The divider bench starts div8 in its worst illegal state and finds the highest input "
+               "frequency, up to 13 GHz, at which the buffer and both TSPC stages still divide.",
+    "startup": "The startup bench starts the bias and the oscillator from en with every node discharged.",
+    "vco_ends": "The end-band run sweeps only the highest and the lowest band over the tune window, so it "
+                "checks the output range and not the band overlap or the gain.",
+    "pump": "The pump bench runs one sample with no mismatch, so its static phase error is printed and "
+            "not judged.",
 }
 
 # The pump bench runs one sample with no mismatch. Its static phase error row is judged over
@@ -213,7 +224,7 @@ def write(names, wanted):
     available = benches()
     failures = []
     for bench in wanted:
-        lines += [bench, "~" * len(bench), ""]
+        lines += [bench, "~" * len(bench), "", *textwrap.wrap(ABOUT[bench], 100), ""]
         if reason := absent(bench, available):
             lines += [f"Not run, because {reason}.", ""]
             failures.append((bench, "every crossing", f"not run, because {reason}"))
