@@ -108,10 +108,10 @@ def progress(text):
 def load(path, root=ROOT):
     """Rows, corners, benches and drawn cells of a configuration, with its includes."""
     corners, rows, benches, drawn = [], [], {}, set()
-    pending = [(root / path, False)]
+    pending = [root / path]
     seen = set()
     while pending:
-        file, parent_is_limits = pending.pop(0)
+        file = pending.pop(0)
         if file.resolve() in seen:
             continue
         seen.add(file.resolve())
@@ -120,7 +120,7 @@ def load(path, root=ROOT):
         except (OSError, tomllib.TOMLDecodeError) as problem:
             raise TablesError(f"{file}: {problem}") from None
         included = config.get("include", [])
-        pending += [(root / other, False) for other in ([included] if isinstance(included, str) else included)]
+        pending += [root / other for other in ([included] if isinstance(included, str) else included)]
         locked = file.name.endswith(".limits.toml")
 
         # gather corners, rows, benches and layouts
@@ -245,7 +245,7 @@ def run_sentence(run):
     text = f"``signoff run {run.config}``, finished {run.date} on commit {run.commit} with the verdict SIGNOFF {run.verdict}"
     if run.changed:
         shown = ", ".join(run.changed[:6]) + (f" and {len(run.changed) - 6} more" if len(run.changed) > 6 else "")
-        text += f". Since that run these inputs differ from the commit: {shown}"
+        text += f". The run read other versions of these files than the commit holds: {shown}"
     return text + "."
 
 
@@ -324,7 +324,7 @@ def main(argv=None):
     run = describe(folder)
     run.config = options.config
     measured = sum(bool(row.values) for row in configuration.rows)
-    progress(f"{measured} rows measured, run of {run.date} on commit {run.commit}")
+    progress(f"{measured} of {len(configuration.rows)} rows measured, run of {run.date} on commit {run.commit}")
 
     # write the tables
     output = ROOT / options.output
@@ -335,7 +335,7 @@ def main(argv=None):
         readme.write_text(replace_block(readme.read_text(), markdown(configuration, run)))
         progress(f"replaced the results block of {options.readme}")
     if run.changed:
-        progress(f"{len(run.changed)} inputs differ from the commit since the run")
+        progress(f"{len(run.changed)} inputs of the run differ from the commit")
     return 0
 
 
