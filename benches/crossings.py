@@ -18,7 +18,6 @@ DOCUMENT = ROOT / "doc" / "crossings.rst"
 ORDER = ("divider", "startup", "vco_ends", "pump")
 WATCHED = ("benches", "centerstrobe", "circuits", "signoff")
 FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+0-9.eEinfa]+)\s*$", re.IGNORECASE | re.MULTILINE)
-DONE = re.compile(r"^Not a sign-off\.", re.MULTILINE)
 ROW = re.compile(r"^row (\w[\w.+-]*), (.+?): (.*)$", re.MULTILINE)
 
 DESCRIPTION = {
@@ -38,8 +37,7 @@ ABOUT = {
             "not judged.",
 }
 
-# The pump bench runs one sample with no mismatch. Its static phase error row is judged over
-# mismatch at slow in the sign-off, so here its figure is printed and not judged.
+# one pump sample, no mismatch
 EXTRA = {"pump": ["--samples", "0"]}
 
 
@@ -131,7 +129,6 @@ def read(bench, corner):
     log = folder / "command.log"
     record["figures"] = figures(log.read_text()) if log.exists() else {}
     record["rows"] = [(name, status, text) for name, status, text in ROW.findall(output)]
-    record["finished"] = bool(DONE.search(output))
     record["fault"] = fault(record, output)
     return record
 
