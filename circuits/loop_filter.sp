@@ -2,10 +2,10 @@
 .subckt loop_filter vctl vtune vss
 
 * zero
-xr1 vctl zero vss rppd w=2u l=185.5u  ; 24 kOhm, zero at 0.41 MHz with C1
-xc1a zero vss cap_cmim w=59.5u l=59.5u  ; one of three plates, 16 pF in all
-xc1b zero vss cap_cmim w=59.5u l=59.5u  ; one of three plates
-xc1c zero vss cap_cmim w=59.5u l=59.5u  ; one of three plates
+xr1 vctl zero vss rppd w=2u l=154.2u  ; 20 kOhm, sets 60 deg of worst margin with C1 at the highest pump current and gain
+xc1a zero vss cap_cmim w=73u l=73u  ; one of three 8 pF plates, 24 pF in all for a zero at 0.33 MHz
+xc1b zero vss cap_cmim w=73u l=73u  ; one of three plates, each under the kit's 75 um side
+xc1c zero vss cap_cmim w=73u l=73u  ; one of three plates
 
 * ripple capacitor
 xc2 vctl vss cap_cmim w=16u l=16u  ; 0.39 pF, with 55 fF of pump, 17 fF of preset, the R1 end and the wire makes 0.5 pF
