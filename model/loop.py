@@ -133,9 +133,17 @@ def phase_margin_deg(loop):
 def phase_step_response(loop, step_s, cycles):
     """Change of the (fb - ref) offset at each reference edge after the reference is delayed by step_s.
 
-    Edge 0 is the first delayed reference edge. The pump drives the filter for the time between
-    the two edges, up when ref leads, and the oscillator integrates vtune between pulses. fb at
-    the detector follows the oscillator's phase after the latency."""
+    Edge 0 is the first delayed reference edge."""
+    return sampled_offsets(loop, np.zeros(4), step_s, cycles)
+
+
+def sampled_offsets(loop, initial, step_s, cycles):
+    """(fb - ref) offset at each reference edge, from a state of vctl, zero and vtune about the lock
+    voltage and the fb offset, with the reference delayed by step_s.
+
+    The pump drives the filter for the time between the two edges, up when ref leads, and the
+    oscillator integrates vtune between pulses. fb at the detector follows the oscillator's phase
+    after the latency. A pulse is cut at one period, where the detector saturates."""
     if cycles < 1:
         raise LoopError(f"{cycles!r} cycles asked")
     period = loop.period_s
@@ -151,17 +159,21 @@ def phase_step_response(loop, step_s, cycles):
         [0, 0, -loop.gain_hz_per_v / (loop.ratio * loop.reference_hz), 0],
     ])
     pump_input = np.array([1 / loop.c2_f, 0, 0, 0])
+    propagators = {}
 
     def advance(state, duration, current=0.0):
         if duration <= 0:
             return state
-        augmented = np.zeros((5, 5))
-        augmented[:4, :4] = state_matrix
-        augmented[:4, 4] = pump_input * current
-        return (linalg.expm(augmented * duration) @ np.append(state, 1.0))[:4]
+        key = (round(duration * 1e16), current)
+        if key not in propagators:
+            augmented = np.zeros((5, 5))
+            augmented[:4, :4] = state_matrix
+            augmented[:4, 4] = pump_input * current
+            propagators[key] = linalg.expm(augmented * duration)
+        return (propagators[key] @ np.append(state, 1.0))[:4]
 
     # step each edge through one period
-    state = np.zeros(4)
+    state = np.array(initial, dtype=float)
     now = -loop.latency_s
     offsets = np.empty(cycles)
     for k in range(cycles):
@@ -172,7 +184,7 @@ def phase_step_response(loop, step_s, cycles):
 
         # pump between the edges, then run free to the next sample of fb
         begin = max(edge + min(feedback, step_s), now)
-        end = max(edge + max(feedback, step_s), begin)
+        end = min(max(edge + max(feedback, step_s), begin), begin + period - loop.latency_s)
         state = advance(state, begin - now)
         state = advance(state, end - begin, current)
         now = edge + period - loop.latency_s
