@@ -13,8 +13,9 @@ from model import loop as loop_model
 
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = ROOT / "rtl" / "pll_ctrl_pkg.sv"
-NAMES = ("CLOCK_HZ", "STARTUP_WAIT_CYCLES", "WINDOW_CYCLES", "SEARCH_WINDOWS", "RELEASE_WAIT_CYCLES", "LOCK_WINDOWS",
-         "LOCK_TIMEOUT_CYCLES", "FB_COUNT_TARGET", "FB_COUNT_TOLERANCE", "DRIFT_LIMIT", "WATCHDOG_FB_CYCLES")
+NAMES = ("CLOCK_HZ", "STARTUP_WAIT_CYCLES", "SEARCH_SETTLE_CYCLES", "WINDOW_CYCLES", "SEARCH_WINDOWS",
+         "RELEASE_WAIT_CYCLES", "LOCK_WINDOWS", "LOCK_TIMEOUT_CYCLES", "OFFSET_TOLERANCE", "FB_COUNT_TARGET",
+         "FB_COUNT_TOLERANCE", "DRIFT_LIMIT", "WATCHDOG_FB_CYCLES")
 LOCALPARAM = re.compile(r"\blocalparam\s+(?:int\s+(?:unsigned\s+)?|integer\s+|logic\s*\[[^\]]*\]\s*)?"
                         r"([A-Z_][A-Z0-9_]*)\s*=\s*([^;]+);")
 LITERAL = re.compile(r"(?:\d+)?'[sS]?[dD]([0-9_]+)|\b(\d[\d_]*)\b")
@@ -66,7 +67,7 @@ def read_constants(path=PACKAGE):
     missing = [name for name in NAMES if name not in known]
     if missing:
         raise ColdStartError(f"{path.name} lacks " + ", ".join(missing))
-    bad = [name for name in NAMES if known[name] <= 0 and name != "FB_COUNT_TOLERANCE"]
+    bad = [name for name in NAMES if known[name] < 0 or known[name] == 0 and not name.endswith("TOLERANCE")]
     if bad:
         raise ColdStartError(f"{path.name} sets " + ", ".join(f"{name} = {known[name]}" for name in bad))
     return {name: known[name] for name in NAMES}
@@ -76,19 +77,23 @@ def read_constants(path=PACKAGE):
 class Sequence:
     clock_hz: float
     startup_wait_s: float
+    search_settle_s: float
     window_s: float
     search_windows: int
     release_wait_s: float
     lock_windows: int
     lock_timeout_s: float
+    offset_tolerance: int
 
     @classmethod
     def from_constants(cls, constants):
         clock = constants["CLOCK_HZ"]
         return cls(clock_hz=clock, startup_wait_s=constants["STARTUP_WAIT_CYCLES"] / clock,
+                   search_settle_s=constants["SEARCH_SETTLE_CYCLES"] / clock,
                    window_s=constants["WINDOW_CYCLES"] / clock, search_windows=constants["SEARCH_WINDOWS"],
                    release_wait_s=constants["RELEASE_WAIT_CYCLES"] / clock, lock_windows=constants["LOCK_WINDOWS"],
-                   lock_timeout_s=constants["LOCK_TIMEOUT_CYCLES"] / clock)
+                   lock_timeout_s=constants["LOCK_TIMEOUT_CYCLES"] / clock,
+                   offset_tolerance=constants["OFFSET_TOLERANCE"])
 
 
 def acquisition(loop, residue_hz, phase_error_s, stop_s):
@@ -104,7 +109,9 @@ def acquisition(loop, residue_hz, phase_error_s, stop_s):
 def windows_to_lock(offsets, sequence, reference_hz):
     """Windows after the release wait until the lock flag, and the window counts that were read.
 
-    A window reads the Johnson steps that fb gained on ref, and passes within one count."""
+    A window reads the Johnson steps that fb gained on ref. The logic reads a drift of x steps as
+    the whole number just below or above x, so a window is sure to pass only where the drift
+    lies within the offset tolerance."""
     period = 1 / reference_hz
     per_window = int(round(sequence.window_s * reference_hz))
     first = int(round(sequence.release_wait_s * reference_hz))
@@ -112,7 +119,7 @@ def windows_to_lock(offsets, sequence, reference_hz):
     for index in range(first, offsets.size - per_window, per_window):
         drift = offsets[index + per_window] - offsets[index]
         counts.append(-STEPS_PER_REFERENCE_PERIOD * drift / period)
-        passed = passed + 1 if abs(counts[-1]) < 1 else 0
+        passed = passed + 1 if abs(counts[-1]) <= sequence.offset_tolerance else 0
         if passed == sequence.lock_windows:
             return len(counts), counts
     raise ColdStartError(f"no {sequence.lock_windows} passing windows in a row within the run, counts {counts}")
@@ -137,7 +144,7 @@ def lock_time(loop, sequence, start_s, residue_hz, phase_errors=PHASE_ERRORS):
             if worst is None or after_release > worst["after_release_s"]:
                 worst = case
     wait = max(sequence.startup_wait_s, start_s)
-    search = sequence.search_windows * sequence.window_s
+    search = sequence.search_windows * (sequence.search_settle_s + sequence.window_s)
     worst.update(wait_s=wait, search_s=search, total_s=wait + search + worst["after_release_s"])
     return worst
 

@@ -9,13 +9,16 @@ PACKAGE = """\
 package pll_ctrl_pkg;
   localparam int CLOCK_HZ = 100_000_000;  // logic clock
   localparam int STARTUP_WAIT_CYCLES = 32'd50;
+  localparam int SEARCH_SETTLE_CYCLES = 20;
   localparam int WINDOW_CYCLES = CLOCK_HZ / 1_000_000;
   localparam int SEARCH_WINDOWS = 5;
   localparam int RELEASE_WAIT_CYCLES = 150;
   localparam int LOCK_WINDOWS = 2;
   /* six windows after release */
   localparam int LOCK_TIMEOUT_CYCLES = 6 * WINDOW_CYCLES;
+  localparam int OFFSET_TOLERANCE = 1;
   localparam int FB_COUNT_TARGET = 200;
+  localparam logic [3:0] PRESET_BAND = 4'd8;
   localparam int FB_COUNT_TOLERANCE = 1;
   localparam int DRIFT_LIMIT = 4;
   localparam int WATCHDOG_FB_CYCLES = 16;
@@ -40,6 +43,7 @@ def test_constants_are_read_by_name(tmp_path):
     assert constants["STARTUP_WAIT_CYCLES"] == 50
     assert constants["WINDOW_CYCLES"] == 100
     assert constants["LOCK_TIMEOUT_CYCLES"] == 600
+    assert constants["OFFSET_TOLERANCE"] == 1
 
 
 @pytest.mark.parametrize("damage", ["missing", "twice", "garbled", "no_file"])
@@ -60,18 +64,18 @@ def test_bad_packages_fail(tmp_path, damage):
 
 
 def test_quick_loop_locks_after_the_release_wait_and_two_windows(tmp_path):
-    print("coldstart: 0.5 + 5 + 1.5 + 2 us for a loop that settles within the release wait")
+    print("coldstart: 0.5 + 6 + 1.5 + 2 us for a loop that settles within the release wait")
     sequence = coldstart.Sequence.from_constants(coldstart.read_constants(package(tmp_path)))
     worst = coldstart.lock_time(typical_loop(), sequence, 0.07e-6, 19.5e6)
     assert worst["windows"] == 2
-    assert worst["total_s"] == pytest.approx(9.0e-6, rel=1e-9)
+    assert worst["total_s"] == pytest.approx(10.0e-6, rel=1e-9)
 
 
 def test_longer_start_replaces_the_fixed_wait(tmp_path):
     print("coldstart: a 0.8 us start adds 0.3 us")
     sequence = coldstart.Sequence.from_constants(coldstart.read_constants(package(tmp_path)))
     worst = coldstart.lock_time(typical_loop(), sequence, 0.8e-6, 19.5e6)
-    assert worst["total_s"] == pytest.approx(9.3e-6, rel=1e-9)
+    assert worst["total_s"] == pytest.approx(10.3e-6, rel=1e-9)
 
 
 def test_slow_loop_needs_more_windows(tmp_path):
@@ -91,7 +95,7 @@ def test_loop_that_misses_the_timeout_fails(tmp_path):
 
 def test_window_counts_follow_the_drift():
     print("coldstart: fb gaining 0.75 ns a window reads +1.2 counts, then +0.6 and 0, which pass")
-    sequence = coldstart.Sequence(100e6, 0.5e-6, 1e-6, 5, 1.5e-6, 2, 6e-6)
+    sequence = coldstart.Sequence(100e6, 0.5e-6, 0.2e-6, 1e-6, 5, 1.5e-6, 2, 6e-6, 1)
     offsets = -0.75e-9 / 200 * np.minimum(np.arange(1600), 600)
     windows, counts = coldstart.windows_to_lock(offsets, sequence, 200e6)
     assert counts[0] == pytest.approx(1.2)

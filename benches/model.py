@@ -1,0 +1,261 @@
+"""Loop model bench"""
+
+import importlib
+import importlib.util
+import os
+import re
+import sys
+from pathlib import Path
+
+# Keep numerical libraries on one thread, because the sampled loop runs thousands of small matrix
+# products that a threaded library slows down on a loaded machine.
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
+from scipy import interpolate  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from centerstrobe import blocks, filter, kicks, lock, oscillator, ppv, spice, waves  # noqa: E402
+from centerstrobe.blocks import Stopwatch, figure, progress  # noqa: E402
+from model import coldstart, loop, spur  # noqa: E402
+
+WINDOW_LOW = 0.30
+WINDOW_HIGH = 0.85
+WINDOW_POINTS = 8
+GAIN_GRID = 45
+NODE_HZ = 10e6
+RIPPLE_V = 0.01
+RIPPLE_HZ = 50e6
+DETECTOR_LEAD = 1e-9
+
+
+def block_fit(corner, clock):
+    """Band, lock point, tuning, divider latency and pump current by the shared block runs.
+
+    The PPV of vtune is left out, because the model takes its gain from the static tuning curve
+    and the kick run would take most of the bench's time."""
+    preset = blocks.PRESET_SHARE * corner.vdd
+    band = blocks.choose_band(corner, preset)
+    clock.lap(f"model: band search chose band {band}")
+    curve, pushing, capacitance = blocks.tuning(corner, band, preset)
+    vlock, gain = lock.lock_point(curve, preset, 1.5 * max(np.abs(blocks.TUNE_LEVELS)))
+    clock.lap(f"model: tuning puts the lock point at {vlock:.3f} V")
+    latency, _, _, _ = blocks.divider_chain(corner, band, vlock)
+    up, down = blocks.pump_current(corner, vlock)
+    clock.lap("model: divider latency and pump current")
+    figure("band", band)
+    figure("lock_voltage_v", vlock)
+    figure("varactor_input_ff", capacitance * 1e15)
+    figure("divider_latency_ps", latency * 1e12)
+    figure("pump_up_ua", up * 1e6)
+    figure("pump_down_ua", down * 1e6)
+    return dict(band=band, vlock=vlock, gain=gain, pushing=pushing, cin=capacitance, latency=latency,
+                pump_current=(up + down) / 2)
+
+
+def window_gains(corner, band):
+    """Local gain over the tune window of the band, from fresh runs at evenly spaced tune levels."""
+    levels = np.linspace(WINDOW_LOW, WINDOW_HIGH, WINDOW_POINTS)
+    frequencies = []
+    for index, level in enumerate(levels):
+        frequency, _ = blocks.level_frequency(corner, f"window{index}", band, blocks.filter_drive(level), corner.vdd)
+        frequencies.append(frequency)
+        progress(f"model: band {band} at {level:.3f} V runs at {frequency / 1e9:.4f} GHz")
+    curve = interpolate.PchipInterpolator(levels, frequencies)
+    grid = np.linspace(WINDOW_LOW, WINDOW_HIGH, GAIN_GRID)
+    gains = curve.derivative()(grid)
+    if np.any(gains <= 0):
+        raise spice.SimulationError(f"band {band} does not tune upward over the whole window")
+    return gains
+
+
+def band_steps(corner, band, preset):
+    """Frequency steps to the neighbouring bands at the preset."""
+    cache = {}
+    here = blocks.band_frequency(corner, band, preset, cache)
+    steps = [abs(blocks.band_frequency(corner, other, preset, cache) - here)
+             for other in (band - 1, band + 1) if 0 <= other < oscillator.BANDS]
+    return steps
+
+
+def node_capacitance(corner, volts):
+    """Capacitance that the idle pump and the released preset add to vctl."""
+    table = corner.folder / "vctl_node.txt"
+    body = "\n".join([
+        "vsupply vdd 0 {vdd}",
+        "venable en 0 {vdd}",
+        "xbias en ibias_cp ibias_vco vdd 0 bias",
+        "xvco_diode ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1  ; load of the other output",
+        "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+        "vhold hold 0 0",
+        "xcp up upb dn dnb ibias_cp vctl vdd 0 cp",
+        "xpreset hold vctl vdd 0 vtune_preset",
+        f"vvctl vctl 0 dc {volts:.6f} ac 1",
+        spice.control(f"ac lin 1 {NODE_HZ:g} {NODE_HZ:g}", f"wrdata {table} i(vvctl)"),
+    ])
+    spice.run(corner, "vctl_node", body)
+    words = table.read_text().split() if table.exists() else []
+    if len(words) != 6 or words[:3] != ["frequency", "i(vvctl)", "i(vvctl)"]:
+        raise spice.SimulationError("the vctl node run wrote no admittance")
+    capacitance = -float(words[5]) / (2 * np.pi * NODE_HZ)
+    if not 0 < capacitance < 1e-12:
+        raise spice.SimulationError(f"pump and preset add {capacitance:.3g} F to vctl")
+    return capacitance
+
+
+def detector_delay(corner, volts):
+    """Delay from ref at the detector to half the pump's up current, with both inputs from refbuf copies."""
+    table = corner.folder / "detector.txt"
+    first = 3e-9
+    period = 1 / lock.REFERENCE
+    edge = 100e-12
+
+    def pulse(start):
+        return f"pulse(0 {{vdd}} {start:.6e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})"
+
+    saves = ("v(ref)", "v(fb)", "i(vvctl)")
+    body = "\n".join([
+        "vsupply vdd 0 {vdd}",
+        "venable en 0 {vdd}",
+        "vhold hold 0 0",
+        "xbias en ibias_cp ibias_vco vdd 0 bias",
+        "xvco_diode ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1  ; load of the other output",
+        "",
+        "* ref and fb from equal buffers, fb lagging",
+        f"vreference reference_source 0 {pulse(first)}",
+        "rreference reference_source ref_in 50",
+        "xrefbuf ref_in ref clk_logic vdd 0 refbuf",
+        f"vfeedback feedback_source 0 {pulse(first + DETECTOR_LEAD)}",
+        "rfeedback feedback_source fb_in 50",
+        "xfbbuf fb_in fb fb_logic vdd 0 refbuf",
+        "",
+        "xpfd ref fb hold up upb dn dnb vdd 0 pfd",
+        "xcp up upb dn dnb ibias_cp vctl vdd 0 cp",
+        f"vvctl vctl 0 {volts:.6f}",
+        f".save {' '.join(saves)}",
+        spice.control(f"tran 2p {first + period:.6e}", f"wrdata {table} {' '.join(saves)}"),
+    ])
+    spice.run(corner, "detector", body)
+    data = spice.table(table, ["time", *saves])
+    t = data["time"]
+    reference = waves.crossings(t, data["v(ref)"], corner.vdd / 2, "rise")
+    current = -data["i(vvctl)"]
+    peak = current[(t > reference[0]) & (t < reference[0] + DETECTOR_LEAD)].max()
+    onset = waves.crossings(t, current, peak / 2, "rise")
+    onset = onset[onset > reference[0]]
+    if reference.size < 1 or onset.size < 1 or peak <= 0:
+        raise spice.SimulationError("the detector run shows no up current after ref")
+    return float(onset[0] - reference[0])
+
+
+def start_time(corner):
+    """Start time of bias and oscillator from en, by the startup bench's own run."""
+    try:
+        startup = importlib.import_module("centerstrobe.startup")
+        return startup.start(corner)["start_us"] * 1e-6
+    except ModuleNotFoundError:
+        progress("model: centerstrobe.startup is not in this tree, so the startup bench's functions run instead")
+    spec = importlib.util.spec_from_file_location("startup_bench", ROOT / "benches" / "startup.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench.measure(corner, bench.simulate(corner))["start_us"] * 1e-6
+
+
+def kick_set(corner, fit):
+    """PPV of vtune, vdd_vco and the tank from one kick run, or None where the extraction is missing."""
+    if not hasattr(kicks, "extract_set"):
+        progress("model: kicks.extract_set is not in this tree, so there is no PPV of vdd_vco or the tank")
+        return None
+    _, frequency = blocks.direct_gain(corner, fit["band"], fit["vlock"])
+    return kicks.extract_set(corner, fit["band"], fit["vlock"], frequency, pins=("vtune", "vdd_vco", "tank"))
+
+
+def jitter(corner, fit, model, found):
+    """Integrated jitter and its shares, or None where the noise model is missing."""
+    try:
+        noise_runs = importlib.import_module("centerstrobe.noise")
+        noise_model = importlib.import_module("model.noise")
+    except ModuleNotFoundError as missing:
+        progress(f"model: {missing.name} is not in this tree, so no jitter figure")
+        return None
+    if found is None:
+        progress("model: no PPV of the tank, so no jitter figure")
+        return None
+    return noise_model.jitter(model, noise_runs.sources(corner, fit, found))
+
+
+def main():
+    corner = spice.Corner()
+    clock = Stopwatch()
+    progress(f"model: corner {corner.name}, vdd {corner.vdd:g} V, {corner.temp:g} C")
+    preset = blocks.PRESET_SHARE * corner.vdd
+
+    # block runs at this corner
+    fit = block_fit(corner, clock)
+    band, lock_gain = fit["band"], fit["gain"]
+    gains = window_gains(corner, band)
+    clock.lap(f"model: gain over the window {gains.min() / 1e6:.1f} to {gains.max() / 1e6:.1f} MHz/V")
+    steps = band_steps(corner, band, preset)
+    clock.lap("model: neighbouring bands")
+    values = filter.values(corner)
+    added = node_capacitance(corner, fit["vlock"])
+    delay = detector_delay(corner, fit["vlock"])
+    clock.lap("model: filter, vctl node and detector")
+    progress("model: filter " + ", ".join(f"{name} {value:.4g}" for name, value in values.items()))
+    progress(f"model: pump and preset add {added * 1e15:.1f} fF to vctl, the varactor {fit['cin'] * 1e15:.1f} fF "
+             f"to vtune, detector and pump delay {delay * 1e12:.0f} ps")
+
+    # loop at this corner
+    model = loop.Loop(pump_current_a=fit["pump_current"], r1_ohm=values["r1_ohm"], c1_f=values["c1_f"],
+                      c2_f=values["c2_f"] + added, r3_ohm=values["r3_ohm"], c3_f=values["c3_f"] + fit["cin"],
+                      gain_hz_per_v=lock_gain, latency_s=fit["latency"] + delay, gain_window=gains)
+    margin = loop.phase_margin_deg(model)
+    at_lock = loop.phase_margin_deg(model.with_gain(lock_gain))
+    progress(f"model: crossover {loop.crossover_hz(model) / 1e6:.2f} MHz at the lock point's "
+             f"{lock_gain / 1e6:.1f} MHz/V with {at_lock:.1f} deg, loop delay {model.delay_s * 1e9:.2f} ns")
+    figure("lock_point_gain_mhz_per_v", lock_gain / 1e6)
+    figure("window_gain_max_mhz_per_v", gains.max() / 1e6)
+    figure("loop_delay_ns", model.delay_s * 1e9)
+    figure("phase_margin_deg", margin)
+
+    # cold start
+    start = start_time(corner)
+    clock.lap(f"model: bias and oscillator start in {start * 1e6:.3f} us")
+    sequence = coldstart.Sequence.from_constants(coldstart.read_constants())
+    residue = coldstart.calibration_residue(*(steps * 2 if len(steps) == 1 else steps))
+    worst = coldstart.lock_time(model, sequence, start, residue)
+    progress(f"model: worst release is {worst['residue_hz'] / 1e6:+.1f} MHz and "
+             f"{worst['phase_error_s'] * 1e12:+.0f} ps off, lock {worst['windows']} windows after the release wait, "
+             "counts " + ", ".join(f"{count:+.2f}" for count in worst["counts"]))
+    figure("start_us", start * 1e6)
+    figure("calibration_residue_mhz", residue / 1e6)
+    figure("lock_time_us", worst["total_s"] * 1e6)
+    clock.lap("model: cold start")
+
+    # noise and supply spur
+    found = kick_set(corner, fit)
+    noise = jitter(corner, fit, model, found)
+    if noise is not None:
+        total, shares = noise
+        figure("jitter_rms_ps", total)
+        for source, share in shares.items():
+            figure(f"jitter_{re.sub(r'[^a-z0-9]+', '_', source.lower())}_ps", share)
+    if found is not None:
+        sensitivity = found.ppv["vdd_vco"].mean
+        progress(f"model: PPV of vdd_vco has a mean of {sensitivity / 1e6:.1f} MHz/V")
+        figure("supply_spur_model_dbc", spur.fm_spur_dbc(sensitivity, RIPPLE_V, RIPPLE_HZ))
+    progress("model: the calibration hold needs tuning curves at both ends of the temperature range, "
+             "which do not fit in this bench's time, so no calibration_hold_c")
+    clock.lap("model: noise and supply spur")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, waves.WaveformError, ppv.PpvError, lock.LockError, oscillator.OscillatorError,
+            loop.LoopError, coldstart.ColdStartError) as failure:
+        print(f"model: failed: {failure}", file=sys.stderr)
+        sys.exit(1)
