@@ -1,13 +1,12 @@
 Control logic (pll_ctrl)
 ========================
 
-pll_ctrl is not built yet. This page is its description, and the logic bench will be written
-against it. It is listed on the pending list under the key ``logic``.
-
-pll_ctrl starts the bias and the oscillator, picks the capacitor band by a binary search, releases
-the loop and watches the lock. It runs on clk (clk_logic, 100 MHz from refbuf) and keeps a small
-part in the fb domain (200 MHz, asynchronous to clk during the search). Reset is asynchronous and
-active low.
+pll_ctrl starts the bias and the oscillator, picks the capacitor band by a binary search,
+releases the loop and watches the lock. It runs on clk (clk_logic, 100 MHz from refbuf) and keeps
+a small part in the fb domain (200 MHz, asynchronous to clk during the search). Reset is
+asynchronous and active low, and each clock domain releases it through its own two-stage
+synchronizer. The RTL is rtl/pll_ctrl.sv, and every constant named on this page is a localparam
+of rtl/pll_ctrl_pkg.sv, which the loop model reads for its cold-start time.
 
 Ports
 -----
@@ -20,7 +19,7 @@ Ports
      - Description
    * - clk, rst_n
      - in
-     - 100 MHz clock, reset
+     - 100 MHz clock, asynchronous active-low reset
    * - fb
      - in
      - 200 MHz feedback clock from div8
@@ -29,63 +28,314 @@ Ports
      - Johnson state of div8
    * - tune_low, tune_high
      - in
-     - tune voltage below 0.35 V or above 0.80 V
-   * - band[3:0], hold, en
+     - tune voltage below 0.35 V or above 0.80 V, from tune_monitor
+   * - band[3:0]
      - out
-     - bank code, tune hold, bias and oscillator enable
-   * - lock, cal_fail
+     - bank code, 8 in reset
+   * - hold
      - out
-     - lock flag, calibration failed
-   * - reg_addr[3:0], reg_wdata[7:0], reg_write, reg_rdata[7:0]
-     - in, in, in, out
-     - register port
+     - holds vtune at the preset and the PFD in reset, high in reset
+   * - en
+     - out
+     - bias and oscillator enable, low only in reset
+   * - lock
+     - out
+     - lock flag
+   * - cal_fail
+     - out
+     - calibration failed
+   * - reg_addr[3:0], reg_wdata[7:0], reg_write
+     - in
+     - register port, written on the rising edge of clk
+   * - reg_rdata[7:0]
+     - out
+     - register read data, combinational from reg_addr
+
+phase[3:0], the fb count and tune_low and tune_high cross into the clk domain through two-stage
+synchronizers. phase[3:0] and the fb count change one bit at a time, so a sample taken during a
+change reads either the old or the new value.
 
 Sequence
 --------
 
-After reset, en is asserted and the sequencer waits 0.5 us for the bias and the oscillator. The
-bench startup measures that start time at every corner and must stay within this wait. The band
-search then runs with hold asserted, one bit per 1 us window of 100 clocks, and a fifth window
-compares the final band with its neighbour and keeps the nearer. hold is released, the loop
-acquires for 1.5 us, and lock is asserted after two windows in a row that pass the lock test below.
+When reset is released, en is asserted and the sequencer runs through the steps below. The times
+are from the release of reset and come out about 15 ns later in simulation, because of the reset
+synchronizer and the input pipeline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Length
+     - Ends at
+   * - Start-up wait for the bias and the oscillator (STARTUP_WAIT_CYCLES)
+     - 0.5 us
+     - 0.5 us
+   * - Band search, five windows each after a 0.2 us settling time (SEARCH_SETTLE_CYCLES)
+     - 6.0 us
+     - 6.5 us
+   * - hold released, acquisition wait (RELEASE_WAIT_CYCLES)
+     - 1.5 us
+     - 8.0 us
+   * - Two lock windows in a row that pass the lock test (LOCK_WINDOWS)
+     - 2.0 us
+     - 10.0 us
+
+The startup bench measures the start of the bias and the oscillator at every corner, and that start
+must stay within the 0.5 us wait. Lock windows follow one another without a gap until lock is
+reached. If lock is not reached 6 us after hold is released (LOCK_TIMEOUT_CYCLES), cal_fail is
+asserted. That leaves room for one failed lock window, because the first lock test can pass only
+3.5 us after the release.
 
 Frequency windows
 -----------------
 
-phase[3:0] is sampled through two-stage synchronizers. Between samples the state advances 16 steps
-at 6.4 GHz, so each sample gives a signed wrapped step from -4 to 3, and the sum of steps over a
-window is the offset from 6.4 GHz in 4 MHz counts. A 3-bit Gray count of fb cycles, kept in the fb
-domain and sampled with the Johnson state, gives the window's fb count (200 at 6.4 GHz).
+Every measurement is a window of 100 clk cycles (1 us). Between two samples the Johnson state
+advances 16 steps at 6.4 GHz, so each sample gives a signed wrapped step from -4 to 3 beyond that.
+The sum of the steps over a window is the offset from 6.4 GHz in 4 MHz counts, positive when the
+oscillator is fast. A 3-bit Gray count of fb cycles, kept in the fb domain and sampled with the
+Johnson state, gives the window's fb count, which is 200 at 6.4 GHz. The offset alone can't tell a
+stopped or half-rate divider from a locked one, because both read zero, and the fb count can.
 
-The fb count changes one fb-domain flip-flop delay after fb, and clk samples it at nearly the same
-moment in lock. A window can therefore read 199 or 201 on a locked loop. The fb count test accepts
-200 plus or minus 1. A stopped or half-rate divider is off by 100 or more, and the offset sum gives
-the fine accuracy.
+A window is bad when any sample holds a code outside the eight legal Johnson states.
 
-Lock test
+Band search
+-----------
+
+The search starts at band 8 with hold asserted, so vtune sits at the preset. Each of the first four
+windows decides one bit from the most significant down. A bit is kept when the band is still fast,
+because a higher code adds capacitance and lowers the frequency. The fifth window measures the
+neighbour of the last band on the target's side, and the nearer of the two by offset is kept. When
+the last band is 15 and still fast, there is no neighbour, and the search ends after four windows.
+
+cal_fail is asserted and hold stays high when any of these happens during the search:
+
+* a window is bad or its fb count lies outside 180 to 220 (FB_COUNT_MIN, FB_COUNT_MAX), as with a
+  dead oscillator or a miscounting divider
+* the search ends on band 0 with an offset below -4 counts, or on band 15 with an offset above 4
+  counts (EDGE_OFFSET_LIMIT), so that the target lies beyond the bank
+
+The end-band limit of 4 counts is about half the 25 MHz band step and one count of error, which a
+search inside the bank never leaves.
+
+Lock
+----
+
+After the acquisition wait, a window passes the lock test when it is not bad, its offset is within
+one count (OFFSET_TOLERANCE) and its fb count is 200 plus or minus 1 (FB_COUNT_TARGET,
+FB_COUNT_TOLERANCE). In lock, clk samples the fb count at nearly the moment it changes, so a locked
+loop can read 199 or 201, and an exact test would reject it. A window whose fb count lies outside
+the bands' span also asserts cal_fail here.
+
+In lock the offsets of successive windows are summed. Lock is cleared and the sticky loss-of-lock
+bit is set on the first window that is bad, whose fb count differs from 200 by more than 1, or
+after which the sum is beyond 4 counts (DRIFT_LIMIT, a cycle slip is 8). The fb count test is what
+catches a stopped oscillator or divider, because a frozen Johnson state reads as zero offset.
+
+With auto recalibration enabled, a loss of lock starts the sequence again from the start-up wait,
+with hold asserted and a new search. Without it, the band is kept, the loop stays released, and the
+logic waits 1.5 us and looks for two passing windows again, under the same 6 us timeout.
+
+tune_low and tune_high are read only in lock, as the status bit for a lock point near a window
+edge. They never clear lock or assert cal_fail, because vtune crosses 0.80 V during a normal
+acquisition. You can use the bit to schedule a recalibration at a convenient time.
+
+Reference watchdog
+------------------
+
+If the reference stops, clk stops with it and the clk domain freezes. A watchdog clocked by fb
+therefore watches a signal that toggles on every clk cycle. When it has not toggled for 16 fb
+cycles (WATCHDOG_FB_CYCLES), lock is cleared at once, without waiting for clk. When clk returns,
+the sticky reference-lost bit is set, and so is the loss-of-lock bit if the loop was locked. The
+sequence then restarts from the start-up wait with a new search.
+
+Registers
 ---------
 
-A window passes when its offset is within one count and its fb count is within 200 plus or minus 1.
+.. list-table::
+   :header-rows: 1
 
-Loss of lock
-------------
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0x0
+     - CONTROL
+     - read and write
+     - 0x00
+     - start, auto recalibration, band override
+   * - 0x1
+     - OVERRIDE
+     - read and write
+     - 0x08
+     - band used when the override is enabled, bits 3 to 0
+   * - 0x2
+     - STATUS
+     - read, write one to clear
+     - 0x00
+     - lock and calibration status
+   * - 0x3
+     - BAND
+     - read
+     - 0x08
+     - band in use, bits 3 to 0
+   * - 0x4
+     - OFFSET
+     - read
+     - 0x00
+     - offset of the last window in counts, signed and held at plus or minus 127
 
-In lock the offsets are summed. Lock is cleared, the sticky loss-of-lock bit is set and, with auto
-recalibration enabled, a new search is started, when either of these happens:
+Other addresses read 0x00, and writes to them and to the read-only registers are ignored.
 
-- the summed drift passes 4 counts (a cycle slip is 8)
-- a window's fb count differs from 200 by more than 1
+.. list-table:: CONTROL
+   :header-rows: 1
 
-The second condition is needed because a stopped oscillator or TSPC stage freezes the Johnson
-state, so every step reads zero and the drift never grows. The logic bench holds cases with the
-divider stopped and at half rate, both during the search and after lock.
+   * - Bit
+     - Name
+     - Description
+   * - 0
+     - start
+     - writing 1 restarts the sequence from the start-up wait, reads 0
+   * - 1
+     - auto_recal
+     - starts a new search after a loss of lock
+   * - 2
+     - override
+     - the next start skips the search and uses OVERRIDE
 
-A reference watchdog in the fb domain clears lock asynchronously and sets a sticky reference-lost
-bit when clk has not toggled for 16 fb cycles.
+.. list-table:: STATUS
+   :header-rows: 1
 
-Calibration failure
--------------------
+   * - Bit
+     - Name
+     - Description
+   * - 0
+     - lock
+     - lock flag of the clk domain
+   * - 1
+     - lost_lock
+     - lock was lost, sticky
+   * - 2
+     - ref_lost
+     - the reference stopped, sticky
+   * - 3
+     - cal_done
+     - a band was chosen and hold released
+   * - 4
+     - cal_fail
+     - calibration failed
+   * - 5
+     - tune_edge
+     - in lock, with tune_low or tune_high asserted
 
-cal_fail is asserted when the search ends on band 0 or 15 and the offset still points beyond it,
-when a search window's fb count lies outside the bands' span, or when lock is not reached 4 us
-after hold is released.
+Writing 1 to bit 1 or 2 of STATUS clears that bit. A new OVERRIDE value or override bit takes
+effect at the next start, so writing them does not disturb a lock.
+
+Logic bench
+-----------
+
+The bench closes the loop around a behavioural model of the analog top (tb/analog_model.sv), which
+drives fb, phase[3:0], tune_low and tune_high with real-valued timing. The model steps div8's
+Johnson state with its gated feedback at a quarter of the oscillator frequency. The frequency is
+the band's frequency at the preset tune voltage plus the oscillator gain times the tune voltage's
+distance from the preset. While hold is asserted, the bank settles to a new band with the time
+constant settle_tau_s. Once hold is released, the frequency error decays exponentially and reaches
+one count after acquisition_s, after which the model stays phase-locked to clk and tracks slow
+drift. Without a reference, the pump drives vtune to ground in about 75 ns. The band frequencies,
+gain, preset, tune window, settle_tau_s and acquisition_s come from
+``model.logic_params.parameters()``, and benches/logic.py writes them into the run folder as an
+include file for the bench.
+
+You run the bench with::
+
+   signoff sim signoff/pll.toml logic --corner typical
+
+It compiles and runs tb/pll_ctrl_tb.sv and the reset test in Icarus (``iverilog -g2012``) and
+prints failures, cases_run and unknown_outputs. A compile error, a simulation that stops early or
+a summary that does not match its case lines fails the bench with no figures. Each case prints a
+line as it finishes, and every failed check prints its reason above that line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What is checked
+   * - Lock with the preset band 4, 60 and 450 MHz above and below the target
+     - release at 6.5 us, lock before the timeout (at 10.0 us for 4 MHz), a band within 8 MHz of
+       the nearest, lock held for five windows, band and offset registers. For 450 MHz the table is
+       stretched about band 8 so that the bank reaches the target.
+   * - Target 100 MHz beyond band 0 and beyond band 15
+     - cal_fail by the end of the search on the end band, hold never released, no lock
+   * - Dead oscillator from the start
+     - cal_fail in the first search window, no lock
+   * - Divider stopped after lock, and at half rate after lock
+     - lock falls within two windows, loss of lock set, then cal_fail and no lock
+   * - Divider at half rate during the search
+     - cal_fail in the first search window, no lock
+   * - Divider starting in the illegal state 1001
+     - lock at 10.0 us on the right band
+   * - Phase bus held at the illegal code 0101 for 2 us in lock, fb running
+     - lock falls within one window, loss of lock set and cleared by a write, lock again on the
+       same band with no search
+   * - fb count 201 in a lock window
+     - fb edges placed on the clk edge and moved by 40 ps every 1 us, lock windows reading 201,
+       lock at 10.0 us and held
+   * - Reference stopped while locked, and restored after 2 us
+     - lock falls within 100 ns of the last clk edge, reference-lost and loss-of-lock set, a new
+       search, lock again on the same band
+   * - Temperature drift that takes vtune between 0.80 and 0.85 V after lock
+     - tune_edge set, lock held, no fault
+   * - vtune peaking above 0.80 V during acquisition
+     - lock at 10.0 us, status 0x09 after lock
+   * - Reset in the middle of a search
+     - reset values of the outputs, oscillator stopped, lock 10.0 us after the second release
+   * - Every register written and read back
+     - reset values, read-back masks, read-only registers and unused addresses, no disturbance
+   * - Band override
+     - a neighbour band with no search and lock 4.0 us after the start, then a full search again
+   * - Bank jump out of the pump's reach, with and without auto recalibration
+     - with it a new search and lock on the new nearest band, without it cal_fail after the
+       timeout and the band kept
+   * - 8 MHz of error after lock with the loop open
+     - lock falls only after the summed offset passes 4 counts, more than 2 us after the error
+
+The reset test (tb/pll_ctrl_reset_tb.sv) asserts reset with every clock stopped, runs the clocks
+in reset, releases it, reads every address over 8 us, and asserts reset again between clock edges.
+It tests each output on its own at every step, and unknown_outputs counts the outputs that were
+unknown or floating at any step.
+
+Results
+-------
+
+These figures come from the logic bench in Icarus 13.0, and the same run in Icarus 12.0 gave the
+same figures. The band frequencies and gain were a stand-in for the model's parameters (band 0 at
+6.600 GHz down to band 15 at 6.225 GHz in 25 MHz steps, 170 MHz/V, preset at 0.576 V,
+settle_tau_s of 50 ns and acquisition_s of 1.5 us), because model.logic_params had not landed
+when the run was made. Rerun the bench to get the figures with the model's own parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failures
+     - 0
+   * - cases_run
+     - 24
+   * - unknown_outputs
+     - 0
+   * - Lock after reset release, every case that locks
+     - 10.015 us
+   * - Lock fall after the last clk edge, reference stopped
+     - 85.1 ns
+   * - fb count of the lock windows, count-201 case
+     - 199 to 201
+
+The planted fault tests/faults/pll_ctrl_exact_count.patch makes the lock test demand exactly 200.
+Applied to a copy, it failed the count-201 case and the band override case, and the bench printed
+``failures = 2``.
+
+rtl/pll_ctrl.sv synthesises with Yosys (``read_slang``, then ``synth -top pll_ctrl``) into 170
+flip-flops with asynchronous reset and no latch, and ``check`` reports no problem. Placement,
+routing and timing are left to the flow.
