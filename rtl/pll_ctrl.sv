@@ -57,7 +57,7 @@ module pll_ctrl (
     return value < 0 ? -value : value;
   endfunction
 
-  // reset synchronizers, asserted at once and released on the domain's clock
+  // synchronize the reset release
   logic [1:0] clk_reset_pipe;
   logic [1:0] fb_reset_pipe;
   logic clk_rst_n;
@@ -74,7 +74,7 @@ module pll_ctrl (
   assign clk_rst_n = clk_reset_pipe[1];
   assign fb_rst_n = fb_reset_pipe[1];
 
-  // fb cycle count in Gray code
+  // count fb cycles in Gray code
   logic [2:0] fb_binary;
   logic [2:0] fb_gray;
 
@@ -131,7 +131,7 @@ module pll_ctrl (
       end
     end
 
-  // input synchronizers
+  // synchronize the inputs
   logic [3:0] phase_meta, phase_sync;
   logic [2:0] gray_meta, gray_sync;
   logic [1:0] tune_meta, tune_sync;
@@ -160,7 +160,7 @@ module pll_ctrl (
       missing_seen <= missing_sync;
     end
 
-  // steps between successive samples
+  // take the steps between samples
   // The state moves 16 steps a clk cycle at 6.4 GHz, so the wrapped difference of the indices,
   // read as a signed 3-bit number, is the step beyond that.
   logic [3:0] phase_last;
@@ -188,7 +188,7 @@ module pll_ctrl (
       sample_bad <= !(index_now[3] && index_last[3]);
     end
 
-  // frequency window
+  // sum a window
   logic start_request;
   logic ref_event;
   logic restart;
@@ -230,7 +230,7 @@ module pll_ctrl (
       end
     end
 
-  // window verdicts
+  // judge the window
   state_t state;
   logic signed [11:0] drift;
   logic signed [11:0] drift_next;
@@ -312,7 +312,7 @@ module pll_ctrl (
 
   assign search_mask = 4'b1000 >> search_step;
 
-  // nearer of the candidate and its neighbour, and whether the target lies beyond an end band
+  // pick the nearer band and test the end bands
   always_comb begin
     if (magnitude(window_offset) < magnitude(candidate_offset)) begin
       final_band = band;
@@ -364,7 +364,7 @@ module pll_ctrl (
     end else begin
       en <= 1'b1;
 
-      // clear sticky status on a write of one
+      // clear sticky bits written with one
       if (reg_write && reg_addr == ADDR_STATUS) begin
         if (reg_wdata[1]) lost_lock <= 1'b0;
         if (reg_wdata[2]) ref_lost <= 1'b0;
@@ -374,7 +374,7 @@ module pll_ctrl (
       if (since_release != 10'h3ff) since_release <= since_release + 10'd1;
 
       if (restart) begin
-        // restart from the start-up wait, on a start write or while the reference is missing
+        // restart on a start write or a missing reference
         if (ref_event) begin
           ref_lost <= 1'b1;
           if (lock_state) lost_lock <= 1'b1;
@@ -493,7 +493,7 @@ module pll_ctrl (
       end
     end
 
-  // lock falls at once when the watchdog fires, without waiting for clk
+  // drop lock at once when the watchdog fires
   assign lock = lock_state && !ref_missing;
 
 endmodule

@@ -43,7 +43,8 @@ module pll_ctrl_reset_tb;
 
   assign fb = phase[3];
 
-  // Test each port on its own, because Icarus 13 reports every concatenation as unknown.
+  // Test each port on its own by a reduction, because $isunknown in Icarus 13 reports any
+  // concatenation as unknown.
   task automatic check_outputs();
     checks++;
     if ((^band) === 1'bx) unknown[0] = 1'b1;

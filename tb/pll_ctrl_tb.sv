@@ -613,7 +613,7 @@ module pll_ctrl_tb;
     end_case("band override");
   endtask
 
-  // A jump of the bank that the pump can't follow, as after a large temperature step.
+  // bank jump beyond the pump's reach
   function automatic real unreachable_jump_hz();
     return (param_preset_v - model.PUMP_MIN_V) * param_gain_hz_per_v + 4.0 * mean_step_hz();
   endfunction
@@ -683,7 +683,8 @@ module pll_ctrl_tb;
     $fatal(1);
   end
 
-  // drive reset only after every process waits for its edge, as a declaration value makes no event
+  // Drive reset low after 1 ns, because a value given at the declaration makes no event and no
+  // flip-flop would see the reset.
   initial begin
     #1;
     load_parameters();
