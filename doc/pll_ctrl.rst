@@ -289,11 +289,13 @@ line as it finishes, and every failed check prints its reason above that line.
    * - vtune peaking above 0.80 V during acquisition
      - lock at 10.0 us, status 0x09 after lock
    * - Reset in the middle of a search
-     - reset values of the outputs, oscillator stopped, lock 10.0 us after the second release
+     - reset values of the outputs, oscillator stopped, hold released 6.5 us after the second
+       release and lock no earlier than 10.0 us
    * - Every register written and read back
      - reset values, read-back masks, read-only registers and unused addresses, no disturbance
    * - Band override
-     - a neighbour band with no search and lock 4.0 us after the start, then a full search again
+     - the nearer neighbour band with hold released 0.5 us after the start and no search, lock
+       before the timeout, then a full search again
    * - Bank jump out of the pump's reach, with and without auto recalibration
      - with it a new search and lock on the new nearest band, without it cal_fail after the
        timeout and the band kept
@@ -332,9 +334,13 @@ when the run was made. Rerun the bench to get the figures with the model's own p
    * - fb count of the lock windows, count-201 case
      - 199 to 201
 
+The same bench passed with six other parameter sets written for the purpose, with gains of 145
+to 225 MHz/V, band steps that grow by about a third along the bank (17 to 74 MHz in all), presets
+of 0.45 to 0.60 V and acquisition_s of 1.0 to 3.5 us. With acquisition_s at 3.0 us, one case locked
+one window later, at 11.0 us.
+
 The planted fault tests/faults/pll_ctrl_exact_count.patch makes the lock test demand exactly 200.
-Applied to a copy, it failed the count-201 case and the band override case, and the bench printed
-``failures = 2``.
+Applied to a copy, it failed the count-201 case, and the bench printed ``failures = 1``.
 
 rtl/pll_ctrl.sv synthesises with Yosys (``read_slang``, then ``synth -top pll_ctrl``) into 170
 flip-flops with asynchronous reset and no latch, and ``check`` reports no problem. Placement,

@@ -144,6 +144,8 @@ module analog_model (
       phase_locked = 1'b0;
     end else begin
       // start the acquisition so that the error reaches one count after acquisition_s
+      // Take the error from the new band's settled frequency, because hold is released in the
+      // cycle that sets the last band.
       if (hold_seen && instant_lock) begin
         hold_seen = 1'b0;
         release_ns = $realtime;
@@ -152,7 +154,7 @@ module analog_model (
       end else if (hold_seen) begin
         hold_seen = 1'b0;
         release_ns = $realtime;
-        error_hz = bank_hz + gain_hz_per_v * (loop_v - preset_v) - RATIO * 200e6;
+        error_hz = band_hz[band] + drift_hz + gain_hz_per_v * (loop_v - preset_v) - RATIO * 200e6;
         if (error_hz < 0.0) error_hz = -error_hz;
         if (error_hz > COUNT_HZ * 2.72) loop_tau_ns = acquisition_s * 1e9 / $ln(error_hz / COUNT_HZ);
         else loop_tau_ns = acquisition_s * 1e9;

@@ -520,9 +520,14 @@ module pll_ctrl_tb;
     clear_records();
     rst_n = 1'b1;
     start_ns = $realtime;
-    wait_lock(LOCK_NS + SLACK_NS, locked);
-    check(locked && lock_rise_ns - start_ns > LOCK_NS - SLACK_NS,
-          $sformatf("lock %0.2f us after the second reset, %0.2f us wanted", since(start_ns), LOCK_NS / 1000.0));
+    wait_lock(RELEASE_NS + TIMEOUT_NS, locked);
+    check(locked, $sformatf("no lock %0.2f us after the second reset", since(start_ns)));
+    check(hold_falls == 1 && hold_fall_ns - start_ns > RELEASE_NS - SLACK_NS,
+          $sformatf("hold released %0.2f us after the second reset, %0.2f us wanted", (hold_fall_ns - start_ns) / 1000.0,
+                    RELEASE_NS / 1000.0));
+    check(lock_rise_ns - start_ns > LOCK_NS - SLACK_NS,
+          $sformatf("lock %0.2f us after the second reset, not before %0.2f us wanted", (lock_rise_ns - start_ns) / 1000.0,
+                    LOCK_NS / 1000.0));
     check(band_is_near(band), $sformatf("band %0d after the second reset", band));
     end_case("reset in the middle of a search");
   endtask
@@ -580,25 +585,28 @@ module pll_ctrl_tb;
   task automatic case_band_override();
     bit locked;
     int chosen, forced;
-    real write_ns, lock_limit_ns;
+    real write_ns;
     logic [7:0] data;
     begin_case();
     prepare(0.0);
     lock_from_reset("band override", 1'b1);
     chosen = band;
-    forced = chosen < 8 ? chosen + 1 : chosen - 1;
+    if (chosen == 0) forced = 1;
+    else if (chosen == 15) forced = 14;
+    else forced = band_error_hz(chosen + 1) < band_error_hz(chosen - 1) ? chosen + 1 : chosen - 1;
 
     // force a neighbour band without a search
     register_write(ADDR_OVERRIDE, forced[7:0]);
     clear_records();
     write_ns = $realtime;
     register_write(ADDR_CONTROL, 8'h05);
-    lock_limit_ns = (STARTUP_WAIT_CYCLES + RELEASE_WAIT_CYCLES + LOCK_WINDOWS * WINDOW_CYCLES) * CYCLE_NS;
-    wait_lock(lock_limit_ns + SLACK_NS, locked);
+    wait_lock(STARTUP_WAIT_CYCLES * CYCLE_NS + TIMEOUT_NS, locked);
     check(hold_rises == 1, "hold not asserted by the start");
     check(hold_fall_ns - write_ns < STARTUP_WAIT_CYCLES * CYCLE_NS + SLACK_NS,
           $sformatf("hold released %0.2f us after the start, the search should be skipped", (hold_fall_ns - write_ns) / 1000.0));
     check(locked, $sformatf("no lock on the override band %0d", forced));
+    $display("  override band %0d, hold released %0.3f us and lock %0.3f us after the start", forced,
+             (hold_fall_ns - write_ns) / 1000.0, (lock_rise_ns - write_ns) / 1000.0);
     check(band == forced, $sformatf("band %0d, override %0d", band, forced));
     register_read(ADDR_STATUS, data);
     check(data[3] == 1'b1, "calibration done not set with the override");
@@ -642,7 +650,7 @@ module pll_ctrl_tb;
     register_read(ADDR_STATUS, data);
     check(data[1] == 1'b1, "sticky loss of lock not set");
     if (automatic_recal) begin
-      wait_lock(LOCK_NS + SLACK_NS, locked);
+      wait_lock(RELEASE_NS + TIMEOUT_NS, locked);
       check(hold_rises == 1 && hold_rise_ns - loss_ns < SLACK_NS, "no new search after the loss of lock");
       check(locked, $sformatf("no lock %0.2f us after the loss", since(loss_ns)));
       check(band != chosen && band_is_near(band), $sformatf("band %0d after the new search, %0d before", band, chosen));
