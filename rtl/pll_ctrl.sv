@@ -314,14 +314,10 @@ module pll_ctrl (
 
   // pick the nearer band and test the end bands
   always_comb begin
-    if (magnitude(window_offset) < magnitude(candidate_offset)) begin
-      final_band = band;
-      final_offset = window_offset;
-    end else begin
+    if (search_step == 3'd4 && magnitude(candidate_offset) <= magnitude(window_offset)) begin
       final_band = candidate_band;
       final_offset = candidate_offset;
-    end
-    if (search_step != 3'd4) begin
+    end else begin
       final_band = band;
       final_offset = window_offset;
     end
