@@ -28,10 +28,10 @@ package pll_ctrl_pkg;
   localparam logic [3:0] PRESET_BAND = 4'd8;
 
   // register addresses
-  localparam logic [3:0] ADDR_CONTROL = 4'h0;
-  localparam logic [3:0] ADDR_OVERRIDE = 4'h1;
-  localparam logic [3:0] ADDR_STATUS = 4'h2;
-  localparam logic [3:0] ADDR_BAND = 4'h3;
-  localparam logic [3:0] ADDR_OFFSET = 4'h4;
+  localparam logic [3:0] ADDR_CONTROL = 4'd0;
+  localparam logic [3:0] ADDR_OVERRIDE = 4'd1;
+  localparam logic [3:0] ADDR_STATUS = 4'd2;
+  localparam logic [3:0] ADDR_BAND = 4'd3;
+  localparam logic [3:0] ADDR_OFFSET = 4'd4;
 
 endpackage
