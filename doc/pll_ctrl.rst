@@ -115,8 +115,8 @@ cal_fail is asserted and hold stays high when any of these happens during the se
 * the search ends on band 0 with an offset below -4 counts, or on band 15 with an offset above 4
   counts (EDGE_OFFSET_LIMIT), so that the target lies beyond the bank
 
-The end-band limit of 4 counts is about half the 25 MHz band step and one count of error, which a
-search inside the bank never leaves.
+The end-band limit of 4 counts is about half of a 25 MHz band step plus one count of measurement
+error, the most that a search ending inside the bank leaves with that step.
 
 Lock
 ----
