@@ -3,6 +3,10 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 export MPLBACKEND := Agg
+
+# one BLAS thread a process, since signoff runs the benches side by side
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
 CORNER ?= typical
 RUNS := build/signoff
 
