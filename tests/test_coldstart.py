@@ -122,3 +122,10 @@ def test_negative_step_fails():
     print("coldstart: a band step of no size fails")
     with pytest.raises(coldstart.ColdStartError):
         coldstart.calibration_residue(0.0, 25e6)
+
+
+def test_project_package_holds_every_constant():
+    print("coldstart: rtl/pll_ctrl_pkg.sv gives every constant the model reads")
+    sequence = coldstart.Sequence.from_constants(coldstart.read_constants())
+    assert sequence.window_s == pytest.approx(1e-6)
+    assert sequence.lock_windows >= 1
