@@ -18,9 +18,9 @@ CARRIER_SPAN = 0.02
 BIAS_DEVICES = re.compile(r"^[a-z]\.(xbias\.|x(vco|pump)_diode\.|"
                           r"xcore\.x(diode|boost_\w+|tail_diode|tail|source|replica|rtop|rbottom)\.)")
 
-# gate transitions from each pin to the detector or the clock tree
-EDGES = {"reference": 7, "feedback": 12, "output": 4}
-NODE_CAPACITANCE = 20e-15
+# gate transitions from each pin to the detector or the clock tree, and their node estimate
+EDGES = {"reference": 4 + 3, "feedback": 3 + 6 + 4 + 3, "output": 4}
+NODE_CAPACITANCE = 10e-15
 EXCESS_NOISE = 2.0
 
 
@@ -363,18 +363,19 @@ def split(devices, by_device):
 def sources(corner, fit, kickset, band=None):
     """Noise of every source at the corner, from .noise runs of the blocks at the lock point.
 
-    fit is the block runs' dict (lock voltage, static tuning, fb rise time), band the band in lock
+    fit is the block runs' dict (vlock, gain at the lock point, rise of fb), band the band in lock
     where fit holds none, and kickset the kick run whose tank entry gives the phase sensitivity."""
     start = processor_seconds()
     band = fit.get("band", band)
-    if band is None:
-        raise NoiseError("no band given for the noise runs")
+    missing = [name for name in ("vlock", "gain", "rise") if name not in fit] + (["band"] if band is None else [])
+    if missing:
+        raise NoiseError("the block runs give no " + ", ".join(missing))
     if "tank" not in kickset.ppv:
         raise NoiseError("the kick run has no tank entry")
     isf = kickset.ppv["tank"]
     carrier = float(kickset.frequency)
     volts = float(fit["vlock"])
-    gain = float(fit["static"][1])
+    gain = float(fit["gain"])
 
     # sample the tank over the cycle
     data = blocks.oscillator_run(corner, "noise_cycle", band, f"vtune_drive vtune 0 {volts:.6f}", 14e-9, "1p")

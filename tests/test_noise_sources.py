@@ -176,3 +176,16 @@ def test_sources_interpolate_on_log_scales():
     grid = np.logspace(3, 9, 61)
     sources = noise.NoiseSources(grid, {"oscillator": {"vco": 1.0 / grid ** 2}}, 1.6e-20)
     assert sources.psd("oscillator", "vco", np.array([3.3e5]))[0] == pytest.approx(1 / 3.3e5 ** 2, rel=1e-9)
+
+
+def test_sources_refuse_block_runs_without_what_they_need():
+    print("noise sources: block runs with no fb rise time, and a kick run with no tank")
+
+    class Kicks:
+        ppv = {"vtune": None}
+        frequency = 6.4e9
+
+    with pytest.raises(noise.NoiseError, match="rise"):
+        noise.sources(None, dict(band=8, vlock=0.6, gain=170e6), Kicks)
+    with pytest.raises(noise.NoiseError, match="tank"):
+        noise.sources(None, dict(band=8, vlock=0.6, gain=170e6, rise=30e-12), Kicks)
