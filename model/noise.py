@@ -82,7 +82,7 @@ def plot(loop, sources, path):
     figure, axes = pyplot.subplots(figsize=(6, 4), dpi=80)
     for name, spectrum in spectra.items():
         axes.semilogx(frequency, level(spectrum), label=f"{name} {shares[name]:.3f} ps")
-    axes.semilogx(frequency, level(sum(spectra.values())), "k", linewidth=2, label=f"total {total:.3f} ps")
+    axes.semilogx(frequency, level(sum(spectra.values())), "k--", linewidth=1.5, label=f"total {total:.3f} ps")
     axes.set_xlabel("offset from 6.4 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Phase noise at {sources.corner or 'an unnamed corner'}, estimated from .noise and kick "
