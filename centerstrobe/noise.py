@@ -422,8 +422,10 @@ def sources(corner, fit, kickset, band=None):
                     "output": np.full(OFFSETS.shape, output_phase)},
         "bias": {"vco": bias_phase, "pump": loglog(pump_frequency, pump_bias, OFFSETS)},
     }
+    at_megahertz = float(10 * np.log10(np.interp(1e6, OFFSETS, oscillator_phase + bias_phase) / 2))
+    blocks.progress(f"noise: {edge * 1e15:.0f} fs rms an edge by estimate, free-running oscillator "
+                    f"{at_megahertz:.1f} dBc/Hz at 1 MHz")
     figures = dict(overlap_ps=on_time * 1e12, edge_jitter_fs=edge * 1e15, tail_mhz_per_ma=sensitivity / 1e9,
-                   vco_phase_noise_1mhz_dbc=float(10 * np.log10(np.interp(1e6, OFFSETS, oscillator_phase + bias_phase)
-                                                                  / 2)))
+                   vco_phase_noise_1mhz_dbc=at_megahertz)
     return NoiseSources(OFFSETS.copy(), spectra, 4 * BOLTZMANN * (corner.temp + 273.15), corner.name, figures,
                         processor_seconds() - start)
