@@ -1,5 +1,6 @@
 """Block runs at one corner, shared by the loop and model benches"""
 
+import os
 import re
 import time
 
@@ -20,16 +21,26 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def processor_seconds():
+    """CPU time of this process and of every simulator run that it has waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 class Stopwatch:
-    """Prints each step's run time as a progress line."""
+    """Prints each step's run time as a progress line, and keeps the CPU time since it started."""
 
     def __init__(self):
         self.start = time.monotonic()
+        self.first = processor_seconds()
 
     def lap(self, what):
         now = time.monotonic()
         progress(f"{what} took {now - self.start:.0f} s")
         self.start = now
+
+    def cpu(self):
+        return processor_seconds() - self.first
 
 
 def oscillator_run(corner, name, band, tune, stop, step, extra="", saves=("v(tank_p)", "v(tank_n)")):
@@ -231,6 +242,6 @@ def block_runs(corner, clock):
     figure("pump_current_ua", (up + down) / 2 * 1e6)
     return band, dict(vlock=vlock, static=lock.taylor(curve, vlock - preset), pushing=pushing, ppv=found,
                       latency=latency, cin=capacitance, rise=rise, reference_delay=reference_delay,
-                      pump_current=(up + down) / 2, tank=tank)
+                      pump_current=(up + down) / 2, tank=tank, gain=gain, direct=direct)
 
 

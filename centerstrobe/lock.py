@@ -36,6 +36,17 @@ def top_instances(path=TOP, ground="0"):
     return "\n".join(instances)
 
 
+def free_preset(instances, net="preset_hold"):
+    """Instance lines with the preset's hold pin moved to a net of its own, tied low."""
+    lines = instances.splitlines()
+    found = [k for k, line in enumerate(lines) if line.split()[:2] == ["xpreset", "hold"]]
+    if len(found) != 1:
+        raise LockError("the instances hold no single xpreset with hold as its first pin")
+    words = lines[found[0]].split()
+    lines[found[0]] = " ".join([words[0], net, *words[2:]])
+    return "\n".join(lines + [f"v{net} {net} 0 0"])
+
+
 def reference_pwl(rising, high, rise, width):
     """PWL points of a square wave with linear edges whose rising edges cross half-way at the given times."""
     rising = np.asarray(rising, dtype=float)
@@ -155,3 +166,52 @@ def step_capacitance(time, current, step_time, step, before, after):
     if early.sum() < 2 or late.sum() < 2:
         raise LockError("the step's averaging windows lie outside the run")
     return float(-(np.mean(charge[late]) - np.mean(charge[early])) / step)
+
+
+def finite(values, least, what):
+    """values as a one-dimensional array of at least least finite numbers, or LockError."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least or not np.all(np.isfinite(values)):
+        raise LockError(f"{what} must be at least {least} finite numbers")
+    return values
+
+
+def drift(offsets):
+    """Slope of a straight line through offsets taken once a reference cycle, in seconds a cycle."""
+    offsets = finite(offsets, 3, "the offsets before the step")
+    return float(np.polyfit(np.arange(offsets.size), offsets, 1)[0])
+
+
+def step_change(before, after):
+    """Change of the (fb - ref) offset at each edge from the first delayed one, with the trend taken off.
+
+    A straight line through the offsets before the step is carried on over the edges after it
+    and subtracted, so that a drift that began before the step does not count as response."""
+    before = finite(before, 3, "the offsets before the step")
+    after = finite(after, 1, "the offsets after the step")
+    slope, start = np.polyfit(np.arange(before.size), before, 1)
+    carried = start + slope * np.arange(before.size, before.size + after.size)
+    return after - carried
+
+
+def step_agreement(before, after, predicted, step):
+    """Largest difference of the measured and predicted offset change after a reference step, in % of the step."""
+    change = step_change(before, after)
+    predicted = finite(predicted, 1, "the predicted response")
+    if predicted.size != change.size:
+        raise LockError(f"{change.size} measured edges against {predicted.size} predicted")
+    if not np.isfinite(step) or step == 0:
+        raise LockError("the agreement needs a nonzero step")
+    return float(100 * np.max(np.abs(change - predicted)) / abs(step))
+
+
+def crossing_voltage(volts, frequencies, target=TARGET):
+    """Tune voltage at which the straight line through two (volts, frequency) points meets target."""
+    volts = finite(volts, 2, "the tune voltages")
+    frequencies = finite(frequencies, 2, "the frequencies")
+    if volts.size != 2 or frequencies.size != 2:
+        raise LockError("the lock voltage is read from exactly two points")
+    if volts[0] == volts[1] or frequencies[0] == frequencies[1]:
+        raise LockError("two points at one voltage or one frequency give no slope")
+    slope = (frequencies[1] - frequencies[0]) / (volts[1] - volts[0])
+    return float(volts[0] + (target - frequencies[0]) / slope), float(slope)

@@ -184,3 +184,90 @@ def test_step_capacitance_ignores_ripple():
                                  (2.0e-9, 3.5e-9)) == pytest.approx(-150e-15, rel=0.01)
     with pytest.raises(lock.LockError):
         lock.step_capacitance(time, ripple, 19e-9, 0.02, (0.5e-9, 2.0e-9), (2.0e-9, 3.5e-9))
+
+
+def settling_response(step, cycles=10):
+    """A made-up response that starts at -step and recovers by a tenth of what is left each cycle."""
+    return -step * 0.9 ** np.arange(cycles)
+
+
+def test_drift_of_a_straight_line():
+    print("lock: drift of offsets that grow by 0.15 ps a cycle")
+    offsets = 3e-12 + 0.15e-12 * np.arange(6)
+    assert lock.drift(offsets) == pytest.approx(0.15e-12, rel=1e-9)
+    assert lock.drift(offsets[::-1]) == pytest.approx(-0.15e-12, rel=1e-9)
+    with pytest.raises(lock.LockError):
+        lock.drift(offsets[:2])
+    with pytest.raises(lock.LockError):
+        lock.drift([1e-12, np.nan, 2e-12])
+
+
+def test_step_agreement_known_answer():
+    print("lock: agreement with a 1 ps miss at one edge of a 20 ps step, on a drifting trend")
+    step = 20e-12
+    before = 4e-12 + 0.1e-12 * np.arange(6)
+    predicted = settling_response(step)
+    trend = 4e-12 + 0.1e-12 * np.arange(6, 16)
+    after = trend + predicted
+    after[3] += 1e-12
+    assert lock.step_change(before, after) == pytest.approx(predicted + np.eye(10)[3] * 1e-12, abs=1e-18)
+    assert lock.step_agreement(before, after, predicted, step) == pytest.approx(5.0, rel=1e-6)
+    after[7] -= 2e-12
+    assert lock.step_agreement(before, after, predicted, step) == pytest.approx(10.0, rel=1e-6)
+
+
+def test_step_agreement_catches_scale_and_sign():
+    print("lock: a response twice the model's, and a step of the other sign")
+    step = 20e-12
+    before = np.full(6, 4e-12)
+    predicted = settling_response(step)
+    doubled = 4e-12 + 2 * predicted
+    assert lock.step_agreement(before, doubled, predicted, step) == pytest.approx(100.0, rel=1e-6)
+    swapped = 4e-12 - predicted
+    assert lock.step_agreement(before, swapped, predicted, step) == pytest.approx(200.0, rel=1e-6)
+    assert lock.step_agreement(before, 4e-12 + predicted, predicted, -step) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_agreement_missing_input_fails():
+    print("lock: agreement with too few, unequal, garbled or zero inputs")
+    step = 20e-12
+    before = np.zeros(6)
+    predicted = settling_response(step)
+    with pytest.raises(lock.LockError):
+        lock.step_agreement(before[:2], predicted, predicted, step)
+    with pytest.raises(lock.LockError):
+        lock.step_agreement(before, predicted[:9], predicted, step)
+    with pytest.raises(lock.LockError):
+        lock.step_agreement(before, predicted, [], step)
+    with pytest.raises(lock.LockError):
+        lock.step_agreement(before, np.where(np.arange(10) == 4, np.nan, predicted), predicted, step)
+    with pytest.raises(lock.LockError):
+        lock.step_agreement(before, predicted, predicted, 0.0)
+
+
+def test_crossing_voltage_from_either_side():
+    print("lock: lock voltage between and beyond two measured points")
+    volts, slope = lock.crossing_voltage([0.60, 0.64], [lock.TARGET - 4e6, lock.TARGET + 2e6])
+    assert volts == pytest.approx(0.6266667, abs=1e-6) and slope == pytest.approx(150e6)
+    volts, _ = lock.crossing_voltage([0.64, 0.60], [lock.TARGET + 2e6, lock.TARGET - 4e6])
+    assert volts == pytest.approx(0.6266667, abs=1e-6)
+    volts, slope = lock.crossing_voltage([0.60, 0.62], [lock.TARGET + 6e6, lock.TARGET + 3e6])
+    assert volts == pytest.approx(0.64, abs=1e-9) and slope == pytest.approx(-150e6)
+    with pytest.raises(lock.LockError):
+        lock.crossing_voltage([0.6, 0.6], [lock.TARGET, lock.TARGET + 1e6])
+    with pytest.raises(lock.LockError):
+        lock.crossing_voltage([0.6], [lock.TARGET])
+
+
+def test_free_preset_moves_only_the_preset_hold(tmp_path):
+    print("lock: preset hold on a net of its own")
+    body = "\n".join(f"x{k} a{k} b vss cell{k}" for k in range(9)) + "\nxpreset hold vctl vdd vss vtune_preset"
+    body += "\nxpfd ref fb hold up upb dn dnb vdd vss pfd"
+    top = tmp_path / "top.sp"
+    top.write_text(f"* Top\n.subckt pll_analog a b vss\n{body}\n.ends pll_analog\n")
+    lines = lock.free_preset(lock.top_instances(top)).splitlines()
+    assert "xpreset preset_hold vctl vdd 0 vtune_preset" in lines
+    assert "xpfd ref fb hold up upb dn dnb vdd 0 pfd" in lines
+    assert lines[-1] == "vpreset_hold preset_hold 0 0"
+    with pytest.raises(lock.LockError):
+        lock.free_preset("x0 a b cell0\nxpfd ref fb hold up upb dn dnb vdd 0 pfd")
