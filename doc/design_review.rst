@@ -3,9 +3,11 @@ Design review findings
 
 The plan was reviewed before design work began, by working concrete cases through it and
 recomputing its budgets. No circuit was simulated for the review. A second reading of the plan
-later added the cases R1 to R4. This table keeps each finding with its fix and the run that
-covers it. Where no run covers a finding yet, the last column says so, and the item stands on the
-pending list (signoff/pending).
+later added the cases R1 to R4. After the first loop closed, its results were reviewed (L1 to
+L8), and the changed plan was reviewed once more by reading and by the loop's linear equations
+(E to I). This table keeps each finding with its fix and the run that covers it. Where no run
+covers a finding yet, the last column says so, and the item stands on the pending list
+(signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -24,16 +26,18 @@ pending list (signoff/pending).
      - div8 is a self-correcting Johnson counter with gated feedback into one stage, cleared while
        en is low.
      - Row divider_recovery (bench divider, worst illegal state, every corner) and the planted fault
-       div8_no_correction, which removes the correction and must fail that row. The logic-bench case
-       with an illegal phase code does not exist yet (the logic is not built).
+       div8_no_correction, which removes the correction and must fail that row. The logic bench
+       holds an illegal phase code for 2 us.
    * - 2
      - The 100 MHz sampler sees the Johnson state wrap twice between samples, so a window sum never
        reaches the planned count, and a stopped or half-rate divider reads as exactly on target.
      - Critical
      - The signed wrapped step is summed as an offset in 4 MHz counts, and a Gray count of fb
        cycles from an fb-clocked part of the logic removes the aliasing. A window outside the bands'
-       span and a missing lock 4 us after hold is released assert cal_fail.
-     - Not yet covered: the logic and its bench are not built.
+       span and a missing lock 6 us after hold is released assert cal_fail.
+     - Bench logic (rows logic_bench, logic_cases): cases with the phase frozen from the start and
+       after lock, a half-rate divider during the search and after lock, and band tables that put
+       the target 4, 60 and 450 MHz from the preset of both signs.
    * - 3
      - A PFD of the kit's flip-flops overlaps up and dn for 0.75 to 0.85 ns at slow, which with
        pump mismatch and path mismatch gives 47 to 52 ps of static phase error against 40 ps.
@@ -41,23 +45,24 @@ pending list (signoff/pending).
      - Custom fast-reset flip-flops with an overlap under 0.35 ns at slow, equal last stages and
        loads on ref and fb, and pump mirrors sized for 3% mismatch. The static error is budgeted
        at 26 ps.
-     - Row static_phase_error (bench pump, 20 samples at slow) does not exist yet. The overlap and
-       mismatch figures of the first-cut pfd and cp come from hand runs recorded in the datasheet.
+     - Row static_phase_error (bench pump, 20 mismatch samples at slow), with the overlap width and
+       a dead-zone sweep at fast printed by the same bench.
    * - 4
      - A preset switch leaking 1 nA at 125 C adds 50 ps of static offset at 100 uA of pump current
        and 71 ps at 70 uA, before the pump's off state and the varactor are counted.
-     - Major
-     - One leakage budget of 0.1 nA at 125 C for the whole vctl node, and a T-switch preset whose
-       middle node a follower holds at vctl.
-     - Not yet covered by a bench: the pump bench that prints the net DC current on vctl is not
-       built. The first-cut leakage figure comes from a hand run recorded in the datasheet.
+     - Wrong
+     - The arithmetic was off by a factor of 1000. Leakage costs the leakage over the pump current
+       times the reference period, so 1 nA at 100 uA gives 0.05 ps, not 50 ps. The whole vctl node
+       may leak 20 nA at 125 C (1 ps). The T-switch preset is kept, since it costs nothing.
+     - Bench pump prints the net DC current on vctl at 0.30 and 0.85 V.
    * - 5
      - At the fast corner, with low pump current, low rppd and cmim values and a 12 pF C1, the phase
        margin falls to about 53 deg against 55 deg.
      - Major
      - C1 of 16 pF (zero at 0.41 MHz), 1 ns of loop delay in the model and a bias core in moderate
-       or weak inversion.
-     - Row phase_margin (bench model) does not exist yet.
+       or weak inversion. Finding G later moved the zero again.
+     - Row phase_margin (bench model, every corner), and the planted fault loop_filter_one_plate,
+       which builds C1 from one plate and must fail that row.
    * - 6
      - With the capacitor steps centred on the middle code and a large fixed cmim share, the lowest
        band misses 6.24 GHz at the fast corner.
@@ -69,14 +74,16 @@ pending list (signoff/pending).
        vctl to ground.
      - Major
      - A reference watchdog clocked by fb clears lock and sets a sticky reference-lost bit.
-     - Not yet covered: the logic and its bench are not built.
+     - Bench logic: the reference stops while locked, lock falls within 100 ns, and the sequence
+       restarts cleanly when the reference returns.
    * - 8
      - After a search the lock point can sit only 9 to 15 MHz from a window edge, and the varactor's
        flat-band shift over temperature can move it out of the window.
      - Major
      - Varactor bias from a replica device, tune_monitor flags a lock point near an edge, and loss of
        lock starts a new search when auto recalibration is on.
-     - Stretch row calibration_hold (bench model) does not exist yet.
+     - Stretch row calibration_hold (bench model). The logic bench holds a temperature drift that
+       moves vtune to a window edge after lock.
    * - 9
      - The whole loop on transistors takes about 70 minutes a corner, beyond the 30-minute aim.
      - Major
@@ -87,34 +94,120 @@ pending list (signoff/pending).
    * - 10
      - The settling run needs time: from 31.5 MHz off, 1.2 us leaves 45 ps in the last 20 cycles.
      - Minor
-     - The settling run starts at the expected lock voltage and lasts at least 2 us.
-     - Bench loop.
+     - The settling run lasts at least 2 us. Since finding L2 it starts from the preset level and
+       runs until the phase error has settled.
+     - Bench loop (rows lock_typical, lock_every_corner).
    * - R1
      - In lock, the fb count is sampled close to the moment that it changes, so a settled loop can
        read 201 in a lock window, miss the lock timeout and assert cal_fail on a locked PLL.
      - Major
      - The lock windows accept an fb count of 200 plus or minus 1, because a stopped or half-rate
        divider is off by 100 or more and the Johnson offset gives the fine accuracy.
-     - Not yet covered: the rule is in the logic's description, and the logic is not built.
+     - Bench logic: a lock window with an fb count of 201 must still lock. The planted fault
+       pll_ctrl_exact_count demands exactly 200 and must fail row logic_bench.
    * - R2
      - When the oscillator or a TSPC stage stops in lock, every wrapped step reads zero, the drift
        never passes 4 counts, and lock stays high with no clock.
      - Major
      - In lock, a window whose fb count differs from 200 by more than 1 also clears lock and sets the
-       sticky loss-of-lock bit. The logic bench gets stopped and half-rate divider cases.
-     - Not yet covered: the rule is in the logic's description, and the logic is not built.
+       sticky loss-of-lock bit.
+     - Bench logic: the divider stopped after lock, and at half rate during the search and after
+       lock.
    * - R3
      - No run starts the bias and the oscillator from en, yet the sequencer waits a fixed 0.5 us
        and the cold-start figure assumes that they start.
      - Major
      - Bench startup simulates bias and the oscillator on transistors from discharged nodes with en
        rising, at every corner, and holds the start time to 0.5 us.
-     - Row startup_time (bench startup, every corner). Feeding the start time into lock_time waits
-       for the model.
+     - Row startup_time (bench startup, every corner). The model bench runs the same start at its
+       corner and lock_time adds the longer of the start and the 0.5 us wait.
    * - R4
      - The drawn capacitor bank would never return to the oscillator and loop benches, so a layout
        with 25 fF more than estimated could lose 6.56 GHz at slow while the schematic rows pass.
      - Major
      - Once capbank is drawn, its extracted netlist replaces the schematic in the vco, ripple, model
        and loop benches, and those figures are labelled as extracted.
-     - Not yet covered: capbank is not drawn.
+     - Not yet covered: capbank is not drawn (pending item capbank-layout). See also finding I.
+   * - L1
+     - The first-cut core pushes by -377 to -556 MHz/V (static, three corners), so 10 mV of 50 MHz
+       ripple on vdd_vco gives about -27 dBc against -40 dBc. The loop cannot help at 50 MHz.
+     - Critical
+     - vco_core is redesigned for supply rejection, after the pushing is split into its paths
+       (tail current, amplitude, varactor bias) in the oscillator bench.
+     - Rows supply_spur_bench, supply_spur_model and supply_spur_agreement (bench ripple, every
+       corner), which also prints the pushing of each path.
+   * - L2
+     - The settling run started with C1 and vtune at the lock voltage, so it showed phase
+       acquisition only.
+     - Major
+     - The settling run starts from vtune_preset's own level with hold released at the start, from
+       the band that the search picks, with the 500 ps phase error, and runs until it has settled.
+     - Bench loop (rows lock_typical, lock_every_corner), which prints the start that it used.
+   * - L3
+     - The ten transistor cycles did not start in lock. fb moved against ref by 1 to 8 ps a cycle
+       before the step, because the whole transistor deck ran a few MHz from the lock point of the
+       block runs, and the correction ratio mixed that drift with the step.
+     - Major
+     - The lock voltage is found on the same whole transistor deck before the ten cycles, the drift
+       before the step must stay under 0.2 ps a cycle, and the sign comes from the pump charge.
+     - Bench loop (rows lock_correction, model_agreement), which prints the drift before the step.
+   * - L4
+     - The documents gave lock errors and a start time that no longer matched the committed design.
+     - Minor
+     - The results table is generated from the sign-off run's values by doc/tables.py, and names
+       that run.
+     - doc/results.rst, regenerated from each whole sign-off run.
+   * - L5
+     - CI took 37 minutes with four benches, and five more were to come. The startup bench ran a
+       2 us transient to show a start that ends near 36 ns.
+     - Major
+     - Each bench has a CPU budget a corner, and the startup run stops once the start has settled.
+     - CI prints each bench's run time.
+   * - L6
+     - vtune peaks at 0.83 V in the settling run after a 500 ps phase error at typical, above the
+       0.80 V threshold of tune_high.
+     - Major
+     - The logic reads tune_low and tune_high only in lock, as a status bit, never as a fault.
+     - Bench logic: vtune crosses 0.80 V during acquisition without a fault.
+   * - L7
+     - The README linked a record of the whole transistor run and the plot index listed two plots,
+       and none of the three was in the tree.
+     - Minor
+     - The files are committed, or the links changed.
+     - Not a run: the README and doc/plots/README.rst list only files in the tree.
+   * - E
+     - The CPU budgets could not be met. Four PPV-class runs a corner at the measured 992 s each take
+       220 CPU minutes, and the model and ripple benches would pass the 30-minute limit of a run.
+     - Critical
+     - Both PPVs (vtune and vdd_vco) come from one transient with kicks spaced by the measured
+       phase settling, the ripple transient is five periods long, and each bench has a budget.
+     - CI prints each bench's run time.
+   * - F
+     - A PPV has no memory, so it cannot predict a 50 MHz spur through the first cut's varactor bias
+       path, whose poles near 10.6 and 53 MHz would put 7 to 13 dB between prediction and
+       transient.
+     - Critical
+     - No slow path from vdd_vco to the frequency, and the PPV extraction prints the phase residual
+       at the next kick, which must stay under 2% of the kick's phase step.
+     - Row supply_spur_agreement (bench ripple, every corner).
+   * - G
+     - With the gain peaking mid-window (225 MHz/V at the slow lock point), 1.44 ns of latency, half
+       a reference period of sampling delay and the passives high, the first-cut filter keeps only
+       54.9 deg at 140 uA and 52.6 deg at the 157 uA of a crossing.
+     - Major
+     - The margin is computed with the local gain over the whole window, and the zero moved: R1
+       20 kOhm and C1 24 pF give at least 60.3 deg over the spreads and crossings (model).
+     - Row phase_margin (bench model, every corner); doc/notes/90-phase-margin-at-high-pump-current.rst.
+   * - H
+     - A drift of 1 ps a cycle hides the correction after a 20 ps step, which builds up only as C2
+       hands its charge to C1 (0.45 ps after one cycle at fast).
+     - Major
+     - The same fix as L3, and the trend before the step is subtracted in the model comparison.
+     - Rows lock_correction and model_agreement (bench loop).
+   * - I
+     - The extracted bank can take range_high below its limit at slow: the schematic keeps only
+       33 MHz (13 fF a tank node), and 25 fF of wiring moves the range by 128 MHz.
+     - Major
+     - A wiring budget, the bank's fixed share trimmed by the extracted wiring in the same change,
+       and both range rows 20 MHz clear on the extracted netlist.
+     - Not yet covered: capbank is not drawn (pending item capbank-layout).
