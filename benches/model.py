@@ -1,7 +1,5 @@
 """Loop model bench"""
 
-import importlib
-import importlib.util
 import os
 import re
 import sys
@@ -18,9 +16,10 @@ from scipy import interpolate  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from centerstrobe import blocks, filter, kicks, lock, oscillator, ppv, spice, waves  # noqa: E402
+from centerstrobe import blocks, envelope, filter, kicks, lock, noise, oscillator, ppv, spice, startup, waves  # noqa: E402
 from centerstrobe.blocks import Stopwatch, figure, progress  # noqa: E402
 from model import coldstart, loop, spur  # noqa: E402
+from model import noise as noise_model  # noqa: E402
 
 WINDOW_LOW = 0.30
 WINDOW_HIGH = 0.85
@@ -43,7 +42,7 @@ def block_fit(corner, clock):
     curve, pushing, capacitance = blocks.tuning(corner, band, preset)
     vlock, gain = lock.lock_point(curve, preset, 1.5 * max(np.abs(blocks.TUNE_LEVELS)))
     clock.lap(f"model: tuning puts the lock point at {vlock:.3f} V")
-    latency, _, _, _ = blocks.divider_chain(corner, band, vlock)
+    latency, rise, _, _ = blocks.divider_chain(corner, band, vlock)
     up, down = blocks.pump_current(corner, vlock)
     clock.lap("model: divider latency and pump current")
     figure("band", band)
@@ -52,7 +51,7 @@ def block_fit(corner, clock):
     figure("divider_latency_ps", latency * 1e12)
     figure("pump_up_ua", up * 1e6)
     figure("pump_down_ua", down * 1e6)
-    return dict(band=band, vlock=vlock, gain=gain, pushing=pushing, cin=capacitance, latency=latency,
+    return dict(band=band, vlock=vlock, gain=gain, pushing=pushing, cin=capacitance, latency=latency, rise=rise,
                 pump_current=(up + down) / 2)
 
 
@@ -151,19 +150,6 @@ def detector_delay(corner, volts):
     return float(onset[0] - reference[0])
 
 
-def start_time(corner):
-    """Start time of bias and oscillator from en, by the startup bench's own run."""
-    try:
-        startup = importlib.import_module("centerstrobe.startup")
-        return startup.start(corner)["start_us"] * 1e-6
-    except ModuleNotFoundError:
-        progress("model: centerstrobe.startup is not in this tree, so the startup bench's functions run instead")
-    spec = importlib.util.spec_from_file_location("startup_bench", ROOT / "benches" / "startup.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench.measure(corner, bench.simulate(corner))["start_us"] * 1e-6
-
-
 def kick_set(corner, fit):
     """PPV of vtune, vdd_vco and the tank from one kick run, or None where the extraction is missing."""
     if not hasattr(kicks, "extract_set"):
@@ -171,20 +157,6 @@ def kick_set(corner, fit):
         return None
     _, frequency = blocks.direct_gain(corner, fit["band"], fit["vlock"])
     return kicks.extract_set(corner, fit["band"], fit["vlock"], frequency, pins=("vtune", "vdd_vco", "tank"))
-
-
-def jitter(corner, fit, model, found):
-    """Integrated jitter and its shares, or None where the noise model is missing."""
-    try:
-        noise_runs = importlib.import_module("centerstrobe.noise")
-        noise_model = importlib.import_module("model.noise")
-    except ModuleNotFoundError as missing:
-        progress(f"model: {missing.name} is not in this tree, so no jitter figure")
-        return None
-    if found is None:
-        progress("model: no PPV of the tank, so no jitter figure")
-        return None
-    return noise_model.jitter(model, noise_runs.sources(corner, fit, found))
 
 
 def main():
@@ -222,7 +194,7 @@ def main():
     figure("phase_margin_deg", margin)
 
     # cold start
-    start = start_time(corner)
+    start = startup.start(corner)["start_us"] * 1e-6
     clock.lap(f"model: bias and oscillator start in {start * 1e6:.3f} us")
     sequence = coldstart.Sequence.from_constants(coldstart.read_constants())
     residue = coldstart.calibration_residue(*(steps * 2 if len(steps) == 1 else steps))
@@ -237,13 +209,13 @@ def main():
 
     # noise and supply spur
     found = kick_set(corner, fit)
-    noise = jitter(corner, fit, model, found)
-    if noise is not None:
-        total, shares = noise
+    if found is None:
+        progress("model: without the PPV of the tank and of vdd_vco there is no jitter and no supply spur")
+    else:
+        total, shares = noise_model.jitter(model, noise.sources(corner, fit, found))
         figure("jitter_rms_ps", total)
         for source, share in shares.items():
             figure(f"jitter_{re.sub(r'[^a-z0-9]+', '_', source.lower())}_ps", share)
-    if found is not None:
         sensitivity = found.ppv["vdd_vco"].mean
         progress(f"model: PPV of vdd_vco has a mean of {sensitivity / 1e6:.1f} MHz/V")
         figure("supply_spur_model_dbc", spur.fm_spur_dbc(sensitivity, RIPPLE_V, RIPPLE_HZ))
@@ -256,6 +228,7 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, waves.WaveformError, ppv.PpvError, lock.LockError, oscillator.OscillatorError,
+            envelope.EnvelopeError, startup.StartError, noise.NoiseError, noise_model.NoiseModelError,
             loop.LoopError, coldstart.ColdStartError) as failure:
         print(f"model: failed: {failure}", file=sys.stderr)
         sys.exit(1)
