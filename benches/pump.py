@@ -22,22 +22,28 @@ def main():
     progress(f"pump: {corner.name}{sample}, lock level {levels['lock']:.3f} V, fb offsets {PAIR[0] * 1e12:+.0f} "
              f"and {PAIR[1] * 1e12:+.0f} ps")
 
-    # leakage and the first pair at every level
-    currents, runs = pump.run(corner, "pump", pump.pair(*PAIR), BAND, levels.items(), levels.items())
+    # leakage and varactor input with the oscillator biased
+    points, first = pump.leakage(corner, "leakage", BAND, levels.items())
     for level in ("low", "high"):
-        total = currents[level][0]
+        total = points[level]["total"]
         progress(f"pump: {levels[level]:.2f} V with the detector idle, {total * 1e9:+.4f} nA into vctl")
         figure("net_vctl_current_na", total * 1e9)
+    for level, volts in levels.items():
+        progress(f"pump: varactor input {points[level]['input'] * 1e15:.1f} fF at {volts:.3f} V")
+
+    # first pair at every level
+    runs = [(level, volts, points[level]["input"]) for level, volts in levels.items()]
+    tables, again = pump.periodic(corner, "pump", pump.pair(*PAIR), runs)
+    pump.same_sample(first, again)
 
     # zero charge at each level
-    check = ("low", levels["low"], currents["low"])
     zeros, gains, overlaps = {}, {}, {}
-    for level, volts in levels.items():
-        rest = pump.rest_current(currents[level])
-        zeros[level], gains[level], overlaps[level] = pump.zero_search(corner, "pump", BAND, level, volts,
-                                                                       runs[level], rest, check)
+    for level, volts, varactor in runs:
+        zeros[level], gains[level], overlaps[level] = pump.zero_search(
+            corner, "pump", level, volts, varactor, tables[level], pump.rest_current(points[level]), first)
     for level in levels:
         figure(f"zero_offset_{level}_ps", zeros[level] * 1e12)
+    figure("varactor_input_ff", points["lock"]["input"] * 1e15)
     figure("pump_gain_ua", gains["lock"] * 1e6)
     figure("overlap_ps", max(overlaps.values()) * 1e12)
     figure("static_phase_error_ps", pump.worst(list(zeros.values())) * 1e12)
@@ -45,9 +51,9 @@ def main():
     # sweep through zero charge for a dead zone
     if corner.name == "fast":
         sweep = zeros["lock"] + np.concatenate([SWEEP[:1], SWEEP])
-        again, more = pump.run(corner, "sweep", sweep, BAND, [check[:2]], [("lock", levels["lock"])])
-        pump.same_sample(check[2], again["low"])
-        offsets, charges, _ = pump.cycles(corner, more["lock"], pump.rest_current(currents["lock"]))
+        tables, again = pump.periodic(corner, "sweep", sweep, runs[1:2])
+        pump.same_sample(first, again)
+        offsets, charges, _ = pump.cycles(corner, tables["lock"], pump.rest_current(points["lock"]))
         for offset, charge in zip(offsets[1:], charges[1:]):
             progress(f"pump: sweep, fb {offset * 1e12:+.2f} ps gives {charge * 1e15:+.4f} fC")
         width, gain = pump.dead_zone(offsets[1:], charges[1:])

@@ -1,6 +1,7 @@
 """Detector and pump runs and measurements"""
 
 import math
+import re
 
 import numpy as np
 
@@ -15,6 +16,9 @@ LEAD = 1e-9
 STEP = "50p"
 LEVEL_OHMS = (1.0, 1e6)
 COLUMNS = ["time", "i(xcp:vctl)", "v(ref_in)", "v(fb_in)", "v(up)", "v(dn)"]
+DRAWN = ["n.xbias.xdiode.nsg13_lv_nmos", "n.xrefbuf.xnout.nsg13_lv_nmos", "n.xfbbuf.xnout.nsg13_lv_nmos",
+         "n.xpfd.xu_fire_clk.nsg13_lv_nmos", "n.xcp.xup_source.nsg13_lv_pmos", "n.xcp.xdown_source.nsg13_lv_nmos",
+         "n.xcp.xda_nplus.nsg13_lv_nmos", "n.xpreset.xf_pplus.nsg13_lv_pmos"]
 
 
 class PumpError(ValueError):
@@ -138,12 +142,12 @@ def phase_peaks(gain_hz_per_v, amplitudes_v, reference_hz):
 
 
 
-def deck(corner, offsets, band, oscillator=False):
-    """Bench around refbuf, pfd, cp, loop_filter, vtune_preset and the oscillator, fb offset per cycle.
+def deck(corner, offsets, band=None, varactor=0.0):
+    """Bench around refbuf, pfd, cp, loop_filter and vtune_preset, with fb offset from ref in each cycle.
 
-    With oscillator set, the tank carries the buffer and divider and starts with a kick. Only the
-    feedback edges change from one run to the next, so every run of a mismatch sample draws the
-    same devices. Returns the text and the time by which the last cycle's charge window closes."""
+    With band given, the oscillator is biased on vtune with its tank. Otherwise cvaractor stands
+    for the varactor input on vtune, because a 6.4 GHz tank would take a hundred times the steps.
+    Returns the text and the time by which the last cycle's charge window closes."""
     vdd = corner.vdd
     references = FIRST_EDGE + PERIOD * np.arange(len(offsets))
     feedbacks = references + np.asarray(offsets)
@@ -151,19 +155,11 @@ def deck(corner, offsets, band, oscillator=False):
     lines = [
         "* supplies and enable",
         "vsupply vdd 0 {vdd}",
-        "vcore_supply vdd_vco 0 {vdd}",
         "venable en 0 {vdd}",
         "",
         "* preset off, detector reset until the first edges",
         "vhold hold 0 0",
         f"vreset detector_hold 0 pwl(0 {vdd} {RELEASE:.3e} {vdd} {RELEASE + 50e-12:.3e} 0)",
-        "",
-        "* band code",
-    ]
-    for bit in range(4):
-        level = "{vdd}" if band >> bit & 1 else "0"
-        lines += [f"vband{bit} band_drive{bit} 0 {level}", f"rband{bit} band_drive{bit} band{bit} 1k"]
-    lines += [
         "",
         "* reference and feedback through 50 Ohm",
         "* fb passes through a second refbuf, whose last two stages are those of the fb output of div8.",
@@ -181,78 +177,97 @@ def deck(corner, offsets, band, oscillator=False):
         "xfilter vctl vtune 0 loop_filter",
         "xpreset hold vctl vdd 0 vtune_preset",
         "",
-        "* oscillator on vtune",
-        "xcore tank_p tank_n vtune ibias_vco vdd_vco 0 vco_core",
-        "xbank tank_p tank_n band0 band1 band2 band3 vdd 0 capbank",
-        "xcoil tank_p tank_n 0 coil",
     ]
-    if oscillator:
+    if band is None:
         lines += [
-            "xbuffer tank_p tank_n clk_out clk_div vdd 0 vco_buffer",
-            "cclock_tree clk_out 0 100f  ; clock tree, wire load estimate",
-            "xprescale clk_div div_q div_qb vdd 0 tspc_div2",
-            ".ic v(tank_p)=0.55 v(tank_n)=0.45",
+            "* varactor input and the oscillator's bias diode",
+            f"cvaractor vtune 0 {max(varactor, 1e-18):.4e}",
+            "xvco_diode ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=1.2u l=0.3u ng=1  ; the core's mirror diode",
+            "",
+            "* tune level, held only at DC by 1 MOhm",
+            "vlevel level 0 0",
+            f"rlevel level vctl {LEVEL_OHMS[1]:g}",
+            ".probe i(xcp,6)",
+        ]
+    else:
+        lines += ["* oscillator on vtune", "vcore_supply vdd_vco 0 {vdd}",
+                  "xcore tank_p tank_n vtune ibias_vco vdd_vco 0 vco_core",
+                  "xbank tank_p tank_n band0 band1 band2 band3 vdd 0 capbank",
+                  "xcoil tank_p tank_n 0 coil"]
+        for bit in range(4):
+            level = "{vdd}" if band >> bit & 1 else "0"
+            lines += [f"vband{bit} band_drive{bit} 0 {level}", f"rband{bit} band_drive{bit} band{bit} 1k"]
+        lines += [
+            "",
+            "* tune level held through 1 Ohm",
+            "vlevel level 0 0 ac 1",
+            f"rlevel level vctl {LEVEL_OHMS[0]:g}",
+            ".probe i(xcp,6) i(xcore,3)",
         ]
     lines += [
         "",
-        "* tune level",
-        "* rlevel is 1 Ohm for the leakage operating points and 1 MOhm in the periodic runs, where it",
-        "* only sets the DC level of vctl and the loop filter's C1 holds it.",
-        "vlevel level 0 0",
-        f"rlevel level vctl {LEVEL_OHMS[0]:g}",
-        ".probe i(xcp,6)",
-        "",
-        "* The operating point skips gmin stepping, which meets a singular matrix in some samples, and",
-        "* takes source stepping at once. A trtol of 1 keeps the detector's edges within about 1 ps of",
-        "* a run with 5 ps steps.",
-        ".options trtol=1 gminsteps=0",
+        "* Some mismatch samples find no operating point, by gmin or by source stepping, without a",
+        "* shunt at each node. At 1 TOhm it adds under 1 pA to vctl. A trtol of 1 keeps the detector's",
+        "* edges within about 1 ps of a run with 5 ps steps.",
+        ".options trtol=1 rshunt=1e12",
     ]
     return "\n".join(lines), references[-1] + PERIOD - LEAD + 0.5e-9
 
 
-def leakage_lines(level, volts):
-    """Operating point at volts with the detector idle and the oscillator biased."""
-    return [f"alter vlevel dc={volts:.6f}", "op",
-            f"let total_{level} = i(vlevel)", f"let pin_{level} = i(xcp:vctl)", f"print total_{level} pin_{level}"]
+def draw_lines():
+    """Print the threshold shift that each listed device drew."""
+    return ["print " + " ".join(f"@{device}[delvto]" for device in DRAWN)]
 
 
-def run(corner, name, offsets, band, leakage=(), periodic=(), oscillator=False, saves=COLUMNS, step=STEP):
-    """One ngspice process: leakage points, then periodic runs, each at a named tune level.
-
-    Without oscillator set, the core is unpowered in the periodic runs, because a 6.4 GHz tank
-    would take a hundred times the steps. Its DC current at vtune then comes from the leakage
-    point instead (rest_current)."""
-    body, stop = deck(corner, offsets, band, oscillator)
-    lines = []
-    for level, volts in leakage:
-        lines += leakage_lines(level, volts)
-    if not oscillator:
-        lines.append("alter vcore_supply dc=0")
-    lines.append(f"alter rlevel resistance={LEVEL_OHMS[1]:g}")
-    tables = {}
-    for level, volts in periodic:
-        tables[level] = corner.folder / f"{name}_{level}.txt"
-        lines += [f"alter vlevel dc={volts:.6f}", f"tran {step} {stop:.6e}",
-                  f"wrdata {tables[level]} {' '.join(saves[1:])}"]
-    log = spice.run(corner, name, body + "\n" + spice.control(*lines))
-    found = spice.measures(log, [f"{kind}_{level}" for level, _ in leakage for kind in ("total", "pin")])
-    currents = {level: (found[f"total_{level}"], found[f"pin_{level}"]) for level, _ in leakage}
-    return currents, {level: spice.table(table, list(saves)) for level, table in tables.items()}
-
-
-def rest_current(currents):
-    """DC current that preset, filter and oscillator push into vctl at a leakage point."""
-    total, pin = currents
-    return total + pin
+def draws(log):
+    """Threshold shifts by device from a log of draw_lines."""
+    found = dict(re.findall(r"^@(\S+)\[delvto\]\s*=\s*(\S+)", log, re.MULTILINE))
+    missing = [device for device in DRAWN if device not in found]
+    if missing:
+        raise spice.SimulationError("threshold shifts not in the log: " + ", ".join(missing))
+    return {device: float(found[device]) for device in DRAWN}
 
 
 def same_sample(first, again):
-    """Refuse a later run whose first leakage point differs from the first run's, which would mean other draws.
+    """Refuse a run whose devices drew other threshold shifts than the first run's."""
+    differ = [device for device in DRAWN if first[device] != again[device]]
+    if differ:
+        raise spice.SimulationError("a later run drew other devices than the first: " + ", ".join(differ))
 
-    Both points are solved from scratch in the same order, so equal draws give equal currents. Later
-    points start from the one before and differ by tens of pA."""
-    if not np.allclose(first, again, rtol=1e-9, atol=0):
-        raise spice.SimulationError(f"a later run drew other devices than the first ({again} A against {first} A)")
+
+def leakage(corner, name, band, levels):
+    """Net DC current into vctl, the pump's share and the varactor input at each level, with the detector idle.
+
+    The oscillator is biased and sits at its balanced operating point. The varactor input is the
+    capacitance at the core's vtune pin at 10 MHz."""
+    body, _ = deck(corner, [0.0], band)
+    lines = []
+    for level, volts in levels:
+        lines += [f"alter vlevel dc={volts:.6f}", "op",
+                  f"let total_{level} = i(vlevel)", f"let pin_{level} = i(xcp:vctl)", f"print total_{level} pin_{level}",
+                  "ac lin 1 10meg 10meg",
+                  f"let input_{level} = imag(i(xcore:vtune) / v(vtune)) / (2 * pi * 10e6)", f"print input_{level}"]
+    log = spice.run(corner, name, body + "\n" + spice.control(*lines, *draw_lines()))
+    found = spice.measures(log, [f"{kind}_{level}" for level, _ in levels for kind in ("total", "pin", "input")])
+    points = {level: {kind: found[f"{kind}_{level}"] for kind in ("total", "pin", "input")} for level, _ in levels}
+    return points, draws(log)
+
+
+def periodic(corner, name, offsets, runs, saves=COLUMNS):
+    """Transients of the same fb offsets at each (level, volts, varactor), as tables by level, and the draws."""
+    body, stop = deck(corner, offsets)
+    lines, tables = [], {}
+    for level, volts, varactor in runs:
+        tables[level] = corner.folder / f"{name}_{level}.txt"
+        lines += [f"alter vlevel dc={volts:.6f}", f"alter cvaractor = {varactor:.4e}", f"tran {STEP} {stop:.6e}",
+                  f"wrdata {tables[level]} {' '.join(saves[1:])}"]
+    log = spice.run(corner, name, body + "\n" + spice.control(*lines, *draw_lines()))
+    return {level: spice.table(table, list(saves)) for level, table in tables.items()}, draws(log)
+
+
+def rest_current(point):
+    """DC current that preset, filter and oscillator push into vctl at a leakage point."""
+    return point["total"] + point["pin"]
 
 
 def cycles(corner, data, rest):
@@ -273,12 +288,11 @@ def pair(first, second):
     return [first, first, second, second]
 
 
-def zero_search(corner, name, band, level, volts, data, rest, check, rounds=3, spread=6e-12):
+def zero_search(corner, name, level, volts, varactor, data, rest, first, rounds=3, spread=6e-12):
     """Zero-charge offset, gain and overlap at one level from the two measured cycles of a pair run.
 
     Where the zero lies outside the pair, a new pair of spread either side of it is run, up to
-    rounds runs in all. check is the first run's first leakage point (level, volts, currents),
-    which each new run solves again to show that it drew the same devices."""
+    rounds runs in all, each checked against the draws of the first run."""
     for attempt in range(rounds):
         offsets, charges, reference = cycles(corner, data, rest)
         points = offsets[[1, 3]], charges[[1, 3]]
@@ -289,10 +303,10 @@ def zero_search(corner, name, band, level, volts, data, rest, check, rounds=3, s
             break
         if attempt == rounds - 1:
             raise PumpError(f"no pair of offsets bracketed zero charge at {volts:.3f} V in {rounds} runs")
-        again, more = run(corner, f"{name}_{level}_refine{attempt + 1}", pair(zero - spread, zero + spread), band,
-                          [check[:2]], [(level, volts)])
-        same_sample(check[2], again[check[0]])
-        data = more[level]
+        tables, again = periodic(corner, f"{name}_{level}_refine{attempt + 1}", pair(zero - spread, zero + spread),
+                                 [(level, volts, varactor)])
+        same_sample(first, again)
+        data = tables[level]
 
     # overlap at the zero, between the two measured cycles
     measured = [overlap(data["time"], data["v(up)"], data["v(dn)"], corner.vdd / 2, reference[k],
