@@ -106,18 +106,20 @@ def dead_zone(offsets, charges, share=0.5):
     return float(np.sum(np.diff(offsets)[slopes < share * gain])), gain
 
 
-def harmonics(time, value, start, period, cycles, count):
-    """Complex peak amplitudes of harmonics 1 to count of value over whole periods from start."""
+def harmonics(time, value, start, period, cycles, count, points=2000):
+    """Complex peak amplitudes of harmonics 1 to count of value over whole periods from start.
+
+    The waveform is interpolated onto points samples a period before the sums, because a
+    simulator's uneven steps leave the rotating sum of the DC level far from zero."""
     time, value = waves.checked(time, value)
     stop = start + cycles * period
     if cycles < 1 or count < 1 or not time[0] <= start < stop <= time[-1]:
         raise PumpError(f"{cycles} periods from {start:g} s do not fit in the run")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate([[start], time[inside], [stop]])
-    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    t = start + period * np.arange(cycles * points) / points
+    v = np.interp(t, time, value)
+    v = v - np.mean(v)
     orders = np.arange(1, count + 1)
-    rotation = np.exp(-2j * np.pi * np.outer(orders, t - start) / period)
-    return 2 * np.trapezoid(rotation * v, t, axis=1) / (stop - start)
+    return 2 * np.exp(-2j * np.pi * np.outer(orders, t - start) / period) @ v / v.size
 
 
 def cycle_drift(time, value, start, period, cycles):

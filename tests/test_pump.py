@@ -111,15 +111,17 @@ def test_dead_zone_sweep_that_misses_zero_fails():
 
 
 def test_harmonics_of_an_uneven_grid():
-    print("pump: tune harmonics")
+    print("pump: tune harmonics on coarse, uneven steps")
     period = 5e-9
-    time = np.sort(np.concatenate([np.linspace(0, 22e-9, 4001), np.linspace(3e-9, 3.4e-9, 400)]))
-    value = 0.5 + 1e-3 * np.cos(2 * np.pi * time / period + 0.3) + 4e-4 * np.sin(6 * np.pi * time / period)
-    found = pump.harmonics(time, value, 1e-9, period, 4, 3)
-    assert abs(found[0]) == pytest.approx(1e-3, rel=1e-3)
-    assert np.angle(found[0] * np.exp(-2j * np.pi * 1e-9 / period)) == pytest.approx(0.3, abs=1e-3)
-    assert abs(found[1]) < 1e-6
-    assert abs(found[2]) == pytest.approx(4e-4, rel=1e-3)
+    steps = np.random.default_rng(1).uniform(20e-12, 60e-12, 600)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    value = 0.7 + 1e-5 * np.cos(2 * np.pi * time / period + 0.3) + 4e-6 * np.sin(6 * np.pi * time / period)
+    found = pump.harmonics(time, value, 1e-9, period, 4, 4)
+    assert abs(found[0]) == pytest.approx(1e-5, rel=1e-2)
+    assert np.angle(found[0] * np.exp(-2j * np.pi * 1e-9 / period)) == pytest.approx(0.3, abs=1e-2)
+    assert abs(found[1]) < 1e-7
+    assert abs(found[2]) == pytest.approx(4e-6, rel=1e-2)
+    assert abs(found[3]) < 1e-7
     with pytest.raises(pump.PumpError):
         pump.harmonics(time, value, 1e-9, period, 5, 3)
 
