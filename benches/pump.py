@@ -11,7 +11,7 @@ from centerstrobe import lock, pump, spice, waves  # noqa: E402
 from centerstrobe.blocks import PRESET_SHARE, figure, progress  # noqa: E402
 
 BAND = 8
-PAIR = (0.0, 20e-12)
+PAIR = (-5e-12, 15e-12)
 SWEEP = np.arange(-12, 13, 3) * 1e-12
 
 

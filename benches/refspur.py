@@ -10,7 +10,7 @@ from centerstrobe.blocks import PRESET_SHARE, figure, progress  # noqa: E402
 from model import spur  # noqa: E402
 
 WINDOW = (0.30, 0.85)
-PAIR = (0.0, 20e-12)
+PAIR = (-5e-12, 15e-12)
 HARMONICS = 4
 SETTLE_CYCLES = 4
 CYCLES = 4

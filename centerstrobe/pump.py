@@ -83,10 +83,10 @@ def overlap(time, up, down, level, start, stop):
 
 
 def dead_zone(offsets, charges, share=0.5):
-    """Width of the offsets over which charge rises by less than share of the live gain, and that gain.
+    """Width of the stretch around zero charge over which charge rises by less than share of the live gain.
 
-    The sweep must cross zero charge, and the mean slope of its two end segments stands for the
-    live gain."""
+    The stretch is each run of segments below share of the live gain that holds zero charge. The
+    live gain is the mean slope of the sweep's two end segments, and is also returned."""
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 4:
@@ -103,7 +103,19 @@ def dead_zone(offsets, charges, share=0.5):
     gain = float(slopes[0] + slopes[-1]) / 2
     if gain <= 0:
         raise PumpError("the sweep's end segments do not rise")
-    return float(np.sum(np.diff(offsets)[slopes < share * gain])), gain
+
+    # take each run of slow segments that holds zero charge
+    dead = slopes < share * gain
+    holds_zero = (charges[:-1] <= 0) & (charges[1:] >= 0)
+    width, start = 0.0, None
+    for k in range(dead.size + 1):
+        if k < dead.size and dead[k]:
+            start = k if start is None else start
+            continue
+        if start is not None and np.any(holds_zero[start:k]):
+            width += offsets[k] - offsets[start]
+        start = None
+    return float(width), gain
 
 
 def harmonics(time, value, start, period, cycles, count, points=2000):

@@ -101,6 +101,18 @@ def test_dead_zone_width_and_gain():
     assert gain == pytest.approx(CURRENT)
 
 
+def test_a_slow_segment_away_from_zero_is_no_dead_zone():
+    print("pump: low slope far from zero charge")
+    offsets = np.arange(-12, 13, 3) * PS
+    charges = CURRENT * offsets
+    charges[:2] -= 0.8 * CURRENT * 3 * PS
+    width, _ = pump.dead_zone(offsets, charges)
+    assert width == 0
+    flat = charge_with_dead_zone(offsets, 4 * PS)
+    flat[:2] -= 0.8 * CURRENT * 3 * PS
+    assert pump.dead_zone(offsets, flat)[0] == pytest.approx(6 * PS, abs=1e-15)
+
+
 def test_dead_zone_sweep_that_misses_zero_fails():
     print("pump: sweep on one side of zero")
     offsets = np.arange(0, 13, 3) * PS
