@@ -155,12 +155,12 @@ def phase_peaks(gain_hz_per_v, amplitudes_v, reference_hz):
     return abs(gain_hz_per_v) * amplitudes / (orders * reference_hz)
 
 
-
 def deck(corner, offsets, band=None, varactor=0.0):
     """Bench around refbuf, pfd, cp, loop_filter and vtune_preset, with fb offset from ref in each cycle.
 
     With band given, the oscillator is biased on vtune with its tank. Otherwise cvaractor stands
-    for the varactor input on vtune, because a 6.4 GHz tank would take a hundred times the steps.
+    for the varactor input on vtune, its small-signal capacitance at the lock level, because a
+    running 6.4 GHz tank would take a hundred times the steps.
     Returns the text and the time by which the last cycle's charge window closes."""
     vdd = corner.vdd
     references = FIRST_EDGE + PERIOD * np.arange(len(offsets))
