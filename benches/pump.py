@@ -22,7 +22,7 @@ def main():
     progress(f"pump: {corner.name}{sample}, lock level {levels['lock']:.3f} V, fb offsets {PAIR[0] * 1e12:+.0f} "
              f"and {PAIR[1] * 1e12:+.0f} ps")
 
-    # leakage and varactor input with the oscillator biased
+    # measure leakage and the varactor input with the oscillator biased
     points, first = pump.leakage(corner, "leakage", BAND, levels.items())
     for level in ("low", "high"):
         total = points[level]["total"]
@@ -31,12 +31,12 @@ def main():
     for level, volts in levels.items():
         progress(f"pump: varactor input {points[level]['input'] * 1e15:.1f} fF at {volts:.3f} V")
 
-    # first pair at every level
+    # run the first pair at every level
     runs = [(level, volts, points[level]["input"]) for level, volts in levels.items()]
     tables, again = pump.periodic(corner, "pump", pump.pair(*PAIR), runs)
     pump.same_sample(first, again)
 
-    # zero charge at each level
+    # find zero charge at each level
     zeros, gains, overlaps = {}, {}, {}
     for level, volts, varactor in runs:
         zeros[level], gains[level], overlaps[level] = pump.zero_search(

@@ -33,11 +33,11 @@ def main():
     corner = spice.Corner()
     preset = PRESET_SHARE * corner.vdd
 
-    # band and gain at the lock point
+    # find the band and the gain at the lock point
     band = blocks.choose_band(corner, preset)
     volts, gain = lock_point(corner, band, preset)
 
-    # leakage, varactor input and zero charge at the lock point
+    # find leakage, varactor input and zero charge at the lock point
     points, first = pump.leakage(corner, "leakage", band, [("lock", volts)])
     varactor = points["lock"]["input"]
     rest = pump.rest_current(points["lock"])
@@ -46,7 +46,7 @@ def main():
     pump.same_sample(first, again)
     zero, _, _ = pump.zero_search(corner, "pair", "lock", volts, varactor, tables["lock"], rest, first)
 
-    # ripple on vtune at the zero
+    # take the ripple on vtune at the zero
     tables, again = pump.periodic(corner, "ripple", [zero] * (SETTLE_CYCLES + CYCLES), [("lock", volts, varactor)],
                                   saves=SAVES)
     pump.same_sample(first, again)

@@ -322,7 +322,7 @@ def zero_search(corner, name, level, volts, varactor, data, rest, first, rounds=
         same_sample(first, again)
         data = tables[level]
 
-    # overlap at the zero, between the two measured cycles
+    # interpolate the overlap to the zero
     measured = [overlap(data["time"], data["v(up)"], data["v(dn)"], corner.vdd / 2, reference[k],
                         reference[k] + PERIOD) for k in (1, 3)]
     order = np.argsort(points[0])
