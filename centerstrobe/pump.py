@@ -83,10 +83,10 @@ def overlap(time, up, down, level, start, stop):
 
 
 def dead_zone(offsets, charges, share=0.5):
-    """Width of the offsets over which charge rises by less than share of the live gain, and that gain.
+    """Width of the stretch around zero charge over which charge rises by less than share of the live gain.
 
-    The sweep must cross zero charge, and the mean slope of its two end segments stands for the
-    live gain."""
+    The stretch is each run of segments below share of the live gain that holds zero charge. The
+    live gain is the mean slope of the sweep's two end segments, and is also returned."""
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 4:
@@ -103,7 +103,19 @@ def dead_zone(offsets, charges, share=0.5):
     gain = float(slopes[0] + slopes[-1]) / 2
     if gain <= 0:
         raise PumpError("the sweep's end segments do not rise")
-    return float(np.sum(np.diff(offsets)[slopes < share * gain])), gain
+
+    # take each run of slow segments that holds zero charge
+    dead = slopes < share * gain
+    holds_zero = (charges[:-1] <= 0) & (charges[1:] >= 0)
+    width, start = 0.0, None
+    for k in range(dead.size + 1):
+        if k < dead.size and dead[k]:
+            start = k if start is None else start
+            continue
+        if start is not None and np.any(holds_zero[start:k]):
+            width += offsets[k] - offsets[start]
+        start = None
+    return float(width), gain
 
 
 def harmonics(time, value, start, period, cycles, count, points=2000):
@@ -143,12 +155,12 @@ def phase_peaks(gain_hz_per_v, amplitudes_v, reference_hz):
     return abs(gain_hz_per_v) * amplitudes / (orders * reference_hz)
 
 
-
 def deck(corner, offsets, band=None, varactor=0.0):
     """Bench around refbuf, pfd, cp, loop_filter and vtune_preset, with fb offset from ref in each cycle.
 
     With band given, the oscillator is biased on vtune with its tank. Otherwise cvaractor stands
-    for the varactor input on vtune, because a 6.4 GHz tank would take a hundred times the steps.
+    for the varactor input on vtune, its small-signal capacitance at the lock level, because a
+    running 6.4 GHz tank would take a hundred times the steps.
     Returns the text and the time by which the last cycle's charge window closes."""
     vdd = corner.vdd
     references = FIRST_EDGE + PERIOD * np.arange(len(offsets))
@@ -310,7 +322,7 @@ def zero_search(corner, name, level, volts, varactor, data, rest, first, rounds=
         same_sample(first, again)
         data = tables[level]
 
-    # overlap at the zero, between the two measured cycles
+    # interpolate the overlap to the zero
     measured = [overlap(data["time"], data["v(up)"], data["v(dn)"], corner.vdd / 2, reference[k],
                         reference[k] + PERIOD) for k in (1, 3)]
     order = np.argsort(points[0])
