@@ -1,5 +1,6 @@
 """Oscillator tuning curves"""
 
+import resource
 import sys
 import time
 from pathlib import Path
@@ -10,10 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from centerstrobe import oscillator, spice  # noqa: E402
 
 LEVELS = (0.30, 0.41, 0.52, 0.63, 0.74, 0.85)
-START = 35e-9
-DWELL = 15e-9
-MEASURE = 5e-9
-WINDOW = 3e-9
+DWELLS = (14e-9, 3e-9, 3e-9, 3e-9, 3e-9, 8e-9)
+MEASURE = 1.5e-9
+WINDOW = 1.2e-9
 RAMP = 20e-12
 STEP = 2.5e-12
 TARGET = 6.4e9
@@ -25,11 +25,14 @@ VECTORS = ("v(tank_p) v(tank_n) i(vcore_supply) i(vbuffer_supply) i(vtune_source
 
 
 def level_end(k):
-    return START + k * DWELL
+    return sum(DWELLS[:k + 1])
 
 
 def staircase():
-    """PWL text for vtune: the first level through start-up, then one step a dwell."""
+    """PWL text for vtune: the first level through start-up, then one step a dwell.
+
+    The core bias follows a step of vtune with a creep of about 1 MHz over 10 ns, so the last
+    level, which sets the gain over the tune window, is held longest."""
     points = [(0.0, LEVELS[0])]
     for k in range(1, len(LEVELS)):
         points += [(level_end(k - 1), LEVELS[k - 1]), (level_end(k - 1) + RAMP, LEVELS[k])]
@@ -48,21 +51,24 @@ def simulate(corner, name, band, tune, stop):
 def measure_band(corner, band):
     """Frequency, swing, currents and tune charge of one band at every level."""
     data = simulate(corner, f"band{band}", band, staircase(), level_end(len(LEVELS) - 1))
-    result = {"frequency": [], "swing": [], "core": [], "buffer": [], "input": []}
+    result = {"frequency": [], "swing": [], "core": [], "buffer": [], "input": [], "drift": []}
     for k, level in enumerate(LEVELS):
         stop = level_end(k)
         start = stop - MEASURE
         frequency, swing = oscillator.oscillation(data["time"], data["tank_p"], data["tank_n"], start, stop)
+        earlier, _ = oscillator.oscillation(data["time"], data["tank_p"], data["tank_n"], start - MEASURE, start)
         inside = (data["time"] >= start) & (data["time"] <= stop)
         result["frequency"].append(frequency)
+        result["drift"].append(frequency - earlier)
         result["swing"].append(swing)
         result["core"].append(-np.mean(data["core"][inside]))
         result["buffer"].append(-np.mean(data["buffer"][inside]))
         if k:
             result["input"].append(oscillator.input_capacitance(
-                data["time"], -data["tune"], level_end(k - 1), WINDOW, DWELL - WINDOW, LEVELS[k] - LEVELS[k - 1]))
+                data["time"], -data["tune"], level_end(k - 1), WINDOW, DWELLS[k] - WINDOW, LEVELS[k] - LEVELS[k - 1]))
         print(f"vco: band {band} at {level:.2f} V gives {frequency / 1e9:.4f} GHz, "
-              f"swing {swing:.3f} V, core {result['core'][-1] * 1e3:.2f} mA")
+              f"{result['drift'][-1] / 1e6:+.2f} MHz against the {MEASURE * 1e9:.1f} ns before, "
+              f"swing {swing:.3f} V, core {result['core'][-1] * 1e3:.2f} mA", flush=True)
     stop = level_end(EDGE_LEVEL)
     result["edges_out"] = oscillator.transition_times(data["time"], data["clk_out"], corner.vdd, stop - MEASURE, stop)
     result["edges_div"] = oscillator.transition_times(data["time"], data["clk_div"], corner.vdd, stop - MEASURE, stop)
@@ -74,7 +80,7 @@ def measure_band(corner, band):
 
 def separate_run(corner, band, level):
     """Frequency of one band with vtune held from the start, for comparison with the staircase."""
-    stop = START + DWELL
+    stop = level_end(1)
     data = simulate(corner, "separate", band, oscillator.tune_source(LEVELS[level]), stop)
     frequency, _ = oscillator.oscillation(data["time"], data["tank_p"], data["tank_n"], stop - MEASURE, stop)
     return frequency
@@ -135,6 +141,7 @@ def main():
     core = np.array([band["core"] for band in bands])
     buffer = np.array([band["buffer"] for band in bands])
     capacitance = np.array([band["input"] for band in bands])
+    drift = np.array([band["drift"] for band in bands])
     gain = (frequency[:, -1] - frequency[:, 0]) / (LEVELS[-1] - LEVELS[0])
     overlaps = oscillator.band_overlaps(frequency.min(axis=1), frequency.max(axis=1))
 
@@ -184,6 +191,7 @@ def main():
         "bank_q": bank["bank_q"],
         "bank_step_ff": bank["bank_step_ff"],
         "staircase_error_mhz": (separate - frequency[band, level]) / 1e6,
+        "staircase_drift_mhz": np.abs(drift).max() / 1e6,
     }
     for k in range(oscillator.BANDS):
         figures[f"gain_band{k}_mhz_per_v"] = gain[k] / 1e6
@@ -191,7 +199,8 @@ def main():
             figures[f"f_band{k}_v{round(volts * 100):03d}_ghz"] = frequency[k, level_index] / 1e9
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"vco: finished in {time.monotonic() - began:.0f} s")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"vco: finished in {time.monotonic() - began:.0f} s, {usage.ru_utime + usage.ru_stime:.0f} s of ngspice CPU")
 
 
 if __name__ == "__main__":
