@@ -13,3 +13,6 @@ A first trial with 640 cycles failed this proof at slow. The tank had held 90% o
 of the run. A run of 1280 cycles passed, with the current flat at 11.27 uA over its last 256
 cycles. The run length of 1152 cycles is meant to leave room for that creep at slow, so that one
 run serves every corner.
+
+With 1152 cycles the bench took 109 s of ngspice CPU at typical and 89 s at slow, through
+``signoff sim`` on the schematics, and measured start_us of 0.0356 and 0.0563 us.
