@@ -47,8 +47,9 @@ class KickSet:
     """PPVs of several pins from one kick transient, with their checks against static runs.
 
     residual_pct is the largest phase still to come at the next kick after a pin's probe kick, as
-    a share of the step that a kick leaves at the PPV's mean. settling_cycles is the delay after
-    which that share stays under SETTLED_SHARE."""
+    a share of the step that a kick leaves at the PPV's mean, or at the amplitude of its first
+    harmonic for the tank. settling_cycles is the delay after which that share stays under
+    SETTLED_SHARE. The tank's PPV is in Hz/A, or cycles a coulomb."""
 
     ppv: dict
     residual_pct: dict
@@ -225,7 +226,8 @@ def extract_set(corner, band, volts, frequency, pins=("vtune", "vdd_vco"), name=
         ppv.consistent(record.phases[mine], values, min(CHECK_HARMONICS, harmonics), CHECK_TOLERANCE)
         found = ppv.fit(record.phases[mine], values, 1 / record.period, harmonics, factors)
         delays, late = record.settling[pin]
-        residual, settled = settling(delays, late, found.mean * areas(pin), GAPS[pin] * period)
+        scale = np.hypot(found.cosines[0], found.sines[0]) if pin == "tank" else found.mean
+        residual, settled = settling(delays, late, scale * areas(pin), GAPS[pin] * period)
         result["ppv"][pin] = found
         result["residual"][pin] = 100 * residual
         result["settling"][pin] = settled / period
@@ -239,7 +241,7 @@ def extract_set(corner, band, volts, frequency, pins=("vtune", "vdd_vco"), name=
         if pin in static:
             result["error"][pin] = 100 * (found.mean - static[pin]) / static[pin]
             text += f", {result['error'][pin]:+.1f}% against static"
-        progress(text + f", residual at the next kick {100 * residual:.2f}% of a mean step, "
+        progress(text + f", residual at the next kick {100 * residual:.2f}% of a step, "
                  f"settled within {SETTLED_SHARE:.0%} after {settled / period:.0f} cycles")
     cpu = cpu_seconds() - began
     progress(f"kicks: {cpu:.0f} s of CPU for the static and kick runs")

@@ -266,8 +266,8 @@ def record_steps(crossings, kicks, pins, signs, guard, settle, knot, probes, spa
     settling = {}
     for k in np.flatnonzero(probes):
         inside = np.flatnonzero((crossings > kicks[k] + settle[k]) & (crossings < ends[k]))
-        own = sum(amplitude * shape[:, list(np.flatnonzero([name == pins[k] for name in pins])).index(k)]
-                  for amplitude, shape in zip(amplitudes[pins[k]], tails[pins[k]]))
+        own = sum(amplitude * signs[k] * steps[:, k] * np.exp(-after[:, k] / tau)
+                  for amplitude, tau in zip(amplitudes[pins[k]], taus))
         late = np.convolve((error - own)[inside], np.ones(average) / average, mode="valid") * 1e-15
         delays = np.convolve(crossings[inside], np.ones(average) / average, mode="valid") - kicks[k]
         if pins[k] in settling:

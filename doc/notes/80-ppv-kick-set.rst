@@ -61,6 +61,11 @@ slow      vtune    214.1 MHz/V   218.1 MHz/V   -1.8%       4          3.5%      
 slow      vdd_vco  -294.2 MHz/V  -343.5 MHz/V  -14.3%      4          13.4%
 ========  =======  ============  ============  ==========  =========  ==========  =======  =====
 
+With the tank as a third pin at typical, the run of 398 ns and its static runs took 359 s. The
+tank's PPV had a first harmonic of 1.38e11 Hz/A, and a re-reading of that record put its residual
+at 2.6% of the step at that amplitude. The tank's residual is taken against its first harmonic
+because its mean lies near zero.
+
 The former extraction of vtune alone, with 25 kicks 100 cycles apart at 0.5 ps steps, took 992 s.
 The residuals and the supply mean at slow miss their limits, and the note on the phase residual of
 the first-cut core gives the cause.
