@@ -10,6 +10,6 @@ each vtune step pulls through the gate resistors, and recovered in about 10 ns.
 
 The tail gate is now driven by a tenfold current stage (100 uA), which holds it within 1 kOhm,
 the replica node lost its own capacitor, and the center node got 6 pF. A run now settles within
-0.1 MHz in 30 ns, and the bench holds each tune level for 15 ns and measures over the last 5 ns.
-The separate run that the bench makes at the lock point agrees with the staircase within 1 MHz at
-every corner. The runs that showed it were scratch runs of 100 to 200 ns at slow with band 5.
+0.1 MHz in 30 ns. The runs that showed it were scratch runs of 100 to 200 ns at slow with band 5.
+The vco bench's staircase of 34 ns a band and its separate run at the lock point are described in
+doc/notes/84-tuning-staircase-dwell.rst.
