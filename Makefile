@@ -10,7 +10,7 @@ export OPENBLAS_NUM_THREADS := 1
 CORNER ?= typical
 RUNS := build/signoff
 
-.PHONY: loop test pytest signoff setup vco divider startup loop-full plots clean
+.PHONY: loop test pytest signoff setup vco divider startup ripple refspur model logic pump pump-fast loop-full crossings tables plots clean
 
 # locked loop at one corner, with its lock-transient plot
 loop: setup
@@ -40,18 +40,35 @@ setup: .venv/ready
 	touch $@
 
 # single benches at one corner
-vco divider startup: setup
+vco divider startup ripple refspur model logic: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# pump bench: 20 mismatch samples at slow, and the dead-zone sweep at fast without mismatch
+pump: setup
+	signoff sim signoff/pll.toml pump --corner slow --samples 20
+
+pump-fast: setup
+	signoff sim signoff/pll.toml pump --corner fast --samples 0
 
 # whole closed loop on transistors, about an hour
 loop-full: setup
 	mkdir -p build
 	/usr/bin/time -f "loop-full: %e s wall, %U s user" signoff sim signoff/pll.toml loop_full --corner typical 2>&1 | tee build/loop_full.log
 
-# committed plots, refreshed from the last runs
+# shortest benches at the crossings of the specification's ranges, recorded in doc/crossings.rst
+crossings: setup
+	python3 benches/crossings.py
+
+# results tables from the last whole sign-off run
+tables: setup
+	python3 doc/tables.py
+	python3 doc/tables.py --readme README.md
+
+# committed plots, refreshed from the last whole sign-off run
 plots:
-	cp $(RUNS)/pll.sim.loop/spec/loop/typical/lock_transient.png doc/plots/lock_transient.png
-	cp $(RUNS)/pll.sim.vco/spec/vco/typical/tuning_curves.png doc/plots/tuning_curves.png
+	cp $(RUNS)/pll/spec/loop/typical/lock_transient.png doc/plots/lock_transient.png
+	cp $(RUNS)/pll/spec/vco/typical/tuning_curves.png doc/plots/tuning_curves.png
+	cp $(RUNS)/pll/spec/model/typical/phase_noise.png doc/plots/phase_noise.png
 
 clean:
 	rm -rf build .venv
