@@ -8,12 +8,10 @@ corner. The block runs, the window of tuning runs, the neighbouring bands, the f
 and the detector took the other 6.4 minutes.
 
 The bench leaves out the PPV of vtune that the shared block runs make, because the model takes its
-gain from the static tuning curve and a run of 25 kicks takes about 16 minutes. It takes the start
-time from centerstrobe.startup wherever that module is present, which is meant to cut the
-transient to about 2 minutes, and falls back to the startup bench's functions otherwise.
+gain from the static tuning curve and a run of 25 kicks takes about 16 minutes. The start time now
+comes from centerstrobe.startup, which runs only until the start has settled. With it the bench
+took 8.3 minutes at fast, of which the start-up run took 103 s.
 
-Until the shorter start-up run is in the tree the bench misses its budget, and at a slower corner it
-can reach the 30-minute limit of a bench run. Once the one-transient PPV of vtune, vdd_vco and the
-tank and the noise runs are added, the bench will need about 6 more minutes, so the budget will
-still be missed by a few minutes unless the block runs share their tuning points with the window
-runs.
+Once the one-transient PPV of vtune, vdd_vco and the tank and the noise runs are added, the bench
+will need about 6 more minutes, so the budget will be missed by a few minutes unless the block runs
+share their tuning points with the window runs.
