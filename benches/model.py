@@ -189,6 +189,7 @@ def main():
     progress(f"model: crossover {loop.crossover_hz(model) / 1e6:.2f} MHz at the lock point's "
              f"{lock_gain / 1e6:.1f} MHz/V with {at_lock:.1f} deg, loop delay {model.delay_s * 1e9:.2f} ns")
     figure("lock_point_gain_mhz_per_v", lock_gain / 1e6)
+    figure("window_gain_min_mhz_per_v", gains.min() / 1e6)
     figure("window_gain_max_mhz_per_v", gains.max() / 1e6)
     figure("loop_delay_ns", model.delay_s * 1e9)
     figure("phase_margin_deg", margin)

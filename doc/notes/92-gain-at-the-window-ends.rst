@@ -9,12 +9,13 @@ corner.
 ==========  ==============================  ==========================  ==================
 Corner      Local gain over the window       Lock point gain             Margin (model)
 ==========  ==============================  ==========================  ==================
-typical     136 to 182 MHz/V                 173.0 MHz/V                 67.5 deg
+typical     117.4 to 181.8 MHz/V             173.0 MHz/V                 67.5 deg
 slow        86.8 to 229.4 MHz/V              224.6 MHz/V                 65.2 deg
 fast        113.7 to 167.4 MHz/V             163.9 MHz/V                 63.7 deg
 ==========  ==============================  ==========================  ==================
 
-At the three corners the margin holds, because the pump current is 106 to 113 uA. The crossings
+The ranges come from the model bench's runs, the typical one from a repeat of its window runs by
+hand. At the three corners the margin holds, because the pump current is 106 to 113 uA. The crossings
 reach 65 uA, and a low pump current with a low gain puts the crossover close to the zero. With the
 fast corner's measured filter, delay and varactor input and 65 uA typed in, the model gives 56.7 deg
 at 113.7 MHz/V and 52.0 deg at 86.8 MHz/V. The high crossing keeps 60.3 deg (157 uA with the slow
