@@ -165,7 +165,7 @@ def main():
     progress(f"model: corner {corner.name}, vdd {corner.vdd:g} V, {corner.temp:g} C")
     preset = blocks.PRESET_SHARE * corner.vdd
 
-    # block runs at this corner
+    # run the blocks at this corner
     fit = block_fit(corner, clock)
     band, lock_gain = fit["band"], fit["gain"]
     gains = window_gains(corner, band)
@@ -180,7 +180,7 @@ def main():
     progress(f"model: pump and preset add {added * 1e15:.1f} fF to vctl, the varactor {fit['cin'] * 1e15:.1f} fF "
              f"to vtune, detector and pump delay {delay * 1e12:.0f} ps")
 
-    # loop at this corner
+    # build the loop from them
     model = loop.Loop(pump_current_a=fit["pump_current"], r1_ohm=values["r1_ohm"], c1_f=values["c1_f"],
                       c2_f=values["c2_f"] + added, r3_ohm=values["r3_ohm"], c3_f=values["c3_f"] + fit["cin"],
                       gain_hz_per_v=lock_gain, latency_s=fit["latency"] + delay, gain_window=gains)
@@ -194,7 +194,7 @@ def main():
     figure("loop_delay_ns", model.delay_s * 1e9)
     figure("phase_margin_deg", margin)
 
-    # cold start
+    # time the cold start
     start = startup.start(corner)["start_us"] * 1e-6
     clock.lap(f"model: bias and oscillator start in {start * 1e6:.3f} us")
     sequence = coldstart.Sequence.from_constants(coldstart.read_constants())
@@ -208,7 +208,7 @@ def main():
     figure("lock_time_us", worst["total_s"] * 1e6)
     clock.lap("model: cold start")
 
-    # noise and supply spur
+    # add the noise and the supply spur
     found = kick_set(corner, fit)
     if found is None:
         progress("model: without the PPV of the tank and of vdd_vco there is no jitter and no supply spur")

@@ -74,7 +74,7 @@ def solve(columns):
     c2 = admittance.imag / w - c1 * zero.real
     r1 = ((1 - zero) / zero).imag / (w * c1)
 
-    # the vtune node alone at the third pole's frequency
+    # read the vtune node alone at the third pole's frequency
     far = row_at(columns, THIRD_POLE_HZ)
     c3 = (-far["i(vtune_drive)"]).imag / (2 * math.pi * THIRD_POLE_HZ)
     values = dict(r1_ohm=float(r1), c1_f=float(c1), c2_f=float(c2), r3_ohm=float(r3), c3_f=float(c3))
@@ -88,7 +88,7 @@ def values(corner):
     """R1, C1, C2, R3 and C3 of circuits/loop_filter.sp at the corner, at the preset tune level.
 
     C2 and C3 hold only the filter's own plates, resistor ends and wire estimates. The pump,
-    preset and varactor inputs are added by whoever knows them."""
+    preset and varactor inputs are added by the caller."""
     table = corner.folder / "filter_ac.txt"
     spice.run(corner, "filter_ac", deck(PRESET_SHARE * corner.vdd, table))
     return solve(read_table(table))

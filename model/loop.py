@@ -150,7 +150,7 @@ def sampled_offsets(loop, initial, step_s, cycles):
     if loop.latency_s >= period:
         raise LoopError(f"a latency of {loop.latency_s * 1e9:.2f} ns exceeds the reference period")
 
-    # state: vctl, zero, vtune, fb timing offset
+    # order the state as vctl, zero, vtune and the fb offset
     g1, g3 = 1 / loop.r1_ohm, 1 / loop.r3_ohm
     state_matrix = np.array([
         [-(g1 + g3) / loop.c2_f, g1 / loop.c2_f, g3 / loop.c2_f, 0],
