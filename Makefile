@@ -10,7 +10,7 @@ export OPENBLAS_NUM_THREADS := 1
 CORNER ?= typical
 RUNS := build/signoff
 
-.PHONY: loop test pytest signoff setup vco divider startup ripple refspur model logic pump pump-fast loop-full crossings tables plots clean
+.PHONY: loop test pytest signoff setup tools vco divider startup ripple refspur model logic pump pump-fast loop-full crossings tables plots clean
 
 # locked loop at one corner, with its lock-transient plot
 loop: setup
@@ -32,7 +32,11 @@ signoff: setup
 	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
 	done
 
-setup: .venv/ready
+setup: .venv/ready tools
+
+# install Icarus for the logic bench where it is missing
+tools:
+	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv
