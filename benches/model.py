@@ -151,10 +151,7 @@ def detector_delay(corner, volts):
 
 
 def kick_set(corner, fit):
-    """PPV of vtune, vdd_vco and the tank from one kick run, or None where the extraction is missing."""
-    if not hasattr(kicks, "extract_set"):
-        progress("model: kicks.extract_set is not in this tree, so there is no PPV of vdd_vco or the tank")
-        return None
+    """PPV of vtune, vdd_vco and the tank from one kick run."""
     _, frequency = blocks.direct_gain(corner, fit["band"], fit["vlock"])
     return kicks.extract_set(corner, fit["band"], fit["vlock"], frequency, pins=("vtune", "vdd_vco", "tank"))
 
@@ -210,16 +207,16 @@ def main():
 
     # add the noise and the supply spur
     found = kick_set(corner, fit)
-    if found is None:
-        progress("model: without the PPV of the tank and of vdd_vco there is no jitter and no supply spur")
-    else:
-        total, shares = noise_model.jitter(model, noise.sources(corner, fit, found))
-        figure("jitter_rms_ps", total)
-        for source, share in shares.items():
-            figure(f"jitter_{re.sub(r'[^a-z0-9]+', '_', source.lower())}_ps", share)
-        sensitivity = found.ppv["vdd_vco"].mean
-        progress(f"model: PPV of vdd_vco has a mean of {sensitivity / 1e6:.1f} MHz/V")
-        figure("supply_spur_model_dbc", spur.fm_spur_dbc(sensitivity, RIPPLE_V, RIPPLE_HZ))
+    clock.lap("model: PPV of vtune, vdd_vco and the tank")
+    sources = noise.sources(corner, fit, found)
+    total, shares = noise_model.jitter(model, sources)
+    figure("jitter_rms_ps", total)
+    for source, share in shares.items():
+        figure(f"jitter_{re.sub(r'[^a-z0-9]+', '_', source.lower())}_ps", share)
+    noise_model.plot(model, sources, corner.folder / "phase_noise.png")
+    sensitivity = found.ppv["vdd_vco"].mean
+    progress(f"model: PPV of vdd_vco has a mean of {sensitivity / 1e6:.1f} MHz/V")
+    figure("supply_spur_model_dbc", spur.fm_spur_dbc(sensitivity, RIPPLE_V, RIPPLE_HZ))
     progress("model: the calibration hold needs tuning curves at both ends of the temperature range, "
              "which do not fit in this bench's time, so no calibration_hold_c")
     clock.lap("model: noise and supply spur")
