@@ -1,5 +1,6 @@
 """Closed loop bench"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -12,12 +13,16 @@ from centerstrobe.blocks import Stopwatch, block_runs, progress  # noqa: E402
 
 MACROMODEL = "benches/macromodel.sp"
 PHASE_ERROR = 500e-12
-SETTLING = 2.05e-6
+SETTLING = 2.0e-6
 LAST_CYCLES = 20
+SETTLED_SHARE = 0.01
 REFERENCE_EDGE = 100e-12
 STEP = 20e-12
-STEP_CYCLE = 4
-CYCLES = 10
+BEFORE = 6
+AFTER = 10
+DRIFT_LIMIT = 0.2e-12
+ALIGN_LATEST = 8e-9
+SEARCH_STEP = 0.01
 
 
 def macromodel_line(name, nodes, corner, fit, extra=""):
@@ -31,12 +36,47 @@ def macromodel_line(name, nodes, corner, fit, extra=""):
             f"rise={fit['rise']:.6e} high={corner.vdd:.6f} {extra}")
 
 
-def settling(corner, fit, stop=SETTLING):
-    """Settling run: the macromodel around the transistor pfd, cp, filter, bias, preset, refbuf and monitor."""
+def preset_level(corner):
+    """Level at which vtune_preset holds vctl while hold is high, from an operating point on transistors."""
+    body = "\n".join([
+        "vsupply vdd 0 {vdd}",
+        "venable en 0 {vdd}",
+        "vhold hold 0 {vdd}",
+        "vreference ref 0 0",
+        "vfeedback fb 0 0",
+        "vclock clk_logic 0 0",
+        "xbias en ibias_cp ibias_vco vdd 0 bias",
+        "xvco_diode ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1  ; stands for the core's mirror diode",
+        "xpfd ref fb hold up upb dn dnb vdd 0 pfd",
+        "xcp up upb dn dnb ibias_cp vctl vdd 0 cp",
+        "xfilter vctl vtune 0 loop_filter",
+        "xpreset hold vctl vdd 0 vtune_preset",
+        "xmonitor clk_logic vtune tune_low tune_high vdd 0 tune_monitor",
+        spice.control("op", "print v(vctl) v(vtune)"),
+    ])
+    log = spice.run(corner, "preset", body)
+    found = dict(re.findall(r"^\s*(v\(\w+\))\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE))
+    if "v(vctl)" not in found or "v(vtune)" not in found:
+        raise spice.SimulationError("the preset run printed no tune voltage")
+    return float(found["v(vctl)"])
+
+
+def start_offset(fit, volts):
+    """Static frequency of the macromodel at a tune voltage, less the target."""
+    fstatic, gain1, gain2, gain3 = fit["static"]
+    d = volts - fit["vlock"]
+    return fstatic + gain1 * d + gain2 * d ** 2 + gain3 * d ** 3 - lock.TARGET
+
+
+def settling(corner, fit, start, stop=SETTLING):
+    """Settling run: the macromodel around the transistor pfd, cp, filter, bias, preset, refbuf and monitor.
+
+    The tune node starts at the preset's level and hold falls 2 ns before the first reference edge."""
     reference_start = 5e-9
     reference_at_pfd = reference_start + fit["reference_delay"]
     feedback = reference_at_pfd + PHASE_ERROR
-    phase0 = -((lock.TARGET * (feedback - fit["latency"]) / lock.RATIO) % 1.0)
+    running = lock.TARGET + start_offset(fit, start)
+    phase0 = -((running * (feedback - fit["latency"]) / lock.RATIO) % 1.0)
     table = corner.folder / "settling.txt"
     saves = ("v(ref)", "v(fb)", "v(vtune)", "v(vctl)", "v(xfilter.zero)")
     body = "\n".join([
@@ -67,30 +107,33 @@ def settling(corner, fit, stop=SETTLING):
         macromodel_line("xoscillator", "vtune vdd_vco fb 0", corner, fit, f"phase0={phase0:.9f} rsource=500"),
         "cw_fb fb 0 3f  ; wire load estimate",
         "",
-        f".ic v(vctl)={fit['vlock']:.6f} v(vtune)={fit['vlock']:.6f} v(xfilter.zero)={fit['vlock']:.6f} "
-        "v(xoscillator.excess)=0",
+        f".ic v(vctl)={start:.6f} v(vtune)={start:.6f} v(xfilter.zero)={start:.6f} v(xoscillator.excess)=0",
         f".save {' '.join(saves)}",
         spice.control(f"tran 5p {stop:.6e} 0 20p", f"wrdata {table} {' '.join(saves)}"),
     ])
     spice.run(corner, "settling", body, includes=[MACROMODEL])
-    return started_at_lock(spice.table(table, ["time", *saves]), fit)
+    return started_at(spice.table(table, ["time", *saves]), start)
 
 
-def started_at_lock(data, fit):
-    """The run's data, refused unless C1 started at the lock voltage, which shows that .ic took hold."""
-    if abs(data["v(xfilter.zero)"][0] - fit["vlock"]) > 5e-3:
-        raise spice.SimulationError(f"C1 started at {data['v(xfilter.zero)'][0]:.3f} V, not at the lock voltage")
+def started_at(data, volts):
+    """The run's data, refused unless C1 started at volts, which shows that .ic took hold."""
+    if abs(data["v(xfilter.zero)"][0] - volts) > 5e-3:
+        raise spice.SimulationError(f"C1 started at {data['v(xfilter.zero)'][0]:.3f} V, not at {volts:.3f} V")
     return data
 
 
-def transistor_run(corner, fit, band, name, hold_release, reference_edges, stop):
-    """All transistors from the analog top, started in lock with the tank kicked."""
+def transistor_run(corner, fit, band, name, hold_release, reference_edges, stop, start, lag=0.0, preset_free=True):
+    """All transistors from the analog top, with the tank kicked, C1 at start and vctl lag below it.
+
+    With preset_free, the preset sees hold low from the first instant, as it does in lock, and only
+    the detector waits for hold. vctl then floats on C1 until the detector is released."""
     table = corner.folder / f"{name}.txt"
     common, amplitude = fit["tank"]
     saves = ("v(tank_p)", "v(tank_n)", "v(ref)", "v(fb)", "v(vctl)", "v(vtune)", "v(xfilter.zero)", "i(xcp:vctl)",
              "i(vsupply)", "i(vcore_supply)")
     hold = [(0.0, corner.vdd), (hold_release - 25e-12, corner.vdd), (hold_release + 25e-12, 0.0)]
     reference = lock.reference_pwl(reference_edges, corner.vdd, REFERENCE_EDGE, 0.5 / lock.REFERENCE - REFERENCE_EDGE)
+    instances = lock.top_instances()
     lines = [
         "* supplies, enable, hold and band",
         "vsupply vdd 0 {vdd}",
@@ -109,7 +152,7 @@ def transistor_run(corner, fit, band, name, hold_release, reference_edges, stop)
         "rreference reference_source ref_in 50",
         "",
         "* analog top",
-        lock.top_instances(),
+        lock.free_preset(instances) if preset_free else instances,
         "",
         "* loads outside the top",
         "cclock_tree clk_out 0 100f",
@@ -120,55 +163,116 @@ def transistor_run(corner, fit, band, name, hold_release, reference_edges, stop)
         "* pump output current",
         ".probe i(xcp,6)",
         "",
-        "* tank kick, lock voltage and a legal counter state",
+        "* tank kick, tune voltage and a legal counter state",
         "* The operating point drives the kick's difference through the coil's series resistance, so a",
         "* difference of 1/Q of the settled differential peak (Q of 10) starts the coil at the peak current",
         "* of the settled swing, and the tank starts near full swing without overshoot.",
         f".ic v(tank_p)={common + amplitude / 10:.4f} v(tank_n)={common - amplitude / 10:.4f} "
-        f"v(vctl)={fit['vlock']:.6f} v(vtune)={fit['vlock']:.6f} "
-        f"v(xfilter.zero)={fit['vlock']:.6f} v(phase0)=0 v(phase1)=0 v(phase2)=0 v(phase3)=0",
+        f"v(vctl)={start - lag:.6f} v(vtune)={start - lag:.6f} v(xfilter.zero)={start:.6f} v(phase0)=0 v(phase1)=0 v(phase2)=0 v(phase3)=0",
         f".save {' '.join(saves)}",
         spice.control(f"tran 1p {stop:.6e} 0 3p", f"wrdata {table} {' '.join(saves)}"),
     ]
     spice.run(corner, name, "\n".join(lines))
-    return started_at_lock(spice.table(table, ["time", *saves]), fit)
+    return started_at(spice.table(table, ["time", *saves]), start)
 
 
-def ten_cycles(corner, fit, band):
-    """Open-loop run to find fb, then ten reference cycles in lock with a reference step.
+def window(align):
+    """Start and end of the cycles over which the drift before the step is read."""
+    period = 1 / lock.REFERENCE
+    return align + period, align + (BEFORE - 1) * period
 
-    The tank starts at full swing, so that the dividers count from the first cycle and the two
-    runs agree on fb until the detector is released."""
+
+def held_run(corner, fit, band, name, volts, lag):
+    """Frequency and mean vctl over the drift window, with the detector held and vctl floating.
+
+    The run has no reference edge before its end, because the count of the dividers' first runt
+    cycles depends on the time grid, and any breakpoint before fb runs in order can move fb by
+    whole counter cycles against the ten-cycle run."""
+    period = 1 / lock.REFERENCE
+    stop = ALIGN_LATEST + (BEFORE - 1) * period + 0.5e-9
+    data = transistor_run(corner, fit, band, name, 2 * stop, [stop - 0.2e-9], stop, volts, lag)
+    t = data["time"]
+    align = lock.first_regular_edge(t, data["v(fb)"], corner.vdd / 2)
+    if align > ALIGN_LATEST:
+        raise lock.LockError(f"fb runs in order only from {align * 1e9:.2f} ns in {name}")
+    tank = waves.differential_crossings(t, data["v(tank_p)"], data["v(tank_n)"])
+    first, last = window(align)
+    frequency = waves.frequency(tank, first, last)
+    mean = waves.average(t, data["v(vctl)"], first, last)
+    rise = lag + waves.average(t, data["v(vctl)"] - data["v(xfilter.zero)"], align - 1.5e-9, align - 0.5e-9)
+    progress(f"loop: C1 at {volts:.4f} V and vctl {lag * 1e3:.1f} mV below it run the whole deck at "
+             f"{frequency / 1e9:.6f} GHz with vctl at {mean:.4f} V, fb in order from {align * 1e9:.3f} ns")
+    return dict(align=align, frequency=frequency, mean=mean, rise=rise, tank=tank)
+
+
+def lock_search(corner, fit, band):
+    """Lock voltage of the whole transistor deck, by a secant step from the block runs' lock point.
+
+    The tank's start lifts vctl by about 10 mV above C1 within 2 ns, and vctl then falls back
+    through R1 over tens of nanoseconds, which would sweep the frequency across the cycles before
+    the step. The first held run measures that lift, and the later runs start vctl that far below
+    C1. Each held run lasts as long as those cycles, and the frequency is read against the mean of
+    vctl over them, so that the slow settling of the core's bias is the same as in the ten cycles."""
+    first = held_run(corner, fit, band, "held_first", fit["vlock"], 0.0)
+    move = float(np.clip((lock.TARGET - first["frequency"]) / fit["direct"], -0.1, 0.1))
+    move = move if abs(move) >= SEARCH_STEP else np.copysign(SEARCH_STEP, move)
+    second = held_run(corner, fit, band, "held_second", first["mean"] + move, first["rise"])
+    volts, slope = lock.crossing_voltage([first["mean"], second["mean"]], [first["frequency"], second["frequency"]])
+    share = (volts - first["mean"]) / (second["mean"] - first["mean"])
+    align = first["align"] + share * (second["align"] - first["align"])
+    return dict(volts=volts, slope=slope, align=align, lag=second["rise"], room=lock.step_room(second["tank"],
+                second["align"]), offset=first["frequency"] - lock.TARGET)
+
+
+def ten_cycles(corner, fit, band, search, lock_offset):
+    """Reference cycles on transistors from the deck's own lock voltage and the settled offset of fb,
+    BEFORE of them in lock, then a reference step and AFTER more."""
     half = corner.vdd / 2
     period = 1 / lock.REFERENCE
-
-    # find fb with the detector held
-    open_run = transistor_run(corner, fit, band, "open_loop", 22e-9, [21e-9], 20e-9)
-    align = lock.first_regular_edge(open_run["time"], open_run["v(fb)"], half)
-    tank = waves.differential_crossings(open_run["time"], open_run["v(tank_p)"], open_run["v(tank_n)"])
-    earlier, later = lock.step_room(tank, align)
+    earlier, later = search["room"]
     step = min(STEP, 0.4 * later) if later >= earlier else -min(STEP, 0.4 * earlier)
-    progress(f"loop: fb first meets the reference at {align * 1e9:.3f} ns, "
-             f"oscillator crossings {earlier * 1e12:.0f} ps before and {later * 1e12:.0f} ps after it")
 
-    # close the loop on the measured edge
-    edges = align + period * np.arange(CYCLES + 2)
-    edges[STEP_CYCLE:] += step
+    # place ref at the settled offset from fb, then step it
+    edges = search["align"] - lock_offset + period * np.arange(BEFORE + AFTER)
+    edges[BEFORE:] += step
     stop = edges[-1] + 0.5e-9
-    data = transistor_run(corner, fit, band, "ten_cycles", align - 1e-9, edges - fit["reference_delay"], stop)
+    data = transistor_run(corner, fit, band, "ten_cycles", search["align"] - 1e-9, edges - fit["reference_delay"],
+                          stop, search["volts"], search["lag"])
     t = data["time"]
     reference = waves.crossings(t, data["v(ref)"], half, "rise")
     if reference.size != edges.size:
         raise spice.SimulationError(f"{reference.size} reference edges reached the detector, {edges.size} sent")
-    tank = waves.differential_crossings(t, data["v(tank_p)"], data["v(tank_n)"])
-    counts = waves.counts_between(reference[:CYCLES + 1], tank)
-    pump = -data["i(xcp:vctl)"]
-    ratio = lock.correction_ratio(t, pump, reference, STEP_CYCLE, step, fit["pump_current"], lead=1e-9)
-    power = lock.supply_power(t, [data["i(vsupply)"], data["i(vcore_supply)"]], [corner.vdd, corner.vdd],
-                              reference[CYCLES - 4], reference[CYCLES])
     feedback = waves.crossings(t, data["v(fb)"], half, "rise")
-    _, offsets = waves.nearest_offsets(reference, feedback)
-    return dict(counts=counts, ratio=ratio, power=power, step=step, offsets=offsets, data=data, reference=reference)
+    paired, offsets = waves.nearest_offsets(reference, feedback)
+    if paired.size != reference.size:
+        raise lock.LockError(f"{reference.size - paired.size} reference edges have no fb edge near them, "
+                             "so fb did not start where the held runs put it")
+    if abs(offsets[0] - lock_offset) > 2e-12:
+        raise lock.LockError(f"fb met the first reference edge {offsets[0] * 1e12:+.1f} ps from it, "
+                             f"{lock_offset * 1e12:+.1f} ps expected")
+    tank = waves.differential_crossings(t, data["v(tank_p)"], data["v(tank_n)"])
+    counts = waves.counts_between(reference, tank)
+    pump = -data["i(xcp:vctl)"]
+    power = lock.supply_power(t, [data["i(vsupply)"], data["i(vcore_supply)"]], [corner.vdd, corner.vdd],
+                              reference[1], reference[BEFORE])
+    first, last = window(search["align"])
+    mean = waves.average(t, data["v(vctl)"], first, last)
+    return dict(counts=counts, power=power, step=step, offsets=offsets, data=data, reference=reference,
+                pump=pump, mean=mean)
+
+
+def model_response(corner, fit, step, cycles):
+    """Offset change after the reference step, from the phase-domain loop with this bench's block runs."""
+    from centerstrobe import filter as loop_filter
+    from model.loop import Loop, phase_step_response
+
+    values = loop_filter.values(corner)
+    values["c2_f"] += fit["vctl_load"]
+    values["c3_f"] += fit["vtune_load"] + fit["cin"]
+    progress("loop: phase-domain loop with " + ", ".join(f"{name} {value:.4g}" for name, value in values.items()))
+    loop = Loop(pump_current_a=fit["pump_current"], gain_hz_per_v=fit["ppv"].mean, latency_s=fit["latency"],
+                **values)
+    return phase_step_response(loop, step, cycles)
 
 
 def model_check(corner, fit, cycles=40, offset=0.01):
@@ -222,7 +326,6 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-
 def main():
     corner = spice.Corner()
     clock = Stopwatch()
@@ -235,28 +338,64 @@ def main():
     figure("model_period_error_ps", drift * 1e12)
     figure("model_cycle_error_ps", worst * 1e12)
 
-    # settle from the preset phase error
-    data = settling(corner, fit)
+    # settle from the preset's level, the searched band and the phase error
+    start = preset_level(corner)
+    figure("start_vtune_v", start)
+    figure("start_band", band)
+    figure("start_frequency_error_mhz", start_offset(fit, start) / 1e6)
+    data = settling(corner, fit, start)
     clock.lap("loop: settling run with the PPV macromodel")
     half = corner.vdd / 2
     reference = waves.crossings(data["time"], data["v(ref)"], half, "rise")
     feedback = waves.crossings(data["time"], data["v(fb)"], half, "rise")
-    _, offsets = waves.nearest_offsets(reference[:2], feedback)
+    times, offsets = waves.nearest_offsets(reference, feedback)
     figure("initial_phase_error_ps", offsets[0] * 1e12)
     figure("lock_phase_error_ps", waves.worst_phase_error(reference, feedback, LAST_CYCLES) * 1e12)
+    settled = float(np.mean(offsets[-LAST_CYCLES:]))
+    figure("lock_offset_ps", settled * 1e12)
+    outside = np.flatnonzero(np.abs(offsets - settled) > SETTLED_SHARE * PHASE_ERROR)
+    figure("settle_time_us", (times[outside[-1]] if outside.size else times[0]) * 1e6)
     figure("lock_vtune_v", float(np.mean(data["v(vtune)"][data["time"] > data["time"][-1] - 100e-9])))
     plot(corner, data, reference, feedback)
 
-    # run ten cycles on transistors
-    result = ten_cycles(corner, fit, band)
-    clock.lap("loop: ten reference cycles on transistors")
+    # find the lock voltage of the whole transistor deck
+    search = lock_search(corner, fit, band)
+    clock.lap(f"loop: the whole deck locks at {search['volts']:.4f} V")
+    figure("deck_lock_voltage_v", search["volts"])
+    figure("deck_offset_at_block_lock_mhz", search["offset"] / 1e6)
+    figure("deck_gain_mhz_per_v", search["slope"] / 1e6)
+
+    # run the cycles on transistors
+    result = ten_cycles(corner, fit, band, search, settled)
+    clock.lap("loop: reference cycles on transistors")
     for count in result["counts"]:
         figure("vco_cycles_per_reference", count)
-    figure("reference_step_ps", result["step"] * 1e12)
-    for index, offset in enumerate(result["offsets"][:CYCLES + 1]):
-        progress(f"loop: transistor cycle {index} has fb {offset * 1e12:+.1f} ps from ref")
-    figure("correction_ratio", result["ratio"])
     figure("power_mw", result["power"] * 1e3)
+    for index, offset in enumerate(result["offsets"]):
+        progress(f"loop: transistor cycle {index - BEFORE:+d} has fb {offset * 1e12:+.2f} ps from ref")
+    figure("ten_cycles_vctl_v", result["mean"])
+
+    # read the trend from the second edge on
+    # The pump's first pulse after the detector is released has no tail of an earlier pulse before
+    # it and carries about 0.4 fC more down charge than the pulses after it.
+    before = result["offsets"][1:BEFORE]
+    after = result["offsets"][BEFORE:]
+    trend = lock.drift(before)
+    figure("drift_before_step_ps_per_cycle", trend * 1e12)
+    figure("reference_step_ps", result["step"] * 1e12)
+    if abs(trend) >= DRIFT_LIMIT:
+        raise lock.LockError(f"fb drifts by {trend * 1e12:+.2f} ps a cycle before the step, so the cycles "
+                             "did not start in lock and the correction would mix drift with the step")
+    figure("correction_ratio", lock.correction_ratio(result["data"]["time"], result["pump"], result["reference"],
+                                                     BEFORE, result["step"], fit["pump_current"], lead=1e-9))
+
+    # compare the response with the phase-domain loop
+    predicted = model_response(corner, fit, result["step"], AFTER)
+    change = lock.step_change(before, after)
+    for index, (measured, model) in enumerate(zip(change, predicted)):
+        progress(f"loop: edge {index} after the step moved {measured * 1e12:+.2f} ps, model {model * 1e12:+.2f} ps")
+    figure("step_agreement_pct", lock.step_agreement(before, after, predicted, result["step"]))
+    figure("cpu_s", clock.cpu(), 5)
 
 
 if __name__ == "__main__":

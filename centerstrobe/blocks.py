@@ -207,6 +207,38 @@ def pump_current(corner, volts):
 
 
 
+def node_loads(corner, volts, frequency=10e6):
+    """Capacitance that the pump, preset and monitor add to vctl and vtune, beside the filter's own.
+
+    The detector is held, so that the pump's switches sit as they do between pulses, and the
+    preset's hold is low, as in lock."""
+    body = "\n".join([
+        "vsupply vdd 0 {vdd}",
+        "venable en 0 {vdd}",
+        "vhold hold 0 {vdd}",
+        "vpreset_hold preset_hold 0 0",
+        "vreference ref 0 0",
+        "vfeedback fb 0 0",
+        "vclock clk_logic 0 0",
+        "xbias en ibias_cp ibias_vco vdd 0 bias",
+        "xvco_diode ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1  ; stands for the core's mirror diode",
+        "xpfd ref fb hold up upb dn dnb vdd 0 pfd",
+        "xcp up upb dn dnb ibias_cp vctl vdd 0 cp",
+        "xpreset preset_hold vctl vdd 0 vtune_preset",
+        "xmonitor clk_logic vtune tune_low tune_high vdd 0 tune_monitor",
+        f"vctl_drive vctl 0 dc {volts:.6f} ac 1",
+        f"vtune_drive vtune 0 dc {volts:.6f} ac 1",
+        spice.control(f"ac lin 1 {frequency:g} {frequency:g}",
+                      f"let vctl_load = -imag(i(vctl_drive)) / (2 * pi * {frequency:g})",
+                      f"let vtune_load = -imag(i(vtune_drive)) / (2 * pi * {frequency:g})",
+                      "print vctl_load vtune_load"),
+    ])
+    found = spice.measures(spice.run(corner, "node_loads", body), ["vctl_load", "vtune_load"])
+    if not all(0 < value < 1e-12 for value in found.values()):
+        raise spice.SimulationError(f"the node loads read {found}, outside 0 to 1 pF")
+    return found["vctl_load"], found["vtune_load"]
+
+
 def block_runs(corner, clock):
     """Band, lock point, PPV, divider latency and pump current at this corner."""
     preset = PRESET_SHARE * corner.vdd
@@ -222,7 +254,8 @@ def block_runs(corner, clock):
     latency, rise, reference_delay, tank = divider_chain(corner, band, vlock)
     clock.lap("loop: divider and reference buffer timing")
     up, down = pump_current(corner, vlock)
-    clock.lap("loop: pump current")
+    vctl_load, vtune_load = node_loads(corner, vlock)
+    clock.lap("loop: pump current and node loads")
 
     figure("band", band)
     figure("lock_voltage_v", vlock)
@@ -240,8 +273,11 @@ def block_runs(corner, clock):
     figure("pump_up_ua", up * 1e6)
     figure("pump_down_ua", down * 1e6)
     figure("pump_current_ua", (up + down) / 2 * 1e6)
+    figure("vctl_load_ff", vctl_load * 1e15)
+    figure("vtune_load_ff", vtune_load * 1e15)
     return band, dict(vlock=vlock, static=lock.taylor(curve, vlock - preset), pushing=pushing, ppv=found,
                       latency=latency, cin=capacitance, rise=rise, reference_delay=reference_delay,
-                      pump_current=(up + down) / 2, tank=tank, gain=gain, direct=direct)
+                      pump_current=(up + down) / 2, tank=tank, gain=gain, direct=direct,
+                      vctl_load=vctl_load, vtune_load=vtune_load)
 
 
