@@ -69,7 +69,7 @@ class Row:
         return min(values, key=self.margin)
 
     def limit(self):
-        unit = f" {self.unit}" if self.unit else ""
+        unit = self.unit if self.unit in ("", "%") else f" {self.unit}"
         if self.min is not None and self.min == self.max:
             return f"exactly {number(self.min)}{unit}"
         if self.min is not None and self.max is not None:
@@ -288,7 +288,7 @@ def rst(configuration, run):
 def markdown(configuration, run):
     corners = configuration.corners
     lines = [
-        f"Figures from {run_sentence(run).replace('``', '`')} The full table is [doc/results.rst](doc/results.rst).",
+        f"Figures from {run_sentence(run).replace('``', '`')}",
         "",
         "| Row | Limit | " + " | ".join(corners) + " | Status | Source |",
         "|---" * (len(corners) + 4) + "|",
