@@ -65,7 +65,6 @@ crossings: setup
 
 # results tables from the last whole sign-off run
 tables: setup
-	python3 doc/tables.py
 	python3 doc/tables.py --readme README.md
 
 # committed plots, refreshed from the last whole sign-off run
