@@ -91,8 +91,8 @@ def phase_fit(edges, ripple_hz, start, stop):
     return 1 / period, float(solution[3]), float(solution[4]), float(np.sqrt(np.mean(residual ** 2)))
 
 
-def modulation(edges, ripple_hz, ripple_v, start, stop):
-    """Peak phase (rad) and complex pushing (Hz/V) of a ripple ripple_v * sin(2 pi ripple_hz t).
+def modulation(edges, ripple_hz, ripple_v, start, stop, phase=0.0):
+    """Peak phase (rad) and complex pushing (Hz/V) of a ripple ripple_v * sin(2 pi ripple_hz t + phase).
 
     The pushing's real part is the frequency rise in phase with the ripple, and its angle is
     negative where the frequency lags the ripple. A carrier f with real pushing K has its edges
@@ -102,7 +102,7 @@ def modulation(edges, ripple_hz, ripple_v, start, stop):
     carrier, cosine, sine, residual = phase_fit(edges, ripple_hz, start, stop)
     timing = complex(cosine, sine)
     peak = 2 * np.pi * carrier * abs(timing)
-    pushing = 2 * np.pi * carrier * ripple_hz * timing.conjugate() / ripple_v
+    pushing = 2 * np.pi * carrier * ripple_hz * timing.conjugate() * np.exp(-1j * phase) / ripple_v
     return {"carrier_hz": carrier, "phase_peak_rad": float(peak), "pushing": complex(pushing),
             "residual_s": residual}
 

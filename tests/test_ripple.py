@@ -18,10 +18,10 @@ xtop vdd_vco center vss rppd w=1u l=20u
 .ends vco_core"""
 
 
-def edges(pushing_hz_per_v, lag=0.0, stop=160e-9, drift=0.0):
-    """Rising edges of a carrier whose frequency follows RIPPLE_V sin(w t - lag) through the pushing."""
+def edges(pushing_hz_per_v, lag=0.0, stop=160e-9, drift=0.0, phase=0.0):
+    """Rising edges of a carrier whose frequency follows RIPPLE_V sin(w t + phase - lag) through the pushing."""
     time = np.linspace(0, stop, 400001)
-    deviation = pushing_hz_per_v * RIPPLE_V * np.sin(2 * np.pi * RIPPLE_HZ * time - lag) + drift * time
+    deviation = pushing_hz_per_v * RIPPLE_V * np.sin(2 * np.pi * RIPPLE_HZ * time + phase - lag) + drift * time
     phase = 2 * np.pi * np.cumsum(np.concatenate([[0], np.diff(time)]) * (CARRIER + deviation))
     turns = phase / (2 * np.pi)
     index = np.flatnonzero(np.floor(turns[1:]) > np.floor(turns[:-1]))
@@ -45,6 +45,16 @@ def test_lag_shows_as_a_negative_angle():
     found = ripple.modulation(edges(50e6, lag=np.pi / 3), RIPPLE_HZ, RIPPLE_V, 40e-9, 140e-9)
     assert np.angle(found["pushing"]) == pytest.approx(-np.pi / 3, abs=0.01)
     assert abs(found["pushing"]) == pytest.approx(50e6, rel=0.01)
+
+
+def test_cosine_ripple_gives_the_same_pushing():
+    print("ripple: ripple that starts at its peak, pushing -80 MHz/V with a 30 degree lag")
+    times = edges(-80e6, lag=np.pi / 6, phase=np.pi / 2)
+    found = ripple.modulation(times, RIPPLE_HZ, RIPPLE_V, 40e-9, 140e-9, phase=np.pi / 2)
+    assert abs(found["pushing"]) == pytest.approx(80e6, rel=0.01)
+    assert np.angle(-found["pushing"]) == pytest.approx(-np.pi / 6, abs=0.01)
+    unaligned = ripple.modulation(times, RIPPLE_HZ, RIPPLE_V, 40e-9, 140e-9)
+    assert abs(np.angle(unaligned["pushing"] / found["pushing"])) == pytest.approx(np.pi / 2, abs=0.01)
 
 
 def test_drift_does_not_read_as_ripple():
