@@ -21,5 +21,6 @@ corner, and keeps the path out of the 50 MHz band instead:
   through the varactors into the filter node. A 0.6 pF node would move by about 40 mV for a
   0.1 V step and take 60 ns to recover, which the tune staircase would read as a gain error.
 
-The static pushing of the path is still about -90 MHz/V at typical and -140 MHz/V at slow, but
-at 50 MHz the ripple bench measures it on its own, and it stays near 25 MHz/V.
+The static pushing of the path is still about -90 MHz/V at typical and -140 MHz/V at slow
+(scratch runs with the tail of that time), but at 50 MHz the ripple bench measures the path on
+its own at 28, 11 and 25 MHz/V at typical, slow and fast.
