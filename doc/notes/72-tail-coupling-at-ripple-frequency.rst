@@ -17,13 +17,14 @@ is quasi-static and does not show that resistance, so runs with 100 um and 10 um
 same area agree.
 
 With the wide tail at typical (split oscillator bench, band 7, vtune 0.527 V held at the pin,
-10 mV at 50 MHz on the tail path's source, phase fitted over five ripple periods):
+10 mV at 50 MHz on the tail path's source, phase fitted over five ripple periods, capacitors
+given as total width by length):
 
 =====================================================  ==========================  ================
 Capacitors                                             Tail path at 50 MHz         Tail node ripple
 =====================================================  ==========================  ================
 None                                                   319 MHz/V                   6.2 mV
-100 by 20 um on the tail node (ten fingers)           251 MHz/V                   5.0 mV
+100 by 20 um on the tail node                          251 MHz/V                   5.0 mV
 1000 by 10 um on the tail node                         135 MHz/V                   2.0 mV
 and 1000 by 5 um on the gate                           82 MHz/V                    1.1 mV
 and 1000 by 10 um on the gate                          70 MHz/V                    0.9 mV
@@ -35,5 +36,7 @@ With 1000 by 10 um on its tail node and 1000 by 5 um on its gate, the ripple ben
 -38.0 dBc at typical (126 MHz/V on clk_out, 110 MHz/V for the tail path alone). Doubling the
 tail node capacitor to 2000 by 10 um gave only -38.9 dBc (114 MHz/V), so it was not kept. The
 gate capacitor stays at 1000 by 5 um, because the 300 uA sink must pull the gate down through it
-within the sequencer's 0.5 us wait. The spur row of -40 dBc is therefore not met with the
+within the sequencer's 0.5 us wait. A shortened scratch run of the startup bench at slow (20
+steps a cycle and 0.7 us instead of 64 steps and 2 us) holds 90% of the final swing from 0.157 us
+after en, against 0.083 us for the first cut. The spur row of -40 dBc is therefore not met with the
 first-cut tail, and the wide tail that met it at typical (-41.6 dBc) breaks range_high at slow.
