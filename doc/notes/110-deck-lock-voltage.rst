@@ -41,5 +41,8 @@ The pump's first pulse after the detector is released has no tail of an earlier 
 and carries about 0.4 fC more down charge than the later pulses, so fb moves by about 1 ps in that
 cycle. The trend is therefore read from the second edge on.
 
-In the same hand run the drift before the step fell to 0.11 ps a cycle, and each of the last four
-cycles before the step moved fb by 0.09 to 0.18 ps.
+In that hand run the drift before the step fell to 0.11 ps a cycle. With the block figures of the
+loop bench at typical (band 8) and the offset of its settling run (3.45 ps), the held runs found the
+deck 2.96 MHz slow at the block runs' lock voltage of 0.659 V, and put its lock voltage at 0.684 V
+with a gain of 166 MHz/V. The ten-cycle run then drifted by -0.05 ps a cycle from the second edge
+to the step, fb moved by 0.40 ps in the first cycle, and the correction ratio was 0.87.
