@@ -41,9 +41,10 @@ def main():
     model_feedback = waves.crossings(model["time"], model["v(fb)"], half, "rise")
     model_times, model_offsets = waves.nearest_offsets(model_reference, model_feedback)
 
-    # find fb with the detector held and the preset holding vctl
-    align, frequency, _ = loop.held_run(corner, fit, band, "held_start", start)
-    clock.lap(f"loop_full: fb runs in order from {align * 1e9:.3f} ns at {frequency / 1e9:.5f} GHz")
+    # find fb with the detector held
+    held = loop.held_run(corner, fit, band, "held_start", start, 0.0)
+    align = held["align"]
+    clock.lap(f"loop_full: fb runs in order from {align * 1e9:.3f} ns at {held['frequency'] / 1e9:.5f} GHz")
 
     # run the whole loop from the preset's level and the phase error, then step the reference
     settle_edges = int(loop.SETTLING / period)
