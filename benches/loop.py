@@ -218,10 +218,13 @@ def lock_search(corner, fit, band):
     move = move if abs(move) >= SEARCH_STEP else np.copysign(SEARCH_STEP, move)
     second = held_run(corner, fit, band, "held_second", first["mean"] + move, first["rise"])
     volts, slope = lock.crossing_voltage([first["mean"], second["mean"]], [first["frequency"], second["frequency"]])
-    share = (volts - first["mean"]) / (second["mean"] - first["mean"])
-    align = first["align"] + share * (second["align"] - first["align"])
-    return dict(volts=volts, slope=slope, align=align, lag=second["rise"], room=lock.step_room(second["tank"],
-                second["align"]), offset=first["frequency"] - lock.TARGET)
+
+    # repeat the start that the ten cycles will have
+    # A change of a few mV in the initial tune voltage can change the count of the dividers' runt
+    # cycles and move fb by whole counter cycles, so fb is found with the very start of the ten cycles.
+    final = held_run(corner, fit, band, "held_lock", volts, second["rise"])
+    return dict(volts=volts, slope=slope, align=final["align"], lag=second["rise"], room=lock.step_room(final["tank"],
+                final["align"]), offset=first["frequency"] - lock.TARGET, residual=final["frequency"] - lock.TARGET)
 
 
 def ten_cycles(corner, fit, band, search, lock_offset):
@@ -364,6 +367,7 @@ def main():
     figure("deck_lock_voltage_v", search["volts"])
     figure("deck_offset_at_block_lock_mhz", search["offset"] / 1e6)
     figure("deck_gain_mhz_per_v", search["slope"] / 1e6)
+    figure("deck_residual_mhz", search["residual"] / 1e6)
 
     # run the cycles on transistors
     result = ten_cycles(corner, fit, band, search, settled)

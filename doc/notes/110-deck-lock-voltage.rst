@@ -21,10 +21,12 @@ Three effects added up.
 - While hold was high the preset was connected to vctl and pulled it toward 0.48 vdd through about
   11 kOhm, so vctl was still moving when the detector was released.
 
-Two first attempts failed on the way. Held runs that carried reference edges from 3 ns on put fb
+Three first attempts failed on the way. Held runs that carried reference edges from 3 ns on put fb
 1.9 ns away from where the closed-loop run found it, because the count of the dividers' first
 runt cycles depends on the time grid. Placing ref at a guessed zero-charge offset left the pump
-correcting that offset, and fb drifted by 0.35 ps a cycle.
+correcting that offset, and fb drifted by 0.35 ps a cycle. At slow, the two held runs, started
+21 mV apart, found fb in order from 5.80 ns and from 4.55 ns, two quarter-rate cycles apart, so
+the time of fb could not be read between them.
 
 Fix
 ---

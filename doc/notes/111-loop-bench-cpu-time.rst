@@ -18,6 +18,7 @@ pump current and node loads                1
 macromodel check                           3
 settling run with the macromodel, 3 us     1062
 two held runs on the whole deck            295
+third held run at the lock voltage         about 150
 sixteen reference cycles on the deck       about 370
 =========================================  ==========
 
@@ -27,6 +28,6 @@ about 5.4 s a nanosecond. At typical the phase error settled within 1% of the in
 0.81 us, so the settling run now stops at 2 us, which saves about 350 s.
 
 Even with the PPV taken from the shared kick run, which is to take under 6 minutes for both pins,
-the bench comes to about 33 minutes a corner, so the budget is not met. The deck runs cannot be
+the bench comes to about 35 minutes a corner, so the budget is not met. The deck runs cannot be
 shortened without losing what they show: each held run must last as long as the cycles before the
 step, and the ten cycles after the step are the comparison with the model.
