@@ -4,15 +4,16 @@ centerstrobe datasheet
 centerstrobe is a 6.4 GHz integer-N charge-pump PLL for the clock path of a DRAM interface PHY, on
 SG13G2 1.2 V CMOS. A 200 MHz reference is multiplied by a fixed 32. An LC oscillator with a 4-bit
 switched capacitor bank covers the process spread, a tri-state detector and a replica-biased pump
-of 100 uA drive a passive third-order filter, and the loop crosses over near 2 MHz. The control
-logic that picks the band and watches the lock is described in the control logic page and is not
-built yet.
+of 100 uA drive a passive third-order filter, and the loop crosses over near 1.7 MHz. The control
+logic pll_ctrl starts the bias and the oscillator, picks the band, releases the loop and watches
+the lock. It is described in the control logic page (doc/pll_ctrl.rst).
 
-Every figure on this page comes from the schematic, simulated in ngspice 45 with the kit's
+Every circuit figure on this page comes from the schematic, simulated in ngspice 45 with the kit's
 junction areas and the wire-load estimates marked in each cell. No block is drawn yet, so no
-figure comes from an extracted layout. Unless a line says otherwise, a figure comes from
-``signoff sim signoff/pll.toml BENCH --corner CORNER`` runs of 2026-12-21, and a figure called a
-hand run comes from a scratch deck of the same cells that is not part of the project.
+figure comes from an extracted layout. Figures of the loop model are marked as model figures.
+Each table names its bench, run with ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on
+the date given, and a figure called a hand run comes from a scratch deck of the same cells that
+is not part of the project.
 
 Operating conditions
 --------------------
@@ -84,76 +85,23 @@ alone, and both supplies sit at the corner's vdd.
 Results
 -------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - typical
-     - slow
-     - fast
-     - Run
-   * - range_low (GHz)
-     - at most 6.24
-     - 6.177
-     - 6.072
-     - 6.215
-     - vco
-   * - range_high (GHz)
-     - at least 6.56
-     - 6.646
-     - 6.593
-     - 6.634
-     - vco
-   * - band_overlap (%)
-     - at least 20
-     - 64.5
-     - 63.9
-     - 66.0
-     - vco
-   * - divider_recovery (cycles)
-     - at most 8
-     - 5
-     - 5
-     - 5
-     - divider
-   * - startup_time (us), project row
-     - at most 0.5
-     - 0.070
-     - 0.083
-     - 0.064
-     - startup
-   * - lock_typical and lock_every_corner (ps)
-     - at most 50
-     - 25.5
-     - 22.2
-     - 26.5
-     - loop, settling run
-   * - lock_count
-     - 32
-     - 32
-     - 32
-     - 32
-     - loop, ten cycles on transistors
-   * - power (mW)
-     - at most 35
-     - 12.8
-     - 9.5
-     - 15.2
-     - loop, ten cycles on transistors
-
-The rows of the ripple, pump, refspur and model benches, the logic and the flow are not built
-yet and stand on the pending list.
+The figures of every row at every corner are in the results page (doc/results.rst), which
+doc/tables.py generates from the values of the last whole sign-off run and which names that run.
+The rows that are not met stand in signoff/pending with their reasons. In short, at the last
+whole run the output range, band overlap, divider recovery, start-up time, lock on the settling
+run, the ten transistor cycles, power, static phase error, reference spur, phase margin, lock time
+and the logic's bench were met. The supply spur rows and the jitter row are not met, and the flow
+of the logic is not built.
 
 Oscillator
 ----------
 
 The tank is a 1 nH differential coil (a pi model with a Q of 10 at 6.4 GHz, outside any drawn
 block), the core's own capacitance, 0.26 pF of fixed cap_cmim, the binary bank and two MOS
-varactors. The core is an NMOS and PMOS cross-coupled pair under a PMOS tail from vdd_vco, which
-a tenfold current stage mirrors from the bias block's 10 uA. The varactors are sg13_lv_nmos
-devices in inversion mode, with source and drain on vtune and their gates fed from the tank
-through 0.49 pF. A replica varactor device sets the gate bias, so the C-V step follows the
+varactors. The core is an NMOS and PMOS cross-coupled pair under a 3 mA PMOS tail from vdd_vco,
+whose gate a current stage of thirty times the bias block's 10 uA drives. The varactors are
+sg13_lv_nmos devices in inversion mode, with source and drain on vtune and their gates fed from
+the tank through 0.49 pF. A replica varactor device sets the gate bias, so the C-V step follows the
 threshold over temperature.
 
 The core's own capacitance is a large share of the tank. It rises at the fast corner and falls at
@@ -161,55 +109,49 @@ slow, the opposite of cap_cmim, so the pairs and the fixed capacitance were bala
 band 0. The band step is therefore about 25 MHz rather than the 55 MHz of the plan, and the
 typical lock point sits at band 7 or 8 rather than 6.
 
-.. list-table:: vco bench
+The core was reworked for supply rejection. A ripple on vdd_vco reaches the frequency through the
+tail (its current, and with it the swing and the core's MOS capacitance) and through the varactor
+bias. The tail node has a MOS capacitor to vss, the tail gate a MOS capacitor to vdd_vco, so that
+the gate follows the supply at 50 MHz, and the varactor bias takes a 2.6 MHz low-pass and a replica
+source with its own low-density diode. The table gives each path's pushing at 50 MHz and the spur
+for 10 mV of ripple, from the ripple bench on 2026-12-22 (schematic).
+
+.. list-table:: ripple bench, 10 mV at 50 MHz on vdd_vco
    :header-rows: 1
 
    * - Figure
      - typical
      - slow
      - fast
-   * - gain over the window, all bands (MHz/V)
-     - 154.9 to 179.5
-     - 170.7 to 195.7
-     - 145.3 to 167.0
-   * - band nearest 6.4 GHz at the preset, tune voltage at 6.4 GHz
-     - 8, 0.666 V
-     - 4, 0.498 V
-     - 8, 0.578 V
-   * - smallest swing per side (V, peak to peak)
-     - 0.99
-     - 0.71
-     - 1.15
-   * - core current at lock (mA)
-     - 2.75
-     - 2.44
-     - 2.99
-   * - varactor input at the lock point (fF)
-     - 130
-     - 151
-     - 148
-   * - bank Q with switches on
-     - 86.7
-     - 48.3
-     - 151
-   * - vco_buffer power (mW)
-     - 8.05
-     - 5.49
-     - 9.70
-   * - clk_out and clk_div edges, 10% to 90% (ps)
-     - 21.2, 17.7
-     - 32.8, 24.9
-     - 15.6, 12.8
-   * - run time, one core
-     - 8 min 11 s
-     - 6 min 15 s
-     - 6 min 27 s
+   * - band, lock voltage
+     - 8, 0.662 V
+     - 4, 0.579 V
+     - 10, 0.586 V
+   * - tail path (MHz/V)
+     - 110
+     - 100
+     - 46
+   * - varactor bias path (MHz/V)
+     - 28
+     - 11
+     - 25
+   * - spur on clk_out (dBc)
+     - -38.0
+     - -22.1
+     - -45.1
+   * - spur of the tank's own phase (dBc)
+     - -39.1
+     - -40.0
+     - -45.9
 
-The gain over the tune window misses the plan's 145 to 195 MHz/V by 0.7 MHz/V at band 0 at slow,
-after three recorded attempts. vco_buffer draws 8.0 mW at typical against a budget of 4.8 mW,
-because a smaller chain gave edges over 35 ps at slow. The loop bench measures a static pushing of
--377 to -556 MHz/V, far above the 100 MHz/V that a -40 dBc supply spur allows. These three misses
-are on the pending list as budgets of the plan.
+The supply spur is not met at typical and slow. The tail path still pushes by up to 110 MHz/V at
+50 MHz, and at slow the buffer turns the tank's swing or common-mode ripple into a delay change on
+clk_out (doc/notes/70-supply-pushing-by-path.rst and 75-clk-out-spur-at-slow.rst).
+
+The vco bench gives the tuning curves of all 16 bands at every corner. Its figures are in the
+results page. The gain at the lock point lies within 145 to 225 MHz/V, but near the 0.30 V end of
+the window the local gain falls to 87 to 117 MHz/V (model bench, 2026-12-22), which the phase
+margin of the worst crossing must carry (doc/notes/92-gain-at-the-window-ends.rst).
 
 Dividers
 --------
@@ -261,42 +203,44 @@ the tune window, and a symmetrical buffer holds the dummy node at vctl. The PMOS
 switches sit in their own n-well, held at vctl by a small follower, which keeps their junction
 leakage off vctl.
 
-The filter is R1 24 kOhm (rppd) and C1 16 pF (cap_cmim), C2 0.5 pF in all at vctl and R3 8 kOhm
-into the vtune node, whose 0.15 pF is mostly the varactor input. vtune_preset is an rppd divider
+The filter is R1 20 kOhm (rppd) and C1 24 pF (three cap_cmim plates), C2 0.5 pF in all at vctl
+and R3 8 kOhm into the vtune node, whose 0.15 pF is mostly the varactor input. The zero sits at
+0.33 MHz, lower than the first cut's 0.41 MHz, so that the margin holds at the highest pump current
+and the oscillator gain's mid-window peak (doc/notes/90-phase-margin-at-high-pump-current.rst). vtune_preset is an rppd divider
 to 0.48 vdd behind a T-switch whose middle node a follower holds at vctl while hold is low.
 
-.. list-table:: hand runs of the detector and pump (vctl 0.576 V unless stated)
+.. list-table:: pump bench, 2026-12-22 (slow with 20 mismatch samples)
    :header-rows: 1
 
    * - Figure
      - typical
      - slow
      - fast
-   * - pump current at 0.30, 0.60 and 0.85 V (uA)
-     - 98.8, 105.7, 110.1
-     - 97.4, 103.0, 106.2
-     - 100.7, 109.3, 114.5
-   * - up and dn overlap at the pump inputs (ps)
-     - 152
-     - 208
-     - 114
-   * - zero-charge offset (ps)
-     - 8.5
-     - 10.4
-     - 8.5
-   * - filter zero (MHz)
-     - 0.415
-     - 0.336
-     - 0.517
-   * - preset level (V)
-     - 0.576
-     - 0.547
-     - 0.605
+   * - static phase error, worst of 0.30 V, the lock level and 0.85 V (ps)
+     - -5.5
+     - -18.95 to +26.92 over the samples
+     - -7.7
+   * - up and dn overlap (ps)
+     - 150.8
+     - 199.1 to 212.4
+     - 111.5
+   * - net current into vctl at 0.30 and 0.85 V, detector idle (nA)
+     - 0.60, -0.03
+     - at most 0.19, -0.06
+     - 1.69, -0.03
+   * - dead zone through zero phase error (ps)
+     - not run
+     - not run
+     - 0
+   * - reference spur (dBc), refspur bench
+     - -93.4
+     - -83.4
+     - -94.0
 
-Twenty mismatch samples at slow gave a worst up-down mismatch of 2.14% and a zero-charge offset
-from -21.5 ps to +23.8 ps over the tune window. The pump and preset put at most 24 pA onto vctl
-at slow. A hand run with an earlier vco_core found that the varactor adds about 165 pA at 0.30 V,
-which misses the 0.1 nA budget of the whole node.
+The worst sample at slow, 26.9 ps, is within the specification's 40 ps but above the plan's
+22 ps budget. The whole vctl node leaks at most 1.69 nA, which costs under 0.1 ps against the
+20 nA (1 ps) that the plan allows. The pump bench stands a capacitor for the varactor input in its
+periodic runs, sized from the core's small-signal input at its operating point (103 to 188 fF).
 
 Bias, reference buffer and tune monitor
 ---------------------------------------
@@ -344,6 +288,62 @@ At the crossings the bias current is 6.5 uA at slow and cold and 15.7 uA at fast
 1.14 V (startup bench at those conditions, hand runs), which puts the pump at about 65 to 157 uA
 there. The start time stays under 0.1 us at both.
 
+Loop model
+----------
+
+The model (model/) takes its parameters from block runs that its bench makes at each corner: the
+pump current, the filter's values from an AC run, the local oscillator gain over the tune window
+of the band in use, the divider and detector delay, the PPVs of vtune, vdd_vco and the tank from
+one kick run, and device noise from .noise at 12 points along the oscillator's cycle. Its figures
+are model figures. The table gives the model bench's runs of 2026-12-22 on the first-cut core and
+the present filter. Jitter is an estimate from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis and its devices are silent in transient.
+
+.. list-table:: model bench (model figures)
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - phase margin, least over the tune window (deg)
+     - 67.5
+     - 65.2
+     - 63.7
+   * - cold start to lock (us)
+     - 10.0
+     - 10.0
+     - 10.0
+   * - jitter, 10 kHz to 100 MHz (ps rms)
+     - 3.28
+     - 1.34
+     - 3.80
+   * - of which bias and tail (ps rms)
+     - 3.28
+     - 1.32
+     - 3.80
+   * - of which pump, filter, oscillator, dividers (ps rms)
+     - 0.13, 0.09, 0.09, 0.03
+     - 0.17, 0.12, 0.10, 0.06
+     - 0.10, 0.08, 0.08, 0.02
+
+The jitter is not met. The tail mirror copies the bias block's 10 uA and its noise 300 times into
+the core with no filter, and the core's frequency moves by about -92 MHz/mA of supply current.
+A low-pass of the tail's bias at 100 kHz would bring this share to about 0.6 ps, and at 10 kHz to
+about 0.1 ps (model, doc/notes/100-tail-current-noise.rst). Every other source is within its
+budget. The cold start is the sequencer's fixed times, because the loop settles within the 1.5 us
+wait after hold is released at every corner.
+
+Crossings
+---------
+
+The shortest benches were run once at the crossings of the supply, temperature and process
+ranges (doc/crossings.rst, generated by benches/crossings.py). The divider recovers in 5 cycles
+and the bias and oscillator start within 0.052 us at all four. With the passives against the
+transistors (ss with bcs, ff with wcs) no band reaches 6.4 GHz, and at ff, 1.14 V and 125 C with
+bcs passives the lowest band bottoms at 6.255 GHz. Covering those crossings needs a larger switched
+range (doc/notes/140-band-reach-at-crossings.rst). This stands on the pending list.
+
 Changes from the published design
 ---------------------------------
 
@@ -352,6 +352,7 @@ and divider macromodels with periodic steady-state and periodic noise analysis. 
 6.4 GHz with a fixed divide ratio of 32 and no modulator, and divides with two TSPC stages and a
 Johnson counter, because a 6.4 GHz input needs dynamic logic in its first stages. It adds a band
 search and lock logic, because a 4-bit bank must cover the process spread of an LC tank in this
-process. ngspice has no periodic analysis, so the loop bench extracts the PPV from 25 small
-impulses on the vtune pin in one transient and fits it with six Fourier harmonics. Device noise
-will come from .noise at bias points along the cycle, once the model is built.
+process. ngspice has no periodic analysis, so the PPVs of vtune, vdd_vco and the tank come from
+16 small kicks on each, interleaved in one transient, each fitted with up to six Fourier
+harmonics, and device noise comes from .noise at points along the cycle, weighed by the tank's
+impulse sensitivity.
