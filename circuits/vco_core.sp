@@ -5,17 +5,17 @@
 * A current stage of thirty times the bias drives the tail gate, which the 10 uA diode alone
 * could neither hold against the tail node nor pull down in time at start.
 * The tail runs in triode at slow, and its current follows vdd_vco there. Keep it so, because
-* that lower current at slow is what holds the bands' corner balance. A capacitor on the tail node
-* takes the tail current's ripple at 50 MHz, and a capacitor from the gate to vdd_vco makes the
-* gate follow the supply. Their fingers are 10 um or shorter, so that the channel resistance stays
-* small against the capacitor's impedance at 50 MHz.
+* that lower current at slow is what holds the bands' corner balance. A capacitor from the gate to
+* vdd_vco makes the gate follow the supply. Its fingers are 5 um, so that the channel resistance
+* stays small against the capacitor's impedance at 50 MHz.
+* The tail node has no capacitor of its own. One of 1000 um by 10 um shorted the tail at twice
+* the oscillation, raised the lowest band at fast by 42 MHz and lost range_low there.
 xdiode ibias ibias vdd_vco vdd_vco sg13_lv_pmos w=1.2u l=0.3u ng=1  ; one 1.2 um finger at 10 uA, 0.6 V vsg keeps the bias output in saturation
 xboost_source boost ibias vdd_vco vdd_vco sg13_lv_pmos w=36u l=0.3u ng=30  ; thirty fingers of the diode, 300 uA
 xboost_diode boost boost vss vss sg13_lv_nmos w=12u l=0.5u ng=6  ; long enough to mirror within a few percent
 xboost_sink tail_gate boost vss vss sg13_lv_nmos w=12u l=0.5u ng=6  ; as xboost_diode, 300 uA, so that the large tail gate comes down soon after start
 xtail_diode tail_gate tail_gate vdd_vco vdd_vco sg13_lv_pmos w=36u l=0.3u ng=30  ; a tenth of the tail at 300 uA, its conductance helps the gate follow vdd_vco
 xtail tail tail_gate vdd_vco vdd_vco sg13_lv_pmos w=360u l=0.3u ng=300  ; 3 mA with about 0.15 V of headroom
-xctail vss tail vss vss sg13_lv_nmos w=1000u l=10u ng=100  ; MOS capacitor, keeps the tail node still at 50 MHz
 xcgate vdd_vco tail_gate vdd_vco vdd_vco sg13_lv_pmos w=1000u l=5u ng=100  ; MOS capacitor, makes the tail gate follow vdd_vco at 50 MHz
 
 * cross-coupled pairs
