@@ -98,10 +98,10 @@ Oscillator
 
 The tank is a 1 nH differential coil (a pi model with a Q of 10 at 6.4 GHz, outside any drawn
 block), the core's own capacitance, 0.26 pF of fixed cap_cmim, the binary bank and two MOS
-varactors. The core is an NMOS and PMOS cross-coupled pair under a 3 mA PMOS tail from vdd_vco,
-whose gate a current stage of thirty times the bias block's 10 uA drives. The varactors are
-sg13_lv_nmos devices in inversion mode, with source and drain on vtune and their gates fed from
-the tank through 0.49 pF. A replica varactor device sets the gate bias, so the C-V step follows the
+varactors. The core is an NMOS and PMOS cross-coupled pair under a PMOS tail from vdd_vco, which
+a tenfold current stage mirrors from the bias block's 10 uA. The varactors are sg13_lv_nmos
+devices in inversion mode, with source and drain on vtune and their gates fed from the tank
+through 0.49 pF. A replica varactor device sets the gate bias, so the C-V step follows the
 threshold over temperature.
 
 The core's own capacitance is a large share of the tank. It rises at the fast corner and falls at
@@ -109,24 +109,23 @@ slow, the opposite of cap_cmim, so the pairs and the fixed capacitance were bala
 band 0. The band step is therefore about 25 MHz rather than the 55 MHz of the plan, and the
 typical lock point sits at band 7 or 8 rather than 6.
 
-The core was reworked for supply rejection. A ripple on vdd_vco reaches the frequency through the
-tail (its current, and with it the swing and the core's MOS capacitance) and through the varactor
-bias. The tail node has a MOS capacitor to vss, the tail gate a MOS capacitor to vdd_vco, so that
-the gate follows the supply at 50 MHz, and the varactor bias takes a 2.6 MHz low-pass and a replica
-source with its own low-density diode. The table gives each path's pushing at 50 MHz and the spur
-for 10 mV of ripple, from the ripple bench on 2026-12-22 (schematic).
+The core misses the supply spur. A ripple on vdd_vco reaches the frequency through the tail (its
+current, and with it the swing and the core's MOS capacitance) and through the varactor bias, and
+the static pushing is -377 to -556 MHz/V over the corners. A rework tried on 2026-12-22 put MOS
+capacitors on the tail node and the tail gate and a 2.6 MHz low-pass in the varactor bias. The
+ripple bench then gave the figures below (schematic), but the tail node capacitor lost range_low
+at fast, and the slow varactor bias let the frequency creep for hundreds of nanoseconds after a
+start, which stopped the kick extraction. The rework was withdrawn, and the shipped core is the
+first cut (doc/notes/70-supply-pushing-by-path.rst, 76-tail-node-capacitor-and-range.rst and
+77-varactor-filter-and-kicks.rst).
 
-.. list-table:: ripple bench, 10 mV at 50 MHz on vdd_vco
+.. list-table:: ripple bench on the withdrawn rework, 10 mV at 50 MHz on vdd_vco
    :header-rows: 1
 
    * - Figure
      - typical
      - slow
      - fast
-   * - band, lock voltage
-     - 8, 0.662 V
-     - 4, 0.579 V
-     - 10, 0.586 V
    * - tail path (MHz/V)
      - 110
      - 100
@@ -139,14 +138,6 @@ for 10 mV of ripple, from the ripple bench on 2026-12-22 (schematic).
      - -38.0
      - -22.1
      - -45.1
-   * - spur of the tank's own phase (dBc)
-     - -39.1
-     - -40.0
-     - -45.9
-
-The supply spur is not met at typical and slow. The tail path still pushes by up to 110 MHz/V at
-50 MHz, and at slow the buffer turns the tank's swing or common-mode ripple into a delay change on
-clk_out (doc/notes/70-supply-pushing-by-path.rst and 75-clk-out-spur-at-slow.rst).
 
 The vco bench gives the tuning curves of all 16 bands at every corner. Its figures are in the
 results page. The gain at the lock point lies within 145 to 225 MHz/V, but near the 0.30 V end of

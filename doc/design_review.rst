@@ -132,10 +132,12 @@ covers a finding yet, the last column says so, and the item stands on the pendin
      - The first-cut core pushes by -377 to -556 MHz/V (static, three corners), so 10 mV of 50 MHz
        ripple on vdd_vco gives about -27 dBc against -40 dBc. The loop cannot help at 50 MHz.
      - Critical
-     - vco_core is redesigned for supply rejection, after the pushing is split into its paths
-       (tail current, amplitude, varactor bias) in the oscillator bench.
+     - Open. The ripple bench splits the pushing into its paths (tail, varactor bias) and measures
+       the spur. A first rework (MOS capacitors on the tail node and gate, a filtered varactor
+       bias) reached -38.0, -22.1 and -45.1 dBc but lost range_low at fast and stopped the kick
+       extraction, so it was withdrawn (doc/notes/76 and 77).
      - Rows supply_spur_bench, supply_spur_model and supply_spur_agreement (bench ripple, every
-       corner), which also prints the pushing of each path.
+       corner), on the pending list.
    * - L2
      - The settling run started with C1 and vtune at the lock voltage, so it showed phase
        acquisition only.
