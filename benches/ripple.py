@@ -23,16 +23,16 @@ STEP = "3p"
 LOCK_OFFSET = 0.06
 WINDOW_LOW = 0.30
 WINDOW_HIGH = 0.85
-# Give the solver a start for the filtered varactor bias. In the split netlist the first
-# operating point otherwise stopped on a singular matrix at that node.
-NODESET = ".nodeset v(xcore.varactor_bias)=1.1\n"
+# Give the solver a start for the varactor bias. In the split netlist the first operating point
+# otherwise stopped on a singular matrix at that node.
+NODESET = ".nodeset v(xcore.replica_bias)=1.1\n"
 CORE_LINE = "xcore tank_p tank_n vtune ibias_vco vdd_vco 0 vco_core"
 SUPPLY_LINE = "vcore_supply vdd_vco 0 {vdd}"
 
 # every device of vco_core on vdd_vco, by the path through which it moves the frequency
 PATHS = {
-    "tail": ["xdiode", "xboost_source", "xtail_diode", "xtail", "xcgate"],
-    "varactor": ["xrtop", "xvar_diode", "xsource"],
+    "tail": ["xdiode", "xboost_source", "xtail_diode", "xtail"],
+    "varactor": ["xrtop", "xsource"],
 }
 
 
