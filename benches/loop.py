@@ -364,14 +364,28 @@ def main():
     # find the lock voltage of the whole transistor deck
     search = lock_search(corner, fit, band)
     clock.lap(f"loop: the whole deck locks at {search['volts']:.4f} V")
-    figure("deck_lock_voltage_v", search["volts"])
     figure("deck_offset_at_block_lock_mhz", search["offset"] / 1e6)
     figure("deck_gain_mhz_per_v", search["slope"] / 1e6)
     figure("deck_residual_mhz", search["residual"] / 1e6)
 
     # run the cycles on transistors
     result = ten_cycles(corner, fit, band, search, settled)
-    clock.lap("loop: reference cycles on transistors")
+    trend = lock.drift(result["offsets"][1:BEFORE])
+    clock.lap(f"loop: reference cycles on transistors, drift {trend * 1e12:+.3f} ps a cycle")
+
+    # retune once by the drift and run the cycles again
+    # A drift of d a reference cycle is a frequency error of -TARGET * d * REFERENCE, which the
+    # deck's own gain turns into a tune voltage. The held run finds fb again at that voltage.
+    if abs(trend) >= DRIFT_LIMIT:
+        volts = search["volts"] + lock.TARGET * trend * lock.REFERENCE / search["slope"]
+        progress(f"loop: retuning the deck from {search['volts']:.4f} V to {volts:.4f} V")
+        again = held_run(corner, fit, band, "held_retune", volts, search["lag"])
+        search = dict(search, volts=volts, align=again["align"], room=lock.step_room(again["tank"], again["align"]))
+        result = ten_cycles(corner, fit, band, search, settled)
+        trend = lock.drift(result["offsets"][1:BEFORE])
+        clock.lap(f"loop: reference cycles on transistors after retuning, drift {trend * 1e12:+.3f} ps a cycle")
+    figure("deck_lock_voltage_v", search["volts"])
+
     for count in result["counts"]:
         figure("vco_cycles_per_reference", count)
     figure("power_mw", result["power"] * 1e3)
@@ -384,12 +398,16 @@ def main():
     # it and carries about 0.4 fC more down charge than the pulses after it.
     before = result["offsets"][1:BEFORE]
     after = result["offsets"][BEFORE:]
-    trend = lock.drift(before)
     figure("drift_before_step_ps_per_cycle", trend * 1e12)
     figure("reference_step_ps", result["step"] * 1e12)
+
+    # leave the step's figures out of a run that did not start in lock
+    # The lock figures above still stand, and the rows of the step read as not measured.
     if abs(trend) >= DRIFT_LIMIT:
-        raise lock.LockError(f"fb drifts by {trend * 1e12:+.2f} ps a cycle before the step, so the cycles "
-                             "did not start in lock and the correction would mix drift with the step")
+        progress(f"loop: fb drifts by {trend * 1e12:+.2f} ps a cycle before the step, so the cycles did not "
+                 "start in lock, and correction_ratio and step_agreement_pct are not given")
+        figure("cpu_s", clock.cpu(), 5)
+        return
     figure("correction_ratio", lock.correction_ratio(result["data"]["time"], result["pump"], result["reference"],
                                                      BEFORE, result["step"], fit["pump_current"], lead=1e-9))
 
