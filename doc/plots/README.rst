@@ -1,8 +1,9 @@
 Plots
 =====
 
-The plots are generated, copied here by ``make plots`` from the last bench runs in build/. Each
-comes from the schematic.
+The plots are copied here by ``make plots`` from a whole sign-off run in build/. The three below
+come from the run of .ci/run on 2026-12-22 at commit cd115ec (schematic, first-cut vco_core, and
+the loop model for the phase noise).
 
 .. list-table::
    :header-rows: 1
@@ -11,8 +12,13 @@ comes from the schematic.
      - Generator
      - Run
    * - lock_transient.png
-     - benches/loop.py, settling run with the PPV macromodel around the transistor pump
+     - benches/loop.py, settling run with the PPV macromodel around the transistor pump, from the
+       preset level, band 8 and a 500 ps phase error
      - loop bench at typical
    * - tuning_curves.png
      - benches/vco.py, 16 bands at six tune voltages
      - vco bench at typical
+   * - phase_noise.png
+     - model/noise.py, phase noise of each source and the total, estimated from .noise and the
+       kick sensitivities (model)
+     - model bench at typical
