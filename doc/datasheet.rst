@@ -87,11 +87,14 @@ Results
 
 The figures of every row at every corner are in the results page (doc/results.rst), which
 doc/tables.py generates from the values of the last whole sign-off run and which names that run.
-The rows that are not met stand in signoff/pending with their reasons. In short, at the last
-whole run the output range, band overlap, divider recovery, start-up time, lock on the settling
-run, the ten transistor cycles, power, static phase error, reference spur, phase margin, lock time
-and the logic's bench were met. The supply spur rows and the jitter row are not met, and the flow
-of the logic is not built.
+The rows that are not met stand in signoff/pending with their reasons. In the run of .ci/run on
+2026-12-22 (commit cd115ec, schematic) the output range, band overlap, divider recovery, start-up
+time, reference spur, static phase error, phase margin, lock time, power and the logic's bench were
+met at every corner they name, and the loop's settling, count, correction and step agreement were
+met at typical and fast. At slow the ten transistor cycles drifted by -0.30 ps a cycle before the
+step, so that corner gave no loop figure in that run. The loop bench now retunes the deck once by
+the measured drift. The supply spur rows and the jitter row are not met, and the flow of the logic
+is not built.
 
 Oscillator
 ----------
@@ -110,8 +113,40 @@ band 0. The band step is therefore about 25 MHz rather than the 55 MHz of the pl
 typical lock point sits at band 7 or 8 rather than 6.
 
 The core misses the supply spur. A ripple on vdd_vco reaches the frequency through the tail (its
-current, and with it the swing and the core's MOS capacitance) and through the varactor bias, and
-the static pushing is -377 to -556 MHz/V over the corners. A rework tried on 2026-12-22 put MOS
+current, and with it the swing and the core's MOS capacitance) and through the varactor bias. The
+ripple bench on 2026-12-22 (schematic) gives the figures below for 10 mV at 50 MHz through 1 Ohm.
+
+.. list-table:: ripple bench, first-cut core
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - tail path (MHz/V)
+     - 488
+     - 295
+     - 564
+   * - varactor bias path (MHz/V)
+     - 46
+     - 45
+     - 55
+   * - spur on clk_out, measured (dBc)
+     - -25.3
+     - -11.3
+     - -24.8
+   * - spur of the tank's own phase (dBc)
+     - -26.5
+     - -30.9
+     - -25.3
+   * - spur predicted from the PPV of vdd_vco (dBc)
+     - -26.2
+     - -29.4
+     - -24.5
+
+At slow, vco_buffer turns the tank's swing or common-mode ripple into a delay of clk_out, so the
+spur on clk_out lies 19.6 dB above the tank's own, and the PPV of the core, which holds the tank
+alone, misses it by 18.1 dB. A rework tried on 2026-12-22 put MOS
 capacitors on the tail node and the tail gate and a 2.6 MHz low-pass in the varactor bias. The
 ripple bench then gave the figures below (schematic), but the tail node capacitor lost range_low
 at fast, and the slow varactor bias let the frequency creep for hundreds of nanoseconds after a
