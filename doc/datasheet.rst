@@ -95,8 +95,8 @@ met at typical and fast. At slow the ten transistor cycles drifted by -0.30 ps a
 step, so that corner gave no loop figure in that run. The loop bench now retunes the deck once by
 the measured drift, and a loop bench run at slow after that change gave a lock error of 11.75 ps,
 32 cycles in every reference cycle, a drift of -0.011 ps a cycle, a correction ratio of 0.913 and
-a step agreement of 1.7% (doc/notes/112-drift-at-slow-and-retune.rst). The supply spur rows and the jitter row are not met, and the flow of the logic
-is not built.
+a step agreement of 1.7% (doc/notes/112-drift-at-slow-and-retune.rst). The supply spur rows and
+the jitter row are not met, and the flow of the logic is not built.
 
 Oscillator
 ----------
