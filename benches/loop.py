@@ -13,7 +13,7 @@ from centerstrobe.blocks import Stopwatch, block_runs, progress  # noqa: E402
 
 MACROMODEL = "benches/macromodel.sp"
 PHASE_ERROR = 500e-12
-SETTLING = 2.0e-6
+SETTLING = 1.6e-6
 LAST_CYCLES = 20
 SETTLED_SHARE = 0.01
 REFERENCE_EDGE = 100e-12
@@ -205,6 +205,23 @@ def held_run(corner, fit, band, name, volts, lag):
     return dict(align=align, frequency=frequency, mean=mean, rise=rise, tank=tank)
 
 
+def alignment_run(corner, fit, band, name, volts, lag):
+    """First regular fb edge and the step room there, from a short held run with the ten cycles' start.
+
+    The run ends soon after the latest allowed alignment. Its only reference edge lies past that,
+    so up to the detector's release the ten cycles see the same deck and the same time grid."""
+    stop = ALIGN_LATEST + 0.5e-9
+    data = transistor_run(corner, fit, band, name, 2 * stop, [stop - 0.2e-9], stop, volts, lag)
+    t = data["time"]
+    align = lock.first_regular_edge(t, data["v(fb)"], corner.vdd / 2)
+    if align > ALIGN_LATEST:
+        raise lock.LockError(f"fb runs in order only from {align * 1e9:.2f} ns in {name}")
+    tank = waves.differential_crossings(t, data["v(tank_p)"], data["v(tank_n)"])
+    progress(f"loop: C1 at {volts:.4f} V and vctl {lag * 1e3:.1f} mV below it put fb in order from "
+             f"{align * 1e9:.3f} ns")
+    return dict(align=align, room=lock.step_room(tank, align))
+
+
 def lock_search(corner, fit, band):
     """Lock voltage of the whole transistor deck, by a secant step from the block runs' lock point.
 
@@ -222,9 +239,8 @@ def lock_search(corner, fit, band):
     # repeat the start that the ten cycles will have
     # A change of a few mV in the initial tune voltage can change the count of the dividers' runt
     # cycles and move fb by whole counter cycles, so fb is found with the very start of the ten cycles.
-    final = held_run(corner, fit, band, "held_lock", volts, second["rise"])
-    return dict(volts=volts, slope=slope, align=final["align"], lag=second["rise"], room=lock.step_room(final["tank"],
-                final["align"]), offset=first["frequency"] - lock.TARGET, residual=final["frequency"] - lock.TARGET)
+    final = alignment_run(corner, fit, band, "align_lock", volts, second["rise"])
+    return dict(volts=volts, slope=slope, lag=second["rise"], offset=first["frequency"] - lock.TARGET, **final)
 
 
 def ten_cycles(corner, fit, band, search, lock_offset):
@@ -356,8 +372,7 @@ def main():
     figure("lock_phase_error_ps", waves.worst_phase_error(reference, feedback, LAST_CYCLES) * 1e12)
     settled = float(np.mean(offsets[-LAST_CYCLES:]))
     figure("lock_offset_ps", settled * 1e12)
-    outside = np.flatnonzero(np.abs(offsets - settled) > SETTLED_SHARE * PHASE_ERROR)
-    figure("settle_time_us", (times[outside[-1]] if outside.size else times[0]) * 1e6)
+    figure("settle_time_us", lock.settle_time(times, offsets, SETTLED_SHARE * PHASE_ERROR, LAST_CYCLES) * 1e6)
     figure("lock_vtune_v", float(np.mean(data["v(vtune)"][data["time"] > data["time"][-1] - 100e-9])))
     plot(corner, data, reference, feedback)
 
@@ -366,7 +381,6 @@ def main():
     clock.lap(f"loop: the whole deck locks at {search['volts']:.4f} V")
     figure("deck_offset_at_block_lock_mhz", search["offset"] / 1e6)
     figure("deck_gain_mhz_per_v", search["slope"] / 1e6)
-    figure("deck_residual_mhz", search["residual"] / 1e6)
 
     # run the cycles on transistors
     result = ten_cycles(corner, fit, band, search, settled)
@@ -379,8 +393,7 @@ def main():
     if abs(trend) >= DRIFT_LIMIT:
         volts = search["volts"] + lock.TARGET * trend * lock.REFERENCE / search["slope"]
         progress(f"loop: retuning the deck from {search['volts']:.4f} V to {volts:.4f} V")
-        again = held_run(corner, fit, band, "held_retune", volts, search["lag"])
-        search = dict(search, volts=volts, align=again["align"], room=lock.step_room(again["tank"], again["align"]))
+        search = dict(search, volts=volts, **alignment_run(corner, fit, band, "align_retune", volts, search["lag"]))
         result = ten_cycles(corner, fit, band, search, settled)
         trend = lock.drift(result["offsets"][1:BEFORE])
         clock.lap(f"loop: reference cycles on transistors after retuning, drift {trend * 1e12:+.3f} ps a cycle")

@@ -215,3 +215,22 @@ def crossing_voltage(volts, frequencies, target=TARGET):
         raise LockError("two points at one voltage or one frequency give no slope")
     slope = (frequencies[1] - frequencies[0]) / (volts[1] - volts[0])
     return float(volts[0] + (target - frequencies[0]) / slope), float(slope)
+
+
+def settle_time(times, offsets, tolerance, judged):
+    """Time of the last offset outside tolerance of the mean of the last judged offsets.
+
+    A run whose last offset outside lies among the judged ones has not settled before them, and
+    raises LockError."""
+    times = finite(times, judged + 1, "the edge times")
+    offsets = finite(offsets, judged + 1, "the offsets")
+    if times.size != offsets.size:
+        raise LockError(f"{times.size} edge times against {offsets.size} offsets")
+    settled = np.mean(offsets[-judged:])
+    outside = np.flatnonzero(np.abs(offsets - settled) > tolerance)
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] >= offsets.size - judged:
+        raise LockError(f"the offset was still settling {offsets.size - outside[-1]} edges before the end, "
+                        f"inside the last {judged} judged")
+    return float(times[outside[-1]])

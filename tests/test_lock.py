@@ -271,3 +271,28 @@ def test_free_preset_moves_only_the_preset_hold(tmp_path):
     assert lines[-1] == "vpreset_hold preset_hold 0 0"
     with pytest.raises(lock.LockError):
         lock.free_preset("x0 a b cell0\nxpfd ref fb hold up upb dn dnb vdd 0 pfd")
+
+
+def test_settle_time_of_a_decaying_error():
+    print("lock: settle time of an error that halves each cycle, from either sign")
+    times = 5e-9 * np.arange(40)
+    offsets = 3e-12 + 500e-12 * 0.5 ** np.arange(40)
+    assert lock.settle_time(times, offsets, 5e-12, 20) == pytest.approx(times[6])
+    flipped = 3e-12 - 500e-12 * 0.5 ** np.arange(40)
+    assert lock.settle_time(times, flipped, 5e-12, 20) == pytest.approx(times[6])
+    assert lock.settle_time(times, offsets, 2.5e-12, 20) == pytest.approx(times[7])
+    assert lock.settle_time(times, np.full(40, 3e-12), 5e-12, 20) == pytest.approx(0.0)
+
+
+def test_settle_time_refuses_an_unsettled_run():
+    print("lock: a run still settling in its judged cycles, and garbled inputs")
+    times = 5e-9 * np.arange(40)
+    late = 3e-12 + 500e-12 * 0.9 ** np.arange(40)
+    with pytest.raises(lock.LockError):
+        lock.settle_time(times, late, 5e-12, 20)
+    with pytest.raises(lock.LockError):
+        lock.settle_time(times[:-1], late, 5e-12, 20)
+    with pytest.raises(lock.LockError):
+        lock.settle_time(times, np.where(np.arange(40) == 3, np.nan, late), 5e-12, 20)
+    with pytest.raises(lock.LockError):
+        lock.settle_time(times[:20], late[:20], 5e-12, 20)
