@@ -3,11 +3,15 @@
 
 * self-biased first stages
 xcin_p tank_p in_p cap_cmim w=18u l=18u  ; 0.49 pF, passes 90% of the tank swing to the gate
-xfb_p first_p in_p vss rppd w=0.5u l=40u  ; 21 kOhm, holds the input at the trip point, corner far below 6 GHz
+* Close each bias loop over three inverters rather than one. A stage amplifies a 50 MHz offset
+* at its input about four times more than the carrier, so tank common mode that passes the
+* coupling cap reached clk_out as a duty-cycle change of several ps at slow. The longer loop
+* suppresses that offset about tenfold. At 10 kOhm the loop oscillated on its own at slow.
+xfb_p third_p in_p vss rppd w=0.5u l=40u  ; 21 kOhm, holds third_p's mean at the trip point of xfirst_pp and xfirst_pn
 xfirst_pp first_p in_p vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12  ; fan-out 1.5, a smaller stage lost swing at slow
 xfirst_pn first_p in_p vss vss sg13_lv_nmos w=12u l=0.13u ng=6  ; half the PMOS, trip point near vdd/2
 xcin_n tank_n in_n cap_cmim w=18u l=18u  ; as xcin_p, equal load on both tank sides
-xfb_n first_n in_n vss rppd w=0.5u l=40u  ; as xfb_p
+xfb_n clk_div in_n vss rppd w=0.5u l=40u  ; as xfb_p, over the three inverters to clk_div
 xfirst_np first_n in_n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12  ; as xfirst_pp
 xfirst_nn first_n in_n vss vss sg13_lv_nmos w=12u l=0.13u ng=6  ; as xfirst_pn
 
