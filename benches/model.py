@@ -17,18 +17,43 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from centerstrobe import blocks, envelope, filter, kicks, lock, noise, oscillator, ppv, spice, startup, waves  # noqa: E402
+from centerstrobe import hold as hold_runs  # noqa: E402
 from centerstrobe.blocks import Stopwatch, figure, progress  # noqa: E402
-from model import coldstart, loop, spur  # noqa: E402
+from model import coldstart, hold, loop, spur  # noqa: E402
 from model import noise as noise_model  # noqa: E402
 
 WINDOW_LOW = 0.30
 WINDOW_HIGH = 0.85
 WINDOW_POINTS = 8
+NEAR_V = 0.01
 GAIN_GRID = 45
 NODE_HZ = 10e6
 RIPPLE_V = 0.01
 RIPPLE_HZ = 50e6
 DETECTOR_LEAD = 1e-9
+
+
+def tuning(corner, band, preset):
+    """Static tuning curve near the preset and the varactor input capacitance.
+
+    These are the shared block runs' tuning points without the pushing runs, which the model does
+    not use. The frequencies are kept by tune level so that the window and the hold can share them."""
+    levels = {}
+    for index, offset in enumerate(blocks.TUNE_LEVELS):
+        level = preset + offset
+        levels[level], _ = blocks.level_frequency(corner, f"tune{index}", band, blocks.filter_drive(level), corner.vdd)
+        progress(f"model: band {band}, vtune {level:.3f} V gives {levels[level] / 1e9:.4f} GHz")
+    volts = np.array(sorted(levels))
+    curve = np.polyfit(volts - preset, [levels[level] for level in volts], 3)
+
+    # step vtune once and take its charge between cycle averages
+    step_time, step = 15e-9, 0.02
+    points = [(0.0, preset), (step_time - 0.1e-9, preset), (step_time + 0.1e-9, preset + step)]
+    _, data = blocks.level_frequency(corner, "input", band, f"vtune_drive vtune 0 {lock.pwl_text(points)}",
+                                     corner.vdd, stop=19e-9)
+    capacitance = lock.step_capacitance(data["time"], data["i(vtune_drive)"], step_time, step,
+                                        before=(0.5e-9, 2.0e-9), after=(2.0e-9, 3.5e-9))
+    return curve, capacitance, levels
 
 
 def block_fit(corner, clock):
@@ -39,7 +64,7 @@ def block_fit(corner, clock):
     preset = blocks.PRESET_SHARE * corner.vdd
     band = blocks.choose_band(corner, preset)
     clock.lap(f"model: band search chose band {band}")
-    curve, pushing, capacitance = blocks.tuning(corner, band, preset)
+    curve, capacitance, levels = tuning(corner, band, preset)
     vlock, gain = lock.lock_point(curve, preset, 1.5 * max(np.abs(blocks.TUNE_LEVELS)))
     clock.lap(f"model: tuning puts the lock point at {vlock:.3f} V")
     latency, rise, _, _ = blocks.divider_chain(corner, band, vlock)
@@ -51,33 +76,48 @@ def block_fit(corner, clock):
     figure("divider_latency_ps", latency * 1e12)
     figure("pump_up_ua", up * 1e6)
     figure("pump_down_ua", down * 1e6)
-    return dict(band=band, vlock=vlock, gain=gain, pushing=pushing, cin=capacitance, latency=latency, rise=rise,
-                pump_current=(up + down) / 2)
+    return dict(band=band, vlock=vlock, gain=gain, cin=capacitance, latency=latency, rise=rise,
+                pump_current=(up + down) / 2, levels=levels)
 
 
-def window_gains(corner, band):
-    """Local gain over the tune window of the band, from fresh runs at evenly spaced tune levels."""
-    levels = np.linspace(WINDOW_LOW, WINDOW_HIGH, WINDOW_POINTS)
-    frequencies = []
-    for index, level in enumerate(levels):
-        frequency, _ = blocks.level_frequency(corner, f"window{index}", band, blocks.filter_drive(level), corner.vdd)
-        frequencies.append(frequency)
-        progress(f"model: band {band} at {level:.3f} V runs at {frequency / 1e9:.4f} GHz")
-    curve = interpolate.PchipInterpolator(levels, frequencies)
+def window_levels(shared):
+    """Tune levels over the window: the shared ones inside it, and the even levels beyond them.
+
+    An even level within NEAR_V of a shared one is left out, so the window ends, where the gain
+    and the margin are least, are read from the same levels as before."""
+    even = np.linspace(WINDOW_LOW, WINDOW_HIGH, WINDOW_POINTS)
+    inside = sorted(level for level in shared if WINDOW_LOW < level < WINDOW_HIGH)
+    if not inside:
+        return [float(level) for level in even]
+    beyond = [float(level) for level in even if (level < inside[0] or level > inside[-1])
+              and min(abs(level - other) for other in inside) > NEAR_V]
+    return sorted(beyond + inside)
+
+
+def window_gains(corner, band, known):
+    """Local gain over the tune window of the band, from the tuning runs and fresh runs that fill the window."""
+    frequencies = {}
+    for index, level in enumerate(window_levels(known)):
+        if level in known:
+            frequencies[level] = known[level]
+            continue
+        frequencies[level], _ = blocks.level_frequency(corner, f"window{index}", band, blocks.filter_drive(level),
+                                                       corner.vdd)
+        progress(f"model: band {band} at {level:.3f} V runs at {frequencies[level] / 1e9:.4f} GHz")
+    levels = sorted(frequencies)
+    curve = interpolate.PchipInterpolator(levels, [frequencies[level] for level in levels])
     grid = np.linspace(WINDOW_LOW, WINDOW_HIGH, GAIN_GRID)
     gains = curve.derivative()(grid)
     if np.any(gains <= 0):
         raise spice.SimulationError(f"band {band} does not tune upward over the whole window")
-    return gains
+    return gains, frequencies
 
 
-def band_steps(corner, band, preset):
-    """Frequency steps to the neighbouring bands at the preset."""
-    cache = {}
-    here = blocks.band_frequency(corner, band, preset, cache)
-    steps = [abs(blocks.band_frequency(corner, other, preset, cache) - here)
-             for other in (band - 1, band + 1) if 0 <= other < oscillator.BANDS]
-    return steps
+def band_steps(corner, band, preset, here):
+    """Frequency steps to the neighbouring bands at the preset, where the band itself runs at here."""
+    cache = {band: here}
+    return [abs(blocks.band_frequency(corner, other, preset, cache) - here)
+            for other in (band - 1, band + 1) if 0 <= other < oscillator.BANDS]
 
 
 def node_capacitance(corner, volts):
@@ -151,9 +191,25 @@ def detector_delay(corner, volts):
 
 
 def kick_set(corner, fit):
-    """PPV of vtune, vdd_vco and the tank from one kick run."""
-    _, frequency = blocks.direct_gain(corner, fit["band"], fit["vlock"])
-    return kicks.extract_set(corner, fit["band"], fit["vlock"], frequency, pins=("vtune", "vdd_vco", "tank"))
+    """PPV of vtune, vdd_vco and the tank from one kick run.
+
+    The kicks are spaced by the static runs of vtune that the kick run makes first, so the target
+    stands in for the frequency that the pin-driven gain runs would give."""
+    return kicks.extract_set(corner, fit["band"], fit["vlock"], lock.TARGET, pins=("vtune", "vdd_vco", "tank"))
+
+
+def calibration_hold(corner, fit):
+    """Temperature span of one calibration, worst of both supply ends."""
+    rows, runs = hold_runs.lock_voltages(corner, fit["band"], fit["levels"], fit["gain"])
+    cases = [hold.Case(*row) for row in rows]
+    for case in cases:
+        progress(f"model: calibrated at {case.supply_v:g} V and {case.calibration_c:g} C, the lock point moves "
+                 f"from {case.calibrated_v:.3f} to {case.moved_v:.3f} V at {case.other_c:g} C, "
+                 f"holding {case.span():.0f} C")
+    span, worst = hold.calibration_hold(cases)
+    progress(f"model: {runs} oscillator runs for the hold, the least span at {worst.supply_v:g} V "
+             f"calibrated at {worst.calibration_c:g} C")
+    return span
 
 
 def main():
@@ -165,9 +221,10 @@ def main():
     # run the blocks at this corner
     fit = block_fit(corner, clock)
     band, lock_gain = fit["band"], fit["gain"]
-    gains = window_gains(corner, band)
+    gains, window = window_gains(corner, band, fit["levels"])
+    fit["levels"].update(window)
     clock.lap(f"model: gain over the window {gains.min() / 1e6:.1f} to {gains.max() / 1e6:.1f} MHz/V")
-    steps = band_steps(corner, band, preset)
+    steps = band_steps(corner, band, preset, fit["levels"][preset])
     clock.lap("model: neighbouring bands")
     values = filter.values(corner)
     added = node_capacitance(corner, fit["vlock"])
@@ -217,9 +274,12 @@ def main():
     sensitivity = found.ppv["vdd_vco"].mean
     progress(f"model: PPV of vdd_vco has a mean of {sensitivity / 1e6:.1f} MHz/V")
     figure("supply_spur_model_dbc", spur.fm_spur_dbc(sensitivity, RIPPLE_V, RIPPLE_HZ))
-    progress("model: the calibration hold needs tuning curves at both ends of the temperature range, "
-             "which do not fit in this bench's time, so no calibration_hold_c")
     clock.lap("model: noise and supply spur")
+
+    # hold one calibration over temperature
+    figure("calibration_hold_c", calibration_hold(corner, fit))
+    clock.lap("model: calibration hold")
+    progress(f"model: {clock.cpu():.0f} s of CPU in all")
 
 
 if __name__ == "__main__":
@@ -227,6 +287,6 @@ if __name__ == "__main__":
         main()
     except (spice.SimulationError, waves.WaveformError, ppv.PpvError, lock.LockError, oscillator.OscillatorError,
             envelope.EnvelopeError, startup.StartError, noise.NoiseError, noise_model.NoiseModelError,
-            loop.LoopError, coldstart.ColdStartError) as failure:
+            loop.LoopError, coldstart.ColdStartError, hold.HoldError, hold_runs.HoldError) as failure:
         print(f"model: failed: {failure}", file=sys.stderr)
         sys.exit(1)
