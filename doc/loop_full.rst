@@ -5,7 +5,7 @@ The whole loop runs every analog block of the analog top on transistors at the t
 from the same start as the settling run of the loop bench. The tune node starts at the level that
 vtune_preset holds it at, the band is the one that the band search picks, hold falls 2 ns before
 the first reference edge, and fb starts 500 ps behind the reference. The reference then runs for
-2 us, long enough for the phase error to settle, and is delayed by 20 ps for ten more cycles.
+1.6 us, long enough for the phase error to settle, and is delayed by 20 ps for ten more cycles.
 
 The run takes about an hour of one core, which is too long for CI, so CI runs the loop bench's two
 shorter runs in its place at every corner. You start it with
