@@ -82,8 +82,10 @@ covers a finding yet, the last column says so, and the item stands on the pendin
      - Major
      - Varactor bias from a replica device, tune_monitor flags a lock point near an edge, and loss of
        lock starts a new search when auto recalibration is on.
-     - Stretch row calibration_hold (bench model). The logic bench holds a temperature drift that
-       moves vtune to a window edge after lock.
+     - Stretch row calibration_hold (bench model), which reads 100.8 C at typical, 110.1 C at slow
+       and 165 C at fast, because the bands drift by 29 to 40 MHz over temperature (pending item
+       calibration-hold-span, doc/notes/94). The logic bench holds a temperature drift that moves
+       vtune to a window edge after lock.
    * - 9
      - The whole loop on transistors takes about 70 minutes a corner, beyond the 30-minute aim.
      - Major
@@ -135,7 +137,12 @@ covers a finding yet, the last column says so, and the item stands on the pendin
      - Open. The ripple bench splits the pushing into its paths (tail, varactor bias) and measures
        the spur. A first rework (MOS capacitors on the tail node and gate, a filtered varactor
        bias) reached -38.0, -22.1 and -45.1 dBc but lost range_low at fast and stopped the kick
-       extraction, so it was withdrawn (doc/notes/76 and 77).
+       extraction, so it was withdrawn (doc/notes/76 and 77). At slow, vco_buffer added 19.6 dB
+       to the tank's spur through common mode. Its input bias loop now closes over three
+       inverters, which leaves 5.1 dB (ripple bench at slow, doc/notes/160). A second attempt on
+       the core (a saturated tail, longer mirror devices and a filtered sink gate) reached -44.8
+       dBc on the tank at typical in scratch runs. It is not built yet, because its gate filter
+       needs a start-up bypass (doc/notes/150).
      - Rows supply_spur_bench, supply_spur_model and supply_spur_agreement (bench ripple, every
        corner), on the pending list.
    * - L2
@@ -164,7 +171,10 @@ covers a finding yet, the last column says so, and the item stands on the pendin
        2 us transient to show a start that ends near 36 ns.
      - Major
      - Each bench has a CPU budget a corner, and the startup run stops once the start has settled.
-     - CI prints each bench's run time.
+       The loop bench's settling run ends at 1.6 us and short alignment runs replace its third
+       held run (1430 to 1720 s a corner against 22 min, doc/notes/115).
+     - CI prints each bench's run time. The loop and model benches are over budget (pending item
+       budget-bench-cpu).
    * - L6
      - vtune peaks at 0.83 V in the settling run after a 500 ps phase error at typical, above the
        0.80 V threshold of tune_high.

@@ -13,3 +13,5 @@ Which of the two it is has not been run yet. A run of the ripple transient at sl
 the tank common mode, the tank swing and the first buffer stage's output would separate them.
 Until then the slow corner misses supply_spur_bench by 17.9 dB on clk_out. The run is
 ``signoff sim signoff/pll.toml ripple --corner slow`` on the schematic.
+
+The cause and the fix are in the note on the buffer's offset gain.
