@@ -15,17 +15,17 @@ xfb_n clk_div in_n vss rppd w=0.5u l=40u  ; as xfb_p, over the three inverters t
 xfirst_np first_n in_n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12  ; as xfirst_pp
 xfirst_nn first_n in_n vss vss sg13_lv_nmos w=12u l=0.13u ng=6  ; as xfirst_pn
 
-* second stages, equal on both sides
+* second stages
 xsecond_pp second_p first_p vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18  ; fan-out 1.5
 xsecond_pn second_p first_p vss vss sg13_lv_nmos w=18u l=0.13u ng=9  ; half the PMOS
-xsecond_np second_n first_n vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18  ; as xsecond_pp, so both first stages see one load
-xsecond_nn second_n first_n vss vss sg13_lv_nmos w=18u l=0.13u ng=9  ; as xsecond_pn
+xsecond_np second_n first_n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12  ; drives only the divider driver, at 24 um the tank sees 47 fF on each side
+xsecond_nn second_n first_n vss vss sg13_lv_nmos w=12u l=0.13u ng=6  ; half the PMOS
 
 * clock tree driver
-xthird_p third_p second_p vdd vdd sg13_lv_pmos w=52u l=0.13u ng=26  ; fan-out 1.4
-xthird_n third_p second_p vss vss sg13_lv_nmos w=26u l=0.13u ng=13  ; half the PMOS
-xout_p clk_out third_p vdd vdd sg13_lv_pmos w=72u l=0.13u ng=36  ; 100 fF tree with edges under 35 ps at slow
-xout_n clk_out third_p vss vss sg13_lv_nmos w=36u l=0.13u ng=18  ; half the PMOS
+xthird_p third_p second_p vdd vdd sg13_lv_pmos w=46u l=0.13u ng=23  ; fan-out 1.4, holds clk_out's edges under 35 ps at slow
+xthird_n third_p second_p vss vss sg13_lv_nmos w=23u l=0.13u ng=12  ; half the PMOS
+xout_p clk_out third_p vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32  ; 100 fF tree with edges near 32 ps at slow
+xout_n clk_out third_p vss vss sg13_lv_nmos w=32u l=0.13u ng=16  ; half the PMOS
 
 * divider driver
 xdiv_p clk_div second_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4  ; drives tspc_div2's clock, edges near 25 ps at slow
