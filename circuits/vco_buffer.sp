@@ -18,8 +18,8 @@ xfirst_nn first_n in_n vss vss sg13_lv_nmos w=12u l=0.13u ng=6  ; as xfirst_pn
 * second stages
 xsecond_pp second_p first_p vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18  ; fan-out 1.5
 xsecond_pn second_p first_p vss vss sg13_lv_nmos w=18u l=0.13u ng=9  ; half the PMOS
-xsecond_np second_n first_n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12  ; drives only the divider driver, at 24 um the tank sees 47 fF on each side
-xsecond_nn second_n first_n vss vss sg13_lv_nmos w=12u l=0.13u ng=6  ; half the PMOS
+xsecond_np second_n first_n vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18  ; as xsecond_pp, a smaller stage here raised the tank's loss on this side and cost swing at slow
+xsecond_nn second_n first_n vss vss sg13_lv_nmos w=18u l=0.13u ng=9  ; half the PMOS
 
 * clock tree driver
 xthird_p third_p second_p vdd vdd sg13_lv_pmos w=46u l=0.13u ng=23  ; fan-out 1.4, holds clk_out's edges under 35 ps at slow
