@@ -22,7 +22,7 @@ xsecond_np second_n first_n vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18  ; as xseco
 xsecond_nn second_n first_n vss vss sg13_lv_nmos w=18u l=0.13u ng=9  ; half the PMOS
 
 * clock tree driver
-xthird_p third_p second_p vdd vdd sg13_lv_pmos w=46u l=0.13u ng=23  ; fan-out 1.4, holds clk_out's edges under 35 ps at slow
+xthird_p third_p second_p vdd vdd sg13_lv_pmos w=46u l=0.13u ng=23  ; fan-out 1.3 from the second stage, holds clk_out's edges under 35 ps at slow
 xthird_n third_p second_p vss vss sg13_lv_nmos w=23u l=0.13u ng=12  ; half the PMOS
 xout_p clk_out third_p vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32  ; 100 fF tree with edges near 32 ps at slow
 xout_n clk_out third_p vss vss sg13_lv_nmos w=32u l=0.13u ng=16  ; half the PMOS
