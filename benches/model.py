@@ -33,15 +33,13 @@ RIPPLE_HZ = 50e6
 DETECTOR_LEAD = 1e-9
 
 
-def tuning(corner, band, preset):
+def tuning(corner, band, preset, searched):
     """Static tuning curve near the preset and the varactor input capacitance.
 
     These are the shared block runs' tuning points without the pushing runs, which the model does
     not use. The frequencies are kept by tune level so that the window and the hold can share them."""
-    levels = {}
-    for index, offset in enumerate(blocks.TUNE_LEVELS):
-        level = preset + offset
-        levels[level], _ = blocks.level_frequency(corner, f"tune{index}", band, blocks.filter_drive(level), corner.vdd)
+    levels = blocks.tuning_points(corner, band, preset, searched)
+    for level in sorted(levels):
         progress(f"model: band {band}, vtune {level:.3f} V gives {levels[level] / 1e9:.4f} GHz")
     volts = np.array(sorted(levels))
     curve = np.polyfit(volts - preset, [levels[level] for level in volts], 3)
@@ -62,9 +60,10 @@ def block_fit(corner, clock):
     The PPV of vtune is left out, because the model takes its gain from the static tuning curve
     and the kick run would take most of the bench's time."""
     preset = blocks.PRESET_SHARE * corner.vdd
-    band = blocks.choose_band(corner, preset)
+    searched = {}
+    band = blocks.choose_band(corner, preset, searched)
     clock.lap(f"model: band search chose band {band}")
-    curve, capacitance, levels = tuning(corner, band, preset)
+    curve, capacitance, levels = tuning(corner, band, preset, searched)
     vlock, gain = lock.lock_point(curve, preset, 1.5 * max(np.abs(blocks.TUNE_LEVELS)))
     clock.lap(f"model: tuning puts the lock point at {vlock:.3f} V")
     latency, rise, _, _ = blocks.divider_chain(corner, band, vlock)
@@ -77,7 +76,7 @@ def block_fit(corner, clock):
     figure("pump_up_ua", up * 1e6)
     figure("pump_down_ua", down * 1e6)
     return dict(band=band, vlock=vlock, gain=gain, cin=capacitance, latency=latency, rise=rise,
-                pump_current=(up + down) / 2, levels=levels)
+                pump_current=(up + down) / 2, levels=levels, searched=searched)
 
 
 def window_levels(shared):
@@ -113,9 +112,11 @@ def window_gains(corner, band, known):
     return gains, frequencies
 
 
-def band_steps(corner, band, preset, here):
-    """Frequency steps to the neighbouring bands at the preset, where the band itself runs at here."""
-    cache = {band: here}
+def band_steps(corner, band, preset, here, searched):
+    """Frequency steps to the neighbouring bands at the preset, where the band itself runs at here.
+
+    The band search's runs at the preset stand for the neighbours it has already run."""
+    cache = {**searched, band: here}
     return [abs(blocks.band_frequency(corner, other, preset, cache) - here)
             for other in (band - 1, band + 1) if 0 <= other < oscillator.BANDS]
 
@@ -200,7 +201,7 @@ def kick_set(corner, fit):
 
 def calibration_hold(corner, fit):
     """Temperature span of one calibration, worst of both supply ends."""
-    rows, runs = hold_runs.lock_voltages(corner, fit["band"], fit["levels"], fit["gain"])
+    rows, runs = hold_runs.lock_voltages(corner, fit["band"], fit["levels"], fit["gain"], fit["searched"])
     cases = [hold.Case(*row) for row in rows]
     for case in cases:
         progress(f"model: calibrated at {case.supply_v:g} V and {case.calibration_c:g} C, the lock point moves "
@@ -224,7 +225,7 @@ def main():
     gains, window = window_gains(corner, band, fit["levels"])
     fit["levels"].update(window)
     clock.lap(f"model: gain over the window {gains.min() / 1e6:.1f} to {gains.max() / 1e6:.1f} MHz/V")
-    steps = band_steps(corner, band, preset, fit["levels"][preset])
+    steps = band_steps(corner, band, preset, fit["levels"][preset], fit["searched"])
     clock.lap("model: neighbouring bands")
     values = filter.values(corner)
     added = node_capacitance(corner, fit["vlock"])

@@ -72,9 +72,11 @@ def band_frequency(corner, band, volts, cache):
     return cache[band]
 
 
-def choose_band(corner, preset):
-    """Band nearest the target at the preset voltage, by the logic's binary search and neighbour check."""
-    cache = {}
+def choose_band(corner, preset, cache=None):
+    """Band nearest the target at the preset voltage, by the logic's binary search and neighbour check.
+
+    cache, where given, keeps each band's frequency at the preset for later steps to reuse."""
+    cache = {} if cache is None else cache
     code = 0
     for bit in (3, 2, 1, 0):
         trial = code | 1 << bit
@@ -102,18 +104,31 @@ def level_frequency(corner, name, band, tune, supply, stop=14e-9):
     return frequency, data
 
 
-def tuning(corner, band, preset):
-    """Static tuning curve near the preset, the pushing, and the varactor input capacitance.
+def tuning_points(corner, band, preset, searched=None):
+    """Frequency at each of the tuning levels around the preset, by level.
 
     Each point is a fresh run measured over the same window as the band search, because the
-    core's bias settles slowly after a step of vtune."""
-    levels = [preset + offset for offset in TUNE_LEVELS]
-    frequencies = []
-    for index, level in enumerate(levels):
-        frequency, _ = level_frequency(corner, f"tune{index}", band, filter_drive(level), corner.vdd)
-        frequencies.append(frequency)
-        progress(f"loop: band {band}, vtune {level:.3f} V gives {frequency / 1e9:.4f} GHz")
-    curve = np.polyfit(np.array(levels) - preset, frequencies, 3)
+    core's bias settles slowly after a step of vtune. The point at the preset itself is the band
+    search's run of that band where searched holds it, since the two decks are the same."""
+    found = {}
+    for index, offset in enumerate(TUNE_LEVELS):
+        level = preset + offset
+        if offset == 0 and searched and band in searched:
+            found[level] = searched[band]
+            progress(f"tuning: band {band} at the preset {level:.3f} V reuses the band search's "
+                     f"{found[level] / 1e9:.4f} GHz")
+            continue
+        found[level], _ = level_frequency(corner, f"tune{index}", band, filter_drive(level), corner.vdd)
+    return found
+
+
+def tuning(corner, band, preset, searched=None):
+    """Static tuning curve near the preset, the pushing, and the varactor input capacitance."""
+    found = tuning_points(corner, band, preset, searched)
+    levels = sorted(found)
+    for level in levels:
+        progress(f"loop: band {band}, vtune {level:.3f} V gives {found[level] / 1e9:.4f} GHz")
+    curve = np.polyfit(np.array(levels) - preset, [found[level] for level in levels], 3)
 
     # push the core supply both ways
     pushed = []
@@ -139,6 +154,19 @@ def direct_gain(corner, band, volts, step=0.03):
     frequencies = [level_frequency(corner, f"direct{sign:+d}", band, f"vtune_drive vtune 0 {volts + sign * step:.6f}",
                                    corner.vdd)[0] for sign in (-1, 1)]
     return (frequencies[1] - frequencies[0]) / (2 * step), (frequencies[0] + frequencies[1]) / 2
+
+
+def early_gain(kickset, pin="vtune"):
+    """The pin-driven gain and frequency that direct_gain gives, read from the kick set's static runs.
+
+    Those runs drive the pin STATIC_STEP either side and only run on past direct_gain's window,
+    so the same window of them gives the same figures."""
+    if kicks.STATIC_STEP != 0.03 or kicks.STATIC_WINDOW != (8e-9, 14e-9):
+        raise spice.SimulationError("the kick set's static runs no longer match direct_gain's step and window")
+    if pin not in kickset.early:
+        raise spice.SimulationError(f"the kick set made no static runs of {pin}")
+    low, high = kickset.early[pin]
+    return (high - low) / (2 * kicks.STATIC_STEP), (low + high) / 2
 
 
 
@@ -242,14 +270,20 @@ def node_loads(corner, volts, frequency=10e6):
 def block_runs(corner, clock):
     """Band, lock point, PPV, divider latency and pump current at this corner."""
     preset = PRESET_SHARE * corner.vdd
-    band = choose_band(corner, preset)
+    searched = {}
+    band = choose_band(corner, preset, searched)
     clock.lap(f"loop: band search chose band {band}")
-    curve, pushing, capacitance = tuning(corner, band, preset)
+    curve, pushing, capacitance = tuning(corner, band, preset, searched)
     vlock, gain = lock.lock_point(curve, preset, 1.5 * max(np.abs(TUNE_LEVELS)))
     clock.lap(f"loop: tuning puts the lock point at {vlock:.3f} V")
-    direct, frequency = direct_gain(corner, band, vlock)
-    clock.lap(f"loop: with vtune driven at the pin the core runs at {frequency / 1e9:.4f} GHz")
-    found, _, _ = kicks.extract_ppv(corner, band, vlock, frequency)
+
+    # take the PPV of vtune, and the pin-driven gain from the kick set's static runs
+    # The vdd_vco kicks between the vtune kicks give each vtune kick three times the gap to settle,
+    # which keeps the vtune mean closer to the static gain than a train of vtune kicks alone.
+    kickset = kicks.extract_set(corner, band, vlock, lock.TARGET, name="ppv")
+    found = kickset.ppv["vtune"]
+    direct, frequency = early_gain(kickset)
+    progress(f"loop: with vtune driven at the pin the core runs at {frequency / 1e9:.4f} GHz")
     clock.lap(f"loop: PPV from {kicks.KICKS} kicks")
     latency, rise, reference_delay, tank = divider_chain(corner, band, vlock)
     clock.lap("loop: divider and reference buffer timing")

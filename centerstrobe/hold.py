@@ -4,6 +4,7 @@ import copy
 import re
 
 import numpy as np
+from scipy import interpolate
 
 from centerstrobe import blocks, lock, oscillator, spice
 
@@ -46,17 +47,24 @@ def shifted(corner, vdd, temp):
     return moved
 
 
-def bracket_band(corner, preset, guess, cache):
+def bracket_band(corner, preset, guess, cache, spacing=None):
     """Band that the search picks at preset, walked to from a guess.
 
     The binary search ends on the highest code whose band still reaches the target and then keeps
     the nearer of it and the next code. Where the bands fall in frequency as the code rises, that
     code is the one whose band reaches the target while the next one does not, so stepping from a
-    nearby guess finds it in two or three runs instead of five."""
+    nearby guess finds it in two or three runs instead of five. With spacing, the frequency step
+    from one code to the next, the walk first jumps from the guess to the code that the guess's
+    own frequency predicts."""
     def frequency(band):
         return blocks.band_frequency(corner, band, preset, cache)
 
     code = min(max(int(guess), 0), oscillator.BANDS - 1)
+
+    # jump by the guess's distance from the target
+    if spacing:
+        jump = int(np.floor((frequency(code) - lock.TARGET) / abs(spacing)))
+        code = min(max(code + jump, 0), oscillator.BANDS - 1)
 
     # step down while the band falls short
     while code > 0 and frequency(code) < lock.TARGET:
@@ -91,12 +99,21 @@ def crossing(known):
     return None
 
 
-def next_level(known, preset, gain):
-    """Tune level of the next run: the preset first, then the straight line through the closest runs."""
+def next_level(known, preset, gain, shape=None):
+    """Tune level of the next run: the preset first, then the straight line through the closest runs.
+
+    From a single run the level follows the guessed gain, or shape, a tuning curve whose offset is
+    unknown, where one is given."""
     if not known:
         return preset
     if len(known) == 1:
         (volts, frequency), = known.items()
+        if shape is None:
+            return volts + (lock.TARGET - frequency) / gain
+        grid = np.linspace(LEVEL_LOW, LEVEL_HIGH, 301)
+        curve = shape(grid) - shape(volts) + frequency
+        if np.all(np.diff(curve) > 0) and curve[0] <= lock.TARGET <= curve[-1]:
+            return float(np.interp(lock.TARGET, curve, grid))
         return volts + (lock.TARGET - frequency) / gain
     closest = sorted(known, key=lambda level: abs(known[level] - lock.TARGET))[:2]
     return lock.crossing_voltage(closest, [known[level] for level in closest])[0]
@@ -116,11 +133,12 @@ class Point:
         self.levels = {}
         self.locks = {}
         self.runs = 0
+        self.shape = None
 
-    def choose(self, guess):
+    def choose(self, guess, spacing=None):
         """Band that the search picks here."""
         before = len(self.bands)
-        self.band = bracket_band(self.corner, self.preset, guess, self.bands)
+        self.band = bracket_band(self.corner, self.preset, guess, self.bands, spacing)
         self.runs += len(self.bands) - before
         return self.band
 
@@ -139,7 +157,7 @@ class Point:
             if found is not None:
                 self.locks[band] = found
                 return found
-            level = float(np.clip(next_level(known, self.preset, gain), LEVEL_LOW, LEVEL_HIGH))
+            level = float(np.clip(next_level(known, self.preset, gain, self.shape), LEVEL_LOW, LEVEL_HIGH))
             if level in known:
                 closest = sorted(known, key=lambda volts: abs(known[volts] - lock.TARGET))[:2]
                 found = lock.crossing_voltage(closest, [known[volts] for volts in closest])[0]
@@ -156,33 +174,55 @@ class Point:
         raise HoldError(f"band {band} at {self.vdd:g} V, {self.temp:g} C: no lock point after {MOST_RUNS} runs")
 
 
-def points(corner, band, levels):
+def spacing_of(searched):
+    """Median frequency step from one band code to the next among the bands of a search, or None."""
+    codes = sorted(searched)
+    steps = [(searched[low] - searched[high]) / (high - low) for low, high in zip(codes, codes[1:])]
+    return float(np.median(steps)) if steps else None
+
+
+def shape_of(levels):
+    """Tuning curve through the corner's own runs of its band, or None where they are too few."""
+    volts = sorted(levels)
+    if len(volts) < 4:
+        return None
+    return interpolate.PchipInterpolator(volts, [levels[level] for level in volts], extrapolate=True)
+
+
+def points(corner, band, levels, searched=None):
     """Every supply and temperature end with the band chosen there.
 
-    The corner's own point, where one exists, takes the band and the tuning runs that the bench
-    has made, and each other point starts its walk from the band chosen at the nearest point."""
+    The corner's own point, where one exists, takes the band, the search's runs and the tuning runs
+    that the bench has made. Each other point starts its walk from the band chosen at the nearest
+    point, and jumps by the band spacing of the corner's search."""
+    searched = searched or {}
+    spacing = spacing_of(searched)
+    shape = shape_of(levels)
     found = [Point(corner, vdd, temp) for vdd in SUPPLIES for temp in TEMPERATURES]
     found.sort(key=lambda point: (abs(point.temp - corner.temp), abs(point.vdd - corner.vdd)))
     done = []
     for point in found:
+        point.shape = shape
         if point.main:
             point.band = band
             point.levels[band] = dict(levels)
+            point.bands.update(searched)
         else:
             nearest = min(done, key=lambda other: (abs(other.temp - point.temp), abs(other.vdd - point.vdd)),
                           default=None)
-            point.choose(band if nearest is None else nearest.band)
+            point.choose(band if nearest is None else nearest.band, spacing)
         blocks.progress(f"hold: at {point.vdd:g} V and {point.temp:g} C the search picks band {point.band}")
         done.append(point)
     return {(point.vdd, point.temp): point for point in found}
 
 
-def lock_voltages(corner, band, levels, gain):
+def lock_voltages(corner, band, levels, gain, searched=None):
     """Lock voltage at the calibration and after the move, for each supply and calibration temperature.
 
-    Returns (supply, calibration temperature, other temperature, calibrated volts, moved volts)
-    rows and the number of simulator runs made for them."""
-    chosen = points(corner, band, levels)
+    searched holds the corner's band search at its preset, by band. Returns (supply, calibration
+    temperature, other temperature, calibrated volts, moved volts) rows and the number of
+    simulator runs made for them."""
+    chosen = points(corner, band, levels, searched)
     rows = []
     for vdd in SUPPLIES:
         for temp in TEMPERATURES:

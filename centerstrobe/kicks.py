@@ -49,7 +49,8 @@ class KickSet:
     residual_pct is the largest phase still to come at the next kick after a pin's probe kick, as
     a share of the step that a kick leaves at the PPV's mean, or at the amplitude of its first
     harmonic for the tank. settling_cycles is the delay after which that share stays under
-    SETTLED_SHARE. The tank's PPV is in Hz/A, or cycles a coulomb."""
+    SETTLED_SHARE. The tank's PPV is in Hz/A, or cycles a coulomb. early holds each static pin's
+    two frequencies over STATIC_WINDOW, pin driven low and high."""
 
     ppv: dict
     residual_pct: dict
@@ -61,6 +62,7 @@ class KickSet:
     frequency: float
     rms_fs: float
     cpu_s: float
+    early: dict
 
 
 def schedule(pins, frequency, start=FIRST_KICK):
@@ -129,9 +131,10 @@ def run_crossings(corner, name, body, stop, step=STEP):
 
 
 def static_sensitivity(corner, band, volts, pin, name, window=STATIC_WINDOW):
-    """Gain (vtune) or pushing (vdd_vco) in Hz/V, and the mean frequency, from two runs with the pin
-    driven STATIC_STEP either side and measured over window."""
-    frequencies = []
+    """Gain (vtune) or pushing (vdd_vco) in Hz/V and the mean frequency, from two runs with the pin
+    driven STATIC_STEP either side and measured over window, with the frequencies of both runs over
+    STATIC_WINDOW as well."""
+    frequencies, early = [], []
     for sign in (-1, 1):
         if pin == "vtune":
             body = oscillator.netlist(band, f"vtune_drive vtune 0 {volts + sign * STATIC_STEP:.6f}")
@@ -140,9 +143,11 @@ def static_sensitivity(corner, band, volts, pin, name, window=STATIC_WINDOW):
             if SUPPLY_LINE not in body:
                 raise spice.SimulationError("the oscillator bench no longer feeds vdd_vco from vcore_supply")
             body = body.replace(SUPPLY_LINE, f"vcore_supply vdd_vco 0 {corner.vdd + sign * STATIC_STEP:.6f}")
-        crossings = run_crossings(corner, f"{name}_{pin}{sign:+d}", body, window[1])
+        crossings = run_crossings(corner, f"{name}_{pin}{sign:+d}", body, max(window[1], STATIC_WINDOW[1]))
         frequencies.append(waves.frequency(crossings, *window))
-    return (frequencies[1] - frequencies[0]) / (2 * STATIC_STEP), (frequencies[0] + frequencies[1]) / 2
+        early.append(waves.frequency(crossings, *STATIC_WINDOW))
+    gain = (frequencies[1] - frequencies[0]) / (2 * STATIC_STEP)
+    return gain, (frequencies[0] + frequencies[1]) / 2, tuple(early)
 
 
 def settling(delays, late, step, gap):
@@ -187,11 +192,11 @@ def extract_set(corner, band, volts, frequency, pins=("vtune", "vdd_vco"), name=
     began = cpu_seconds()
 
     # measure the static figures
-    static, centres = {}, []
+    static, centres, early = {}, [], {}
     for pin in pins:
         if pin != "tank":
             window = PLACING_WINDOW if not centres else STATIC_WINDOW
-            static[pin], centre = static_sensitivity(corner, band, volts, pin, name, window)
+            static[pin], centre, early[pin] = static_sensitivity(corner, band, volts, pin, name, window)
             centres.append(centre)
             progress(f"kicks: static {'gain' if pin == 'vtune' else 'pushing'} of {pin} is "
                      f"{static[pin] / 1e6:.1f} MHz/V with the pin driven, at {centre / 1e9:.4f} GHz")
@@ -246,13 +251,4 @@ def extract_set(corner, band, volts, frequency, pins=("vtune", "vdd_vco"), name=
     cpu = cpu_seconds() - began
     progress(f"kicks: {cpu:.0f} s of CPU for the static and kick runs")
     return KickSet(result["ppv"], result["residual"], result["settling"], static, result["error"],
-                   result["phases"], result["values"], 1 / record.period, record.rms * 1e15, cpu)
-
-
-def extract_ppv(corner, band, volts, frequency):
-    """PPV of vtune with its kick phases and responses in Hz/V, from the kick set of vtune and vdd_vco.
-
-    The vdd_vco kicks between the vtune kicks give each vtune kick three times the gap to settle,
-    which keeps the vtune mean closer to the static gain than a train of vtune kicks alone."""
-    found = extract_set(corner, band, volts, frequency, name="ppv")
-    return found.ppv["vtune"], found.phases["vtune"], found.values["vtune"]
+                   result["phases"], result["values"], 1 / record.period, record.rms * 1e15, cpu, early)

@@ -53,7 +53,8 @@ LADDERS = [
 
 @pytest.mark.parametrize("frequencies", LADDERS)
 @pytest.mark.parametrize("guess", [0, 3, 8, 15])
-def test_the_band_walk_picks_the_band_of_the_binary_search(monkeypatch, frequencies, guess):
+@pytest.mark.parametrize("spacing", [None, 25e6, 40e6])
+def test_the_band_walk_picks_the_band_of_the_binary_search(monkeypatch, frequencies, guess, spacing):
     calls = []
 
     def band_frequency(corner, band, volts, cache):
@@ -63,7 +64,7 @@ def test_the_band_walk_picks_the_band_of_the_binary_search(monkeypatch, frequenc
 
     monkeypatch.setattr(blocks, "band_frequency", band_frequency)
     searched = blocks.choose_band(None, 0.576)
-    walked = hold.bracket_band(None, 0.576, guess, {})
+    walked = hold.bracket_band(None, 0.576, guess, {}, spacing)
     print(f"hold: ladder from {frequencies[0] / 1e9:.4f} GHz, guess {guess}: search {searched}, walk {walked}")
     assert walked == searched
 
@@ -111,6 +112,7 @@ def point(curve, monkeypatch):
     here = hold.Point.__new__(hold.Point)
     here.corner, here.main, here.vdd, here.temp = types.SimpleNamespace(), False, 1.2, 27.0
     here.preset, here.band, here.bands, here.levels, here.locks, here.runs = 0.576, None, {}, {}, {}, 0
+    here.shape = None
     return here
 
 
@@ -137,3 +139,40 @@ def test_a_band_that_cannot_reach_is_extended_outside_the_window(monkeypatch):
     print(f"hold: a band 60 MHz short locks at {found:.3f} V")
     assert found == pytest.approx(4 / 3, abs=1e-6)
     assert found > 0.80
+
+
+def test_the_jump_saves_the_walk_from_a_far_guess(monkeypatch):
+    frequencies = ladder(6.65e9, 25e6)
+    cache = {}
+
+    def band_frequency(corner, band, volts, known):
+        known[band] = frequencies[band]
+        return frequencies[band]
+
+    monkeypatch.setattr(blocks, "band_frequency", band_frequency)
+    print("hold: guess 4 bands from band 10, with the spacing known")
+    assert hold.bracket_band(None, 0.576, 14, cache, 25e6) == 10
+    assert sorted(cache) == [10, 11, 14]
+
+
+def test_the_spacing_is_the_median_step_of_the_search():
+    print("hold: bands 8, 4, 6 and 7 of a 25 MHz ladder")
+    frequencies = ladder(6.65e9, 25e6)
+    assert hold.spacing_of({band: frequencies[band] for band in (8, 4, 6, 7)}) == pytest.approx(25e6)
+    assert hold.spacing_of({8: 6.4e9}) is None
+
+
+def test_the_shape_puts_the_second_run_on_a_bent_curve(monkeypatch):
+    def curve(volts):
+        return 6.30e9 + 180e6 * volts - 60e6 * (volts - 0.6) ** 2
+
+    here = point(lambda volts: curve(volts) + 37e6, monkeypatch)
+    levels = {volts: curve(volts) for volts in np.linspace(0.30, 0.85, 8)}
+    here.shape = hold.shape_of(levels)
+    volts = np.linspace(0.2, 1.0, 80001)
+    exact = volts[np.argmin(np.abs(curve(volts) + 37e6 - lock.TARGET))]
+    found = here.lock_voltage(3, 180e6)
+    print(f"hold: the shape finds {found:.4f} V against {exact:.4f} V in {here.runs} runs")
+    assert found == pytest.approx(exact, abs=2e-3)
+    assert here.runs == 2
+    assert hold.shape_of({0.3: 6.3e9, 0.5: 6.35e9}) is None
