@@ -122,11 +122,14 @@ def started_at(data, volts):
     return data
 
 
-def transistor_run(corner, fit, band, name, hold_release, reference_edges, stop, start, lag=0.0, preset_free=True):
+def transistor_run(corner, fit, band, name, hold_release, reference_edges, stop, start, lag=0.0, preset_free=True,
+                   pause=None, finish=None):
     """All transistors from the analog top, with the tank kicked, C1 at start and vctl lag below it.
 
     With preset_free, the preset sees hold low from the first instant, as it does in lock, and only
-    the detector waits for hold. vctl then floats on C1 until the detector is released."""
+    the detector waits for hold. vctl then floats on C1 until the detector is released. With a
+    pause, the run goes on past it only if finish(data) says so, and the data then carry a
+    finished flag."""
     table = corner.folder / f"{name}.txt"
     common, amplitude = fit["tank"]
     saves = ("v(tank_p)", "v(tank_n)", "v(ref)", "v(fb)", "v(vctl)", "v(vtune)", "v(xfilter.zero)", "i(xcp:vctl)",
@@ -170,10 +173,14 @@ def transistor_run(corner, fit, band, name, hold_release, reference_edges, stop,
         f".ic v(tank_p)={common + amplitude / 10:.4f} v(tank_n)={common - amplitude / 10:.4f} "
         f"v(vctl)={start - lag:.6f} v(vtune)={start - lag:.6f} v(xfilter.zero)={start:.6f} v(phase0)=0 v(phase1)=0 v(phase2)=0 v(phase3)=0",
         f".save {' '.join(saves)}",
-        spice.control(f"tran 1p {stop:.6e} 0 3p", f"wrdata {table} {' '.join(saves)}"),
     ]
-    spice.run(corner, name, "\n".join(lines))
-    return started_at(spice.table(table, ["time", *saves]), start)
+    analysis = f"tran 1p {stop:.6e} 0 3p"
+    if pause is None:
+        spice.run(corner, name, "\n".join(lines + [spice.control(analysis, f"wrdata {table} {' '.join(saves)}")]))
+        return started_at(spice.table(table, ["time", *saves]), start)
+    finished, _ = spice.paused_run(corner, name, "\n".join(lines), analysis, table, saves, pause,
+                                   lambda data: finish(started_at(data, start)))
+    return dict(started_at(spice.table(table, ["time", *saves]), start), finished=finished)
 
 
 def window(align):
@@ -243,20 +250,8 @@ def lock_search(corner, fit, band):
     return dict(volts=volts, slope=slope, lag=second["rise"], offset=first["frequency"] - lock.TARGET, **final)
 
 
-def ten_cycles(corner, fit, band, search, lock_offset):
-    """Reference cycles on transistors from the deck's own lock voltage and the settled offset of fb,
-    BEFORE of them in lock, then a reference step and AFTER more."""
-    half = corner.vdd / 2
-    period = 1 / lock.REFERENCE
-    earlier, later = search["room"]
-    step = min(STEP, 0.4 * later) if later >= earlier else -min(STEP, 0.4 * earlier)
-
-    # place ref at the settled offset from fb, then step it
-    edges = search["align"] - lock_offset + period * np.arange(BEFORE + AFTER)
-    edges[BEFORE:] += step
-    stop = edges[-1] + 0.5e-9
-    data = transistor_run(corner, fit, band, "ten_cycles", search["align"] - 1e-9, edges - fit["reference_delay"],
-                          stop, search["volts"], search["lag"])
+def edge_offsets(data, edges, half, lock_offset):
+    """Reference edges at the detector and the fb - ref offset at each, checked against the edges sent."""
     t = data["time"]
     reference = waves.crossings(t, data["v(ref)"], half, "rise")
     if reference.size != edges.size:
@@ -269,6 +264,41 @@ def ten_cycles(corner, fit, band, search, lock_offset):
     if abs(offsets[0] - lock_offset) > 2e-12:
         raise lock.LockError(f"fb met the first reference edge {offsets[0] * 1e12:+.1f} ps from it, "
                              f"{lock_offset * 1e12:+.1f} ps expected")
+    return reference, offsets
+
+
+def ten_cycles(corner, fit, band, search, lock_offset, judge=False):
+    """Reference cycles on transistors from the deck's own lock voltage and the settled offset of fb,
+    BEFORE of them in lock, then a reference step and AFTER more.
+
+    With judge, the run pauses half a cycle after the last edge before the step and ends there if
+    fb drifts by DRIFT_LIMIT or more a cycle, because a retune will run the cycles anew. Such a
+    result holds only the offsets before the step and no counts."""
+    half = corner.vdd / 2
+    period = 1 / lock.REFERENCE
+    earlier, later = search["room"]
+    step = min(STEP, 0.4 * later) if later >= earlier else -min(STEP, 0.4 * earlier)
+
+    # place ref at the settled offset from fb, then step it
+    edges = search["align"] - lock_offset + period * np.arange(BEFORE + AFTER)
+    edges[BEFORE:] += step
+    stop = edges[-1] + 0.5e-9
+
+    # judge the drift at the pause
+    def in_lock(data):
+        _, offsets = edge_offsets(data, edges[:BEFORE], half, lock_offset)
+        trend = lock.drift(offsets[1:BEFORE])
+        progress(f"loop: fb drifts by {trend * 1e12:+.3f} ps a cycle before the step")
+        return abs(trend) < DRIFT_LIMIT
+
+    pause = edges[BEFORE - 1] + period / 2 if judge else None
+    data = transistor_run(corner, fit, band, "ten_cycles", search["align"] - 1e-9, edges - fit["reference_delay"],
+                          stop, search["volts"], search["lag"], pause=pause, finish=in_lock)
+    if judge and not data["finished"]:
+        _, offsets = edge_offsets(data, edges[:BEFORE], half, lock_offset)
+        return dict(offsets=offsets, finished=False)
+    t = data["time"]
+    reference, offsets = edge_offsets(data, edges, half, lock_offset)
     tank = waves.differential_crossings(t, data["v(tank_p)"], data["v(tank_n)"])
     counts = waves.counts_between(reference, tank)
     pump = -data["i(xcp:vctl)"]
@@ -277,7 +307,7 @@ def ten_cycles(corner, fit, band, search, lock_offset):
     first, last = window(search["align"])
     mean = waves.average(t, data["v(vctl)"], first, last)
     return dict(counts=counts, power=power, step=step, offsets=offsets, data=data, reference=reference,
-                pump=pump, mean=mean)
+                pump=pump, mean=mean, finished=True)
 
 
 def model_response(corner, fit, step, cycles):
@@ -382,10 +412,11 @@ def main():
     figure("deck_offset_at_block_lock_mhz", search["offset"] / 1e6)
     figure("deck_gain_mhz_per_v", search["slope"] / 1e6)
 
-    # run the cycles on transistors
-    result = ten_cycles(corner, fit, band, search, settled)
+    # run the cycles on transistors, stopping before the step if a retune must follow
+    result = ten_cycles(corner, fit, band, search, settled, judge=True)
     trend = lock.drift(result["offsets"][1:BEFORE])
-    clock.lap(f"loop: reference cycles on transistors, drift {trend * 1e12:+.3f} ps a cycle")
+    ended = "" if result["finished"] else ", ended before the step"
+    clock.lap(f"loop: reference cycles on transistors, drift {trend * 1e12:+.3f} ps a cycle{ended}")
 
     # retune once by the drift and run the cycles again
     # A drift of d a reference cycle is a frequency error of -TARGET * d * REFERENCE, which the

@@ -44,10 +44,9 @@ class Corner:
         self.seed = int(seed) if seed else None
 
 
-def run(corner, name, body, includes=()):
-    """Run one deck in the corner's folder and return its log. Any error raises."""
+def write_deck(corner, name, body, includes=()):
+    """Deck of one run in the corner's folder, with the corner's header, the kit's cells and ours."""
     deck = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
     if not os.environ.get("PDK_ROOT"):
         raise SimulationError("PDK_ROOT is unset")
     stdcells = Path(os.environ["PDK_ROOT"], STDCELLS)
@@ -57,11 +56,68 @@ def run(corner, name, body, includes=()):
              f'.include "{corner.netlist}"']
     lines += [f'.include "{ROOT / path}"' for path in includes]
     deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
+    return deck
+
+
+def run(corner, name, body, includes=()):
+    """Run one deck in the corner's folder and return its log. Any error raises."""
+    deck = write_deck(corner, name, body, includes)
+    log = corner.folder / f"{name}.log"
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     check_log(text, f"{name} at {corner.name}", done.returncode)
     return text
+
+
+def paused_run(corner, name, body, analysis, path, saves, pause, finish, includes=()):
+    """Run one transient that pauses at time pause and goes on to its end only if finish agrees.
+
+    body holds no control block, and pause must come before the analysis ends. At the pause the
+    saved vectors are written to the table at path, and finish(data) gets them by name. The table
+    then holds the whole run if finish returned true, or the run up to the pause if not. Returns whether the run went on, and its log."""
+    deck = write_deck(corner, name, body, includes)
+    log = corner.folder / f"{name}.log"
+    what = f"{name} at {corner.name}"
+    process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=corner.folder, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = []
+
+    def send(*lines):
+        process.stdin.write("\n".join(lines) + "\n")
+        process.stdin.flush()
+
+    def read_to(mark):
+        for line in process.stdout:
+            text.append(line)
+            if line.strip() == mark:
+                return
+        log.write_text("".join(text))
+        raise SimulationError(f"ngspice {what} ended before {mark}")
+
+    # run to the pause and write what is there
+    # The stop condition is deleted before the run resumes, or it would stop at every later step.
+    try:
+        send("set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"stop when time > {pause:.6e}",
+             analysis, f"wrdata {path} {' '.join(saves)}", "echo @@paused")
+        read_to("@@paused")
+        check_log("".join(text), what)
+        going_on = bool(finish(table(path, ["time", *saves])))
+
+        # finish the run, or leave it at the pause
+        if going_on:
+            send("delete all", "resume", f"wrdata {path} {' '.join(saves)}", "echo @@finished")
+            read_to("@@finished")
+        send("quit")
+        rest, _ = process.communicate()
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    text.append(rest)
+    log.write_text("".join(text))
+    check_log("".join(text), what, process.returncode)
+    return going_on, "".join(text)
 
 
 def check_log(text, what, returncode=0):

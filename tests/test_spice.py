@@ -91,3 +91,39 @@ def test_table_keeps_the_last_row_of_a_repeated_time(tmp_path):
     data = spice.table(path, ["time", "a"])
     assert list(data["time"]) == [0.0, 1e-9, 2e-9]
     assert list(data["a"]) == [0.0, 2.0, 3.0]
+
+
+RC_STEP = "\n".join([
+    "vin in 0 pwl(0 0 10p {vdd})",
+    "r1 in out 1k",
+    "c1 out 0 1p",
+    ".save v(out)",
+])
+
+
+@pytest.mark.parametrize("going_on", [True, False])
+def test_a_paused_run_ends_at_the_pause_or_at_its_end(tmp_path, going_on):
+    print(f"spice: RC step paused at 2 ns, going on: {going_on}")
+    corner = corner_in(tmp_path)
+    seen = []
+
+    def finish(data):
+        seen.append(data["time"][-1])
+        return going_on
+
+    finished, _ = spice.paused_run(corner, "rc_paused", RC_STEP, "tran 1p 5n", tmp_path / "rc.txt", ["v(out)"],
+                                   2e-9, finish)
+    data = spice.table(tmp_path / "rc.txt", ["time", "out"])
+    assert finished is going_on
+    assert seen[0] == pytest.approx(2e-9, abs=2e-12)
+    end = 5e-9 if going_on else 2e-9
+    assert data["time"][-1] == pytest.approx(end, abs=2e-12)
+    assert data["out"][-1] == pytest.approx(1.2 * (1 - np.exp(-(end - 5e-12) / 1e-9)), rel=0.01)
+
+
+def test_a_paused_run_of_a_broken_deck_raises(tmp_path):
+    print("spice: paused run of a deck with an unknown cell")
+    corner = corner_in(tmp_path)
+    with pytest.raises(spice.SimulationError):
+        spice.paused_run(corner, "bad", "x1 a b nosuchcell\nr1 a 0 1k\n", "tran 1p 1n", tmp_path / "bad.txt",
+                         ["v(a)"], 0.5e-9, lambda data: True)
