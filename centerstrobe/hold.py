@@ -4,7 +4,6 @@ import copy
 import re
 
 import numpy as np
-from scipy import interpolate
 
 from centerstrobe import blocks, lock, oscillator, spice
 
@@ -99,21 +98,12 @@ def crossing(known):
     return None
 
 
-def next_level(known, preset, gain, shape=None):
-    """Tune level of the next run: the preset first, then the straight line through the closest runs.
-
-    From a single run the level follows the guessed gain, or shape, a tuning curve whose offset is
-    unknown, where one is given."""
+def next_level(known, preset, gain):
+    """Tune level of the next run: the preset first, then the straight line through the closest runs."""
     if not known:
         return preset
     if len(known) == 1:
         (volts, frequency), = known.items()
-        if shape is None:
-            return volts + (lock.TARGET - frequency) / gain
-        grid = np.linspace(LEVEL_LOW, LEVEL_HIGH, 301)
-        curve = shape(grid) - shape(volts) + frequency
-        if np.all(np.diff(curve) > 0) and curve[0] <= lock.TARGET <= curve[-1]:
-            return float(np.interp(lock.TARGET, curve, grid))
         return volts + (lock.TARGET - frequency) / gain
     closest = sorted(known, key=lambda level: abs(known[level] - lock.TARGET))[:2]
     return lock.crossing_voltage(closest, [known[level] for level in closest])[0]
@@ -133,7 +123,6 @@ class Point:
         self.levels = {}
         self.locks = {}
         self.runs = 0
-        self.shape = None
 
     def choose(self, guess, spacing=None):
         """Band that the search picks here."""
@@ -157,7 +146,7 @@ class Point:
             if found is not None:
                 self.locks[band] = found
                 return found
-            level = float(np.clip(next_level(known, self.preset, gain, self.shape), LEVEL_LOW, LEVEL_HIGH))
+            level = float(np.clip(next_level(known, self.preset, gain), LEVEL_LOW, LEVEL_HIGH))
             if level in known:
                 closest = sorted(known, key=lambda volts: abs(known[volts] - lock.TARGET))[:2]
                 found = lock.crossing_voltage(closest, [known[volts] for volts in closest])[0]
@@ -181,14 +170,6 @@ def spacing_of(searched):
     return float(np.median(steps)) if steps else None
 
 
-def shape_of(levels):
-    """Tuning curve through the corner's own runs of its band, or None where they are too few."""
-    volts = sorted(levels)
-    if len(volts) < 4:
-        return None
-    return interpolate.PchipInterpolator(volts, [levels[level] for level in volts], extrapolate=True)
-
-
 def points(corner, band, levels, searched=None):
     """Every supply and temperature end with the band chosen there.
 
@@ -197,12 +178,10 @@ def points(corner, band, levels, searched=None):
     point, and jumps by the band spacing of the corner's search."""
     searched = searched or {}
     spacing = spacing_of(searched)
-    shape = shape_of(levels)
     found = [Point(corner, vdd, temp) for vdd in SUPPLIES for temp in TEMPERATURES]
     found.sort(key=lambda point: (abs(point.temp - corner.temp), abs(point.vdd - corner.vdd)))
     done = []
     for point in found:
-        point.shape = shape
         if point.main:
             point.band = band
             point.levels[band] = dict(levels)

@@ -112,7 +112,6 @@ def point(curve, monkeypatch):
     here = hold.Point.__new__(hold.Point)
     here.corner, here.main, here.vdd, here.temp = types.SimpleNamespace(), False, 1.2, 27.0
     here.preset, here.band, here.bands, here.levels, here.locks, here.runs = 0.576, None, {}, {}, {}, 0
-    here.shape = None
     return here
 
 
@@ -161,18 +160,3 @@ def test_the_spacing_is_the_median_step_of_the_search():
     assert hold.spacing_of({band: frequencies[band] for band in (8, 4, 6, 7)}) == pytest.approx(25e6)
     assert hold.spacing_of({8: 6.4e9}) is None
 
-
-def test_the_shape_puts_the_second_run_on_a_bent_curve(monkeypatch):
-    def curve(volts):
-        return 6.30e9 + 180e6 * volts - 60e6 * (volts - 0.6) ** 2
-
-    here = point(lambda volts: curve(volts) + 37e6, monkeypatch)
-    levels = {volts: curve(volts) for volts in np.linspace(0.30, 0.85, 8)}
-    here.shape = hold.shape_of(levels)
-    volts = np.linspace(0.2, 1.0, 80001)
-    exact = volts[np.argmin(np.abs(curve(volts) + 37e6 - lock.TARGET))]
-    found = here.lock_voltage(3, 180e6)
-    print(f"hold: the shape finds {found:.4f} V against {exact:.4f} V in {here.runs} runs")
-    assert found == pytest.approx(exact, abs=2e-3)
-    assert here.runs == 2
-    assert hold.shape_of({0.3: 6.3e9, 0.5: 6.35e9}) is None
