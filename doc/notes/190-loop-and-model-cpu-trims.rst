@@ -31,7 +31,19 @@ retunes and runs all sixteen cycles again, so the ten cycles after the step of t
 were never used. The run now pauses half a reference cycle after the last edge before the step,
 and it stops there if the drift calls for a retune. A run that does not drift goes on from the
 pause. ngspice places a time point at the pause, so the cycles after the step take slightly
-different time steps than they did before.
+different time steps than they did before. To see by how much, the retune's deck of the loop
+bench at typical (commit 926dba4) was run once more through the pause and on to its end, and
+compared with the same deck run without a pause.
+
+==========================================  ==================
+Figure                                      Paused less plain
+==========================================  ==================
+fb - ref, the six edges before the step     0 fs
+fb - ref, the ten edges after the step      -0.8 to -3.6 fs
+pump charge in each cycle after the step    at most 0.02%
+==========================================  ==================
+
+Against the 20 ps step, that moves step_agreement_pct and correction_ratio by less than 0.02%.
 
 A first try also placed the hold's second tuning run by the shape of the corner's own tuning
 curve instead of the gain at the lock point. At typical it needed two more runs than the straight
@@ -62,7 +74,10 @@ model at typical                    873         926         3 oscillator runs an
 
 At slow every figure of the loop bench came out the same as before, since the retune's run, from
 which the cycle figures come, has no pause. In the model bench at typical every figure came out
-the same as before.
+the same as before. The loop bench at typical also retuned (a drift of +0.259 ps a cycle in the
+first cycles), took 1563 s under the same load, and its first cycles ended at the pause after
+117 s. The model bench at fast took 946 s under load, with 19 runs for the hold. Neither has a
+baseline on 6266412.
 
 What is left
 ------------
