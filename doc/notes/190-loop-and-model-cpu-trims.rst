@@ -76,8 +76,8 @@ At slow every figure of the loop bench came out the same as before, since the re
 which the cycle figures come, has no pause. In the model bench at typical every figure came out
 the same as before. The loop bench at typical also retuned (a drift of +0.259 ps a cycle in the
 first cycles), took 1563 s under the same load, and its first cycles ended at the pause after
-117 s. The model bench at fast took 946 s under load, with 19 runs for the hold. Neither has a
-baseline on 6266412.
+117 s. The model bench took 946 s at fast, with 19 runs for the hold, and 830 s at slow, with 23,
+both under load. None of these three runs has a baseline on 6266412.
 
 What is left
 ------------
