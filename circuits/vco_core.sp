@@ -11,8 +11,8 @@ xboost_diode boost boost vss vss sg13_lv_nmos w=12u l=2u ng=6  ; 2 um for a low 
 xboost_filter boost sink_gate vss rppd w=0.5u l=770u  ; about 400 kOhm, with xboost_hold a 2 us pole
 xboost_hold sink_gate vss cap_cmim w=57.5u l=57.5u  ; 5 pF, cap_cmim because a MOS gate leaks through 400 kOhm
 xboost_sink tail_gate sink_gate vss vss sg13_lv_nmos w=12u l=2u ng=6  ; as xboost_diode, 300 uA
-xtail_diode tail_gate tail_gate vdd_vco vdd_vco sg13_lv_pmos w=240u l=1u ng=24  ; 300 uA keeps the tail gate's settling near 8 ns
-xtail tail tail_gate vdd_vco vdd_vco sg13_lv_pmos w=1920u l=1u ng=192  ; eight times the tail diode, band 15 at slow still swings near 0.6 V
+xtail_diode tail_gate tail_gate vdd_vco vdd_vco sg13_lv_pmos w=120u l=0.5u ng=12  ; 0.5 um so the tail gate settles within 10 ns of a start
+xtail tail tail_gate vdd_vco vdd_vco sg13_lv_pmos w=960u l=0.5u ng=96  ; eight times the tail diode, band 15 at slow still swings above 0.5 V
 
 * start-up bypass
 * Both filters are shorted until settle crosses the inverter's threshold, about 0.2 us after the
