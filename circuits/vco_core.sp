@@ -12,7 +12,7 @@ xboost_filter boost sink_gate vss rppd w=0.5u l=770u  ; about 400 kOhm, with xbo
 xboost_hold sink_gate vss cap_cmim w=57.5u l=57.5u  ; 5 pF, cap_cmim because a MOS gate leaks through 400 kOhm
 xboost_sink tail_gate sink_gate vss vss sg13_lv_nmos w=12u l=2u ng=6  ; as xboost_diode, 300 uA
 xtail_diode tail_gate tail_gate vdd_vco vdd_vco sg13_lv_pmos w=120u l=0.5u ng=12  ; 0.5 um so the tail gate settles within 10 ns of a start
-xtail tail tail_gate vdd_vco vdd_vco sg13_lv_pmos w=960u l=0.5u ng=96  ; eight times the tail diode, band 15 at slow still swings above 0.5 V
+xtail tail tail_gate vdd_vco vdd_vco sg13_lv_pmos w=1440u l=0.5u ng=144  ; twelve times the tail diode, enough swing at slow for vco_buffer at band 15
 
 * start-up bypass
 * Both filters are shorted until settle crosses the inverter's threshold, about 0.2 us after the
