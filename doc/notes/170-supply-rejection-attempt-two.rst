@@ -88,7 +88,10 @@ but vco_buffer dropped cycles at slow (see the note on lost clk_out cycles).
 Not run
 -------
 
-The model bench at typical was started on this core, and its outcome is given in the lead's
-report rather than here. The model bench at slow and fast (jitter shares, phase margin, calibration hold), the loop, pump and refspur
-benches were not run on this core. The noise of the bias path through the 2 us sink filter is
-therefore not measured.
+The model bench at typical (same commit, schematic) gives jitter_rms_ps 0.349 with a bias and tail
+share of 0.298 ps, against 3.3 ps for the first cut (oscillator 0.090, pump 0.125, filter 0.092,
+divider 0.028 ps). The bias share is still about three times the plan's 0.10 ps. It also gives
+phase_margin_deg 68.2 and calibration_hold_c 165.
+
+The model bench at slow and fast, and the loop, pump and refspur benches, were not run on this
+core.
