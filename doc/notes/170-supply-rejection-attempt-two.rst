@@ -85,8 +85,8 @@ eight times its diode (b9fd6f7) the ripple bench gave -33.6 dBc at typical and -
 on clk_out (tank -35.1 and -32.6 dBc, tail path 176 and 238 MHz/V, agreement -3.7 and -2.3 dB),
 but vco_buffer dropped cycles at slow (see the note on lost clk_out cycles).
 
-Not run
--------
+Model bench and runs not made
+-----------------------------
 
 The model bench at typical (same commit, schematic) gives jitter_rms_ps 0.349 with a bias and tail
 share of 0.298 ps, against 3.3 ps for the first cut (oscillator 0.090, pump 0.125, filter 0.092,
