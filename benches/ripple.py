@@ -31,9 +31,8 @@ SUPPLY_LINE = "vcore_supply vdd_vco 0 {vdd}"
 
 # every device of vco_core on vdd_vco, by the path through which it moves the frequency
 PATHS = {
-    "tail": ["xdiode", "xboost_source", "xtail_diode", "xtail", "xsettle_source", "xsettle_leak", "xsettle_invert_p",
-             "xsink_pass_p"],
-    "varactor": ["xrtop", "xsource", "xgate_pass"],
+    "tail": ["xdiode", "xboost_source", "xtail_diode", "xtail"],
+    "varactor": ["xrtop", "xsource"],
 }
 
 

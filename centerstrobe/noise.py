@@ -16,8 +16,7 @@ CARRIER_SPAN = 0.02
 
 # noise generators that count as bias and tail rather than as the oscillator's own
 BIAS_DEVICES = re.compile(r"^[a-z]\.(xbias\.|x(vco|pump)_diode\.|"
-                          r"xcore\.x(diode|boost_\w+|tail_diode|tail|source|replica|rtop|rbottom|"
-                          r"settle_\w+|sink_pass_\w+|gate_\w+)\.)")
+                          r"xcore\.x(diode|boost_\w+|tail_diode|tail|source|replica|rtop|rbottom)\.)")
 
 # gate transitions from each pin to the detector or the clock tree, and their node estimate
 EDGES = {"reference": 4 + 3, "feedback": 3 + 6 + 4 + 3, "output": 4}

@@ -61,13 +61,6 @@ def test_bias_devices_are_told_apart():
     assert own[0] == 28.0
     assert bias[0] == 35.0
 
-    print("noise sources: the tail filter and start-up bypass count as bias")
-    names = ["n.xcore.xboost_filter.nr1", "n.xcore.xsettle_source.nsg13_lv_pmos", "n.xcore.xsink_pass_n.nsg13_lv_nmos",
-             "n.xcore.xgate_filter.nr1", "n.xcore.xvar_p.nsg13_lv_nmos"]
-    own, bias = noise.split(names, np.array([[1.0], [2.0], [4.0], [8.0], [16.0]]))
-    assert own[0] == 16.0
-    assert bias[0] == 15.0
-
 
 def single_device(isf_plus, isf_minus, side, level, points):
     """Carrier and baseband arrays of one device with a constant current into one side."""

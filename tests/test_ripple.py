@@ -1,8 +1,5 @@
 """Supply ripple measurement tests"""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -113,16 +110,3 @@ def test_core_subcircuit_is_cut_from_a_netlist():
     print("ripple: vco_core between two other cells")
     text = ".subckt coil a b vss\nl1 a b 1n\n.ends coil\n" + CORE + "\n.subckt bias en vdd vss\n.ends bias\n"
     assert ripple.core_subcircuit(text) == CORE
-
-
-def test_paths_hold_every_supply_device_of_the_core():
-    print("ripple: the bench's paths against circuits/vco_core.sp")
-    root = Path(__file__).resolve().parent.parent
-    spec = importlib.util.spec_from_file_location("ripple_bench", root / "benches" / "ripple.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    core = ripple.core_subcircuit((root / "circuits" / "vco_core.sp").read_text())
-    split = ripple.split_supply(core, bench.PATHS)
-    devices = [line.partition(";")[0].split() for line in split.splitlines()[1:] if line[:1].lower() == "x"]
-    assert devices and not any("vdd_vco" in tokens for tokens in devices)
-    assert "xtail tail tail_gate vdd_vco_tail vdd_vco_tail" in split

@@ -95,3 +95,16 @@ phase_margin_deg 68.2 and calibration_hold_c 165.
 
 The model bench at slow and fast, and the loop, pump and refspur benches, were not run on this
 core.
+
+Withdrawn
+---------
+
+The core of commit 5c64e51 was withdrawn from main in the commit that follows its merge, and
+vco_core and capbank are back at the first cut. It missed the three spur rows by as much as the
+first cut, and it brought three faults of its own: the start-up bypass opens before the two
+filtered nodes have settled, so the varactor bias creeps for microseconds into the band search
+(see the note on the weak start-up bypass); the lowest band gain fell to 140 MHz/V at typical and
+133 MHz/V at fast, below the plan's window of 145 to 200 MHz/V; and the ripple bench's kick
+extraction failed at fast, so the spur rows gave no figure there. Its one clear gain, the bias
+and tail share of the jitter (0.298 ps at typical against 3.3 ps), comes from the filtered sink
+gate and returns with the third attempt.
