@@ -141,8 +141,12 @@ covers a finding yet, the last column says so, and the item stands on the pendin
        to the tank's spur through common mode. Its input bias loop now closes over three
        inverters, which leaves 5.1 dB (ripple bench at slow, doc/notes/160). A second attempt on
        the core (a saturated tail, longer mirror devices and a filtered sink gate) reached -44.8
-       dBc on the tank at typical in scratch runs. It is not built yet, because its gate filter
-       needs a start-up bypass (doc/notes/150).
+       dBc on the tank at typical in scratch runs. Built into the core with a start-up bypass and
+       a filtered varactor bias, it gave -26.9 and -27.5 dBc on clk_out at typical and slow,
+       because the 2.4 mA tail leaves saturation, and it was withdrawn for a bypass that opens
+       before the filtered nodes settle (doc/notes/170 and 174). Scratch runs of a third attempt
+       show that no fixed tail ratio serves both the tail's headroom at typical and fast and the
+       buffer's swing at slow, so the tail current must follow the swing (doc/notes/173).
      - Rows supply_spur_bench, supply_spur_model and supply_spur_agreement (bench ripple, every
        corner), on the pending list.
    * - L2
@@ -172,7 +176,9 @@ covers a finding yet, the last column says so, and the item stands on the pendin
      - Major
      - Each bench has a CPU budget a corner, and the startup run stops once the start has settled.
        The loop bench's settling run ends at 1.6 us and short alignment runs replace its third
-       held run (1430 to 1720 s a corner against 22 min, doc/notes/115).
+       held run (doc/notes/115). The benches share their band-search and
+       static runs and stop the transistor cycles early when a retune is due (1522 s for the
+       loop at slow and 830 to 946 s for the model, doc/notes/190).
      - CI prints each bench's run time. The loop and model benches are over budget (pending item
        budget-bench-cpu).
    * - L6

@@ -93,8 +93,14 @@ share of 0.298 ps, against 3.3 ps for the first cut (oscillator 0.090, pump 0.12
 divider 0.028 ps). The bias share is still about three times the plan's 0.10 ps. It also gives
 phase_margin_deg 68.2 and calibration_hold_c 165.
 
-The model bench at slow and fast, and the loop, pump and refspur benches, were not run on this
-core.
+The model bench at slow and fast, the pump and refspur benches, and the loop bench at slow and
+fast were not run on this core.
+
+One loop bench run at typical was made on this core with the bench trims of the note on the
+loop and model CPU trims (schematic, 2026-12-22). It met every loop row: lock error 1.735 ps, 32
+cycles a reference cycle, correction ratio 0.8724, step agreement 5.385% and 13.28 mW. The same
+run on the first build (commit 749158e, 1 um tail) gave a step agreement of 31.7%, because its
+slow tail gate added memory to the tuning path.
 
 Withdrawn
 ---------
