@@ -69,15 +69,18 @@ def test_the_band_walk_picks_the_band_of_the_binary_search(monkeypatch, frequenc
     assert walked == searched
 
 
-def test_the_walk_from_a_near_guess_takes_two_runs(monkeypatch):
-    frequencies = ladder(6.65e9, 25e6)
-    cache = {}
-
+def ladder_runs(frequencies, monkeypatch):
+    """Band runs that read the ladder and fill the caller's cache."""
     def band_frequency(corner, band, volts, known):
         known[band] = frequencies[band]
         return frequencies[band]
 
     monkeypatch.setattr(blocks, "band_frequency", band_frequency)
+
+
+def test_the_walk_from_a_near_guess_takes_two_runs(monkeypatch):
+    cache = {}
+    ladder_runs(ladder(6.65e9, 25e6), monkeypatch)
     print("hold: the guess is the band")
     assert hold.bracket_band(None, 0.576, 10, cache) == 10
     assert sorted(cache) == [10, 11]
@@ -141,14 +144,8 @@ def test_a_band_that_cannot_reach_is_extended_outside_the_window(monkeypatch):
 
 
 def test_the_jump_saves_the_walk_from_a_far_guess(monkeypatch):
-    frequencies = ladder(6.65e9, 25e6)
     cache = {}
-
-    def band_frequency(corner, band, volts, known):
-        known[band] = frequencies[band]
-        return frequencies[band]
-
-    monkeypatch.setattr(blocks, "band_frequency", band_frequency)
+    ladder_runs(ladder(6.65e9, 25e6), monkeypatch)
     print("hold: guess 4 bands from band 10, with the spacing known")
     assert hold.bracket_band(None, 0.576, 14, cache, 25e6) == 10
     assert sorted(cache) == [10, 11, 14]
