@@ -88,15 +88,11 @@ Results
 The figures of every row at every corner are in the results page (doc/results.rst), which
 doc/tables.py generates from the values of the last whole sign-off run and which names that run.
 The rows that are not met stand in signoff/pending with their reasons. In the run of .ci/run on
-2026-12-22 (commit cd115ec, schematic) the output range, band overlap, divider recovery, start-up
-time, reference spur, static phase error, phase margin, lock time, power and the logic's bench were
-met at every corner they name, and the loop's settling, count, correction and step agreement were
-met at typical and fast. At slow the ten transistor cycles drifted by -0.30 ps a cycle before the
-step, so that corner gave no loop figure in that run. The loop bench now retunes the deck once by
-the measured drift, and a loop bench run at slow after that change gave a lock error of 11.75 ps,
-32 cycles in every reference cycle, a drift of -0.011 ps a cycle, a correction ratio of 0.913 and
-a step agreement of 1.7% (doc/notes/112-drift-at-slow-and-retune.rst). The supply spur rows and
-the jitter row are not met, and the flow of the logic is not built.
+2026-12-22 (commit 3492750, schematic) the output range, band overlap, divider recovery, start-up
+time, reference spur, static phase error, phase margin, lock time, power, the loop's settling,
+count, correction and step agreement, and the logic's bench were met at every corner they name.
+The step agreement at slow (18.0% against 20%) has the least margin. The supply spur rows and the
+jitter row are not met, and the flow of the logic is not built.
 
 Oscillator
 ----------
@@ -116,7 +112,8 @@ typical lock point sits at band 7 or 8 rather than 6.
 
 The core misses the supply spur. A ripple on vdd_vco reaches the frequency through the tail (its
 current, and with it the swing and the core's MOS capacitance) and through the varactor bias. The
-ripple bench on 2026-12-22 (schematic) gives the figures below for 10 mV at 50 MHz through 1 Ohm.
+ripple bench in the sign-off run of 2026-12-22 on commit 3492750 (schematic) gives the figures
+below for 10 mV at 50 MHz through 1 Ohm.
 
 .. list-table:: ripple bench, first-cut core
    :header-rows: 1
@@ -126,59 +123,46 @@ ripple bench on 2026-12-22 (schematic) gives the figures below for 10 mV at 50 M
      - slow
      - fast
    * - tail path (MHz/V)
-     - 488
-     - 295
-     - 564
+     - 455
+     - 251
+     - 561
    * - varactor bias path (MHz/V)
-     - 46
+     - 48
      - 45
      - 55
    * - spur on clk_out, measured (dBc)
-     - -25.3
-     - -11.3
-     - -24.8
+     - -25.9
+     - -27.2
+     - -24.9
    * - spur of the tank's own phase (dBc)
-     - -26.5
-     - -30.9
+     - -27.2
+     - -32.3
      - -25.3
    * - spur predicted from the PPV of vdd_vco (dBc)
-     - -26.2
-     - -29.4
+     - -26.7
+     - -30.7
      - -24.5
+   * - PPV residual of vdd_vco at the next kick (%)
+     - 7.0
+     - 14.4
+     - 5.9
 
-At slow, vco_buffer turns the tank's swing or common-mode ripple into a delay of clk_out, so the
-spur on clk_out lies 19.6 dB above the tank's own, and the PPV of the core, which holds the tank
-alone, misses it by 18.1 dB. A rework tried on 2026-12-22 put MOS
-capacitors on the tail node and the tail gate and a 2.6 MHz low-pass in the varactor bias. The
-ripple bench then gave the figures below (schematic), but the tail node capacitor lost range_low
-at fast, and the slow varactor bias let the frequency creep for hundreds of nanoseconds after a
-start, which stopped the kick extraction. The rework was withdrawn, and the shipped core is the
-first cut (doc/notes/70-supply-pushing-by-path.rst, 76-tail-node-capacitor-and-range.rst and
-77-varactor-filter-and-kicks.rst).
-
-.. list-table:: ripple bench on the withdrawn rework, 10 mV at 50 MHz on vdd_vco
-   :header-rows: 1
-
-   * - Figure
-     - typical
-     - slow
-     - fast
-   * - tail path (MHz/V)
-     - 110
-     - 100
-     - 46
-   * - varactor bias path (MHz/V)
-     - 28
-     - 11
-     - 25
-   * - spur on clk_out (dBc)
-     - -38.0
-     - -22.1
-     - -45.1
+At slow, vco_buffer turns the tank's common-mode ripple into a delay of clk_out (129 to 272 fs
+for each mV of common mode, scratch runs, doc/notes/181-buffer-share-of-supply-spur.rst), so the
+spur on clk_out lies 5.1 dB above the tank's own. Three attempts on the core have not met the
+rows. The first (MOS capacitors on the tail node and gate, a filtered varactor bias) lost
+range_low at fast and stopped the kick extraction. The second (a filtered sink gate, a 2.4 mA
+tail, a filtered varactor bias and a start-up bypass) gave -26.9 and -27.5 dBc at typical and
+slow, because its tail still leaves saturation, and its bypass opened before the filtered nodes
+had settled. Both were withdrawn, and the shipped core is the first cut. Scratch runs of the
+third show that no fixed tail current keeps the tail saturated at typical and fast and still
+gives vco_buffer its swing at slow, so the tail current must follow the swing
+(doc/notes/76-tail-node-capacitor-and-range.rst, 170-supply-rejection-attempt-two.rst and
+173-third-supply-attempt.rst).
 
 The vco bench gives the tuning curves of all 16 bands at every corner. Its figures are in the
 results page. The gain at the lock point lies within 145 to 225 MHz/V, but near the 0.30 V end of
-the window the local gain falls to 87 to 117 MHz/V (model bench, 2026-12-22), which the phase
+the window the local gain falls to 88 to 121 MHz/V (model bench, sign-off run on 3492750), which the phase
 margin of the worst crossing must carry (doc/notes/92-gain-at-the-window-ends.rst).
 
 Dividers
@@ -323,8 +307,8 @@ The model (model/) takes its parameters from block runs that its bench makes at 
 pump current, the filter's values from an AC run, the local oscillator gain over the tune window
 of the band in use, the divider and detector delay, the PPVs of vtune, vdd_vco and the tank from
 one kick run, and device noise from .noise at 12 points along the oscillator's cycle. Its figures
-are model figures. The table gives the model bench's runs of 2026-12-22 on the first-cut core and
-the present filter. Jitter is an estimate from simulated sensitivities and device noise, because
+are model figures. The table gives the model bench's runs in the sign-off run of 2026-12-22 on
+commit 3492750 (first-cut core, present filter). Jitter is an estimate from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. list-table:: model bench (model figures)
@@ -336,20 +320,20 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
      - fast
    * - phase margin, least over the tune window (deg)
      - 67.5
-     - 65.2
-     - 63.7
+     - 65.3
+     - 63.8
    * - cold start to lock (us)
      - 10.0
      - 10.0
      - 10.0
    * - jitter, 10 kHz to 100 MHz (ps rms)
-     - 3.28
-     - 1.34
-     - 3.80
+     - 3.06
+     - 1.24
+     - 3.74
    * - of which bias and tail (ps rms)
-     - 3.28
-     - 1.32
-     - 3.80
+     - 3.05
+     - 1.22
+     - 3.74
    * - of which pump, filter, oscillator, dividers (ps rms)
      - 0.13, 0.09, 0.09, 0.03
      - 0.17, 0.12, 0.10, 0.06
@@ -358,8 +342,9 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 The jitter is not met. The tail mirror copies the bias block's 10 uA and its noise 300 times into
 the core with no filter, and the core's frequency moves by about -92 MHz/mA of supply current.
 A low-pass of the tail's bias at 100 kHz would bring this share to about 0.6 ps, and at 10 kHz to
-about 0.1 ps (model, doc/notes/100-tail-current-noise.rst). Every other source is within its
-budget. The cold start is the sequencer's fixed times, because the loop settles within the 1.5 us
+about 0.1 ps (model, doc/notes/100-tail-current-noise.rst). The withdrawn second supply attempt
+put the sink gate behind a 2 us low-pass and brought the whole estimate to 0.35 ps at typical
+(doc/notes/170-supply-rejection-attempt-two.rst). Every other source is within its budget. The cold start is the sequencer's fixed times, because the loop settles within the 1.5 us
 wait after hold is released at every corner.
 
 Crossings

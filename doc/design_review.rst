@@ -82,8 +82,8 @@ covers a finding yet, the last column says so, and the item stands on the pendin
      - Major
      - Varactor bias from a replica device, tune_monitor flags a lock point near an edge, and loss of
        lock starts a new search when auto recalibration is on.
-     - Stretch row calibration_hold (bench model), which reads 100.8 C at typical, 110.1 C at slow
-       and 165 C at fast, because the bands drift by 29 to 40 MHz over temperature (pending item
+     - Stretch row calibration_hold (bench model), which reads 123.7 C at typical, 87.8 C at slow
+       and 165 C at fast (whole sign-off run on 3492750), because the bands drift by 29 to 40 MHz over temperature (pending item
        calibration-hold-span, doc/notes/94). The logic bench holds a temperature drift that moves
        vtune to a window edge after lock.
    * - 9
@@ -207,7 +207,9 @@ covers a finding yet, the last column says so, and the item stands on the pendin
      - Critical
      - No slow path from vdd_vco to the frequency, and the PPV extraction prints the phase residual
        at the next kick, which must stay under 2% of the kick's phase step.
-     - Row supply_spur_agreement (bench ripple, every corner).
+     - Row supply_spur_agreement (bench ripple, every corner), on the pending list. The first-cut
+       core keeps its varactor bias path, and the residual at the next kick reads 5.9 to 14.4%
+       for vdd_vco (sign-off run on 3492750, pending item ppv-kick-residual).
    * - G
      - With the gain peaking mid-window (225 MHz/V at the slow lock point), 1.44 ns of latency, half
        a reference period of sampling delay and the passives high, the first-cut filter keeps only
