@@ -2,7 +2,7 @@ Plots
 =====
 
 The plots are copied here by ``make plots`` from a whole sign-off run in build/. The three below
-come from the run of .ci/run on 2026-12-22 at commit cd115ec (schematic, first-cut vco_core, and
+come from the run of .ci/run on 2026-12-22 at commit 3492750 (schematic, first-cut vco_core, and
 the loop model for the phase noise).
 
 .. list-table::
@@ -13,7 +13,7 @@ the loop model for the phase noise).
      - Run
    * - lock_transient.png
      - benches/loop.py, settling run with the PPV macromodel around the transistor pump, from the
-       preset level, band 8 and a 500 ps phase error
+       preset level, band 7 and a 500 ps phase error
      - loop bench at typical
    * - tuning_curves.png
      - benches/vco.py, 16 bands at six tune voltages

@@ -37,30 +37,30 @@ every corner and the rows that are not met, is [doc/results.rst](doc/results.rst
 [signoff/pending](signoff/pending) lists every open item with its reason.
 
 <!-- results begin -->
-Figures from `signoff run signoff/pll.toml`, finished 2026-12-22 05:02 UTC on commit cd115ec24615 with the verdict SIGNOFF FAIL.
+Figures from `signoff run signoff/pll.toml`, finished 2026-12-22 21:03 UTC on commit 34927500a310 with the verdict SIGNOFF OPEN.
 
 | Row | Limit | typical | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
-| range_low | at most 6.24 GHz | 6.177 | 6.072 | 6.214 | met | schematic |
-| range_high | at least 6.56 GHz | 6.644 | 6.591 | 6.632 | met | schematic |
-| band_overlap | at least 20% | 64 | 63.49 | 65.52 | met | schematic |
-| supply_spur_bench | at most -40 dBc | not measured | not measured | not measured | not measured | schematic |
-| supply_spur_model | at most -40 dBc | not measured | not measured | not measured | not measured | PPV model |
-| supply_spur_agreement | -3 to 3 dB | not measured | not measured | not measured | not measured | PPV model against schematic |
+| range_low | at most 6.24 GHz | 6.174 | 6.067 | 6.212 | met | schematic |
+| range_high | at least 6.56 GHz | 6.64 | 6.586 | 6.629 | met | schematic |
+| band_overlap | at least 20% | 63.93 | 63.45 | 65.46 | met | schematic |
+| supply_spur_bench | at most -40 dBc | -25.92 | -27.2 | -24.86 | missed | schematic |
+| supply_spur_model | at most -40 dBc | -26.73 | -30.68 | -24.55 | missed | PPV model |
+| supply_spur_agreement | -3 to 3 dB | -0.8087 | -3.483 | 0.3144 | missed | PPV model against schematic |
 | divider_recovery | at most 8 | 5 | 5 | 5 | met | schematic |
-| reference_spur | at most -40 dBc | -93.27 | -83.04 | -93.98 | met | schematic |
+| reference_spur | at most -40 dBc | -99.3 | -84.12 | -93.1 | met | schematic |
 | static_phase_error | -40 to 40 ps | not required | 26.76 (worst of 20 samples) | not required | met | schematic |
-| phase_margin | at least 55 deg | 67.5 | 65.22 | 63.71 | met | model |
-| jitter | at most 1.5 ps | 3.311 | 1.359 | 3.852 | missed | model |
-| jitter_stretch | at most 1.2 ps | 3.311 | 1.359 | 3.852 | missed (stretch) | model |
+| phase_margin | at least 55 deg | 67.49 | 65.32 | 63.78 | met | model |
+| jitter | at most 1.5 ps | 3.056 | 1.238 | 3.742 | missed | model |
+| jitter_stretch | at most 1.2 ps | 3.056 | 1.238 | 3.742 | missed (stretch) | model |
 | lock_time | at most 15 us | 10 | 10 | 10 | met | model |
-| calibration_hold | at least 165 C | not measured | not measured | not measured | not measured (stretch) | model |
-| lock_typical | at most 50 ps | 3.915 | not required | not required | met | PPV macromodel around transistors |
-| lock_every_corner | at most 50 ps | not measured | not measured | not measured | not measured | PPV macromodel around transistors |
-| lock_count | exactly 32 | not measured | not measured | not measured | not measured | schematic |
-| lock_correction | 0.5 to 2 | not measured | not measured | not measured | not measured | schematic |
-| model_agreement | at most 20% | not measured | not measured | not measured | not measured | model against schematic |
-| power | at most 35 mW | 12.79 | not required | not required | met | schematic |
+| calibration_hold | at least 165 C | 123.7 | 87.77 | 165 | missed (stretch) | model |
+| lock_typical | at most 50 ps | 1.467 | not required | not required | met | PPV macromodel around transistors |
+| lock_every_corner | at most 50 ps | 1.467 | 3.7 | 0.2827 | met | PPV macromodel around transistors |
+| lock_count | exactly 32 | 32 | 32 | 32 | met | schematic |
+| lock_correction | 0.5 to 2 | 0.8642 | 0.9052 | 0.8906 | met | schematic |
+| model_agreement | at most 20% | 0.5247 | 18.04 | 1.068 | met | model against schematic |
+| power | at most 35 mW | 12.41 | not required | not required | met | schematic |
 | logic_bench | at most 0 | 0 | not required | not required | met | RTL in Icarus |
 | logic_cases | at least 4 | 24 | not required | not required | met | RTL in Icarus |
 | logic_reset | at most 0 | 0 | not required | not required | met | RTL in Icarus |
@@ -70,14 +70,11 @@ Figures from `signoff run signoff/pll.toml`, finished 2026-12-22 05:02 UTC on co
 | flow_hold_slow | at least 0 ns | not measured | not required | not required | not measured | routed logic |
 | flow_setup_fast | at least 0 ns | not measured | not required | not required | not measured | routed logic |
 | flow_hold_fast | at least 0 ns | not measured | not required | not required | not measured | routed logic |
-| startup_time (project row) | at most 0.5 us | 0.0356 | 0.05629 | 0.02701 | met | schematic |
+| startup_time (project row) | at most 0.5 us | 0.03502 | 0.04878 | 0.02678 | met | schematic |
 <!-- results end -->
 
-That run failed on one corner: at slow the ten transistor cycles drifted by -0.30 ps a cycle
-before the step, so the loop bench stopped and gave no loop figure at any corner for the rows that
-take every corner. The loop bench now keeps its lock figures when that happens and first retunes
-the deck once by the measured drift. The ripple bench stopped in that run on device names of a
-withdrawn oscillator rework, and now splits the paths of the shipped core.
+That run ended SIGNOFF OPEN: every row that it missed stands on the pending list with its reason,
+and each of the three planted faults failed its row.
 
 The loop bench's settling run starts from the band that the search picks, with the tune node at
 vtune_preset's own level, hold released at the start and a 500 ps phase error, and runs until the
