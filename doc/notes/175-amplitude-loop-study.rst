@@ -1,0 +1,190 @@
+Third supply-rejection attempt: amplitude loop study
+====================================================
+
+This note records a design study for the third supply-rejection attempt proposed in the note on
+tail headroom against swing at slow. No circuit was changed on the branch. Every figure below comes
+from scratch runs of the oscillator bench deck (schematic, ngspice one thread, worktree at commit
+aa78151 with vco_core replaced by a scratch copy). The scratch decks and the script that drove them
+lie under build/scratch/ and are not committed. None of the sign-off benches was run on the
+candidate, so no row of the specification is claimed for it.
+
+The study answers one question. An amplitude loop does hold the swing to within a few percent at
+every corner and band, with the tail far out of triode at typical and fast, but the tail path still
+pushes by 170 to 250 MHz/V. The headroom was not what held the tail path up, so the amplitude loop
+alone does not meet the spur rows.
+
+Candidate core
+--------------
+
+The tail current is set by the swing. Two NMOS rectifiers, each driven from one side of the tank
+through a capacitive divider, pull current from an integrating node (level) that a 20 uA mirror of
+ibias charges. The level node holds a 5 pF cap_cmim and drives the sink gate directly, so it is the
+filtered sink gate of attempt 2 and the loop's integrator at once. The rectifiers' quiescent current
+comes from a replica diode fed from ibias, so the swing at which the two currents balance follows
+the NMOS threshold. It comes out larger at slow than at fast, which is the direction that vco_buffer
+wants.
+
+Because an integrator rails in a DC operating point without oscillation, the level node is
+pre-charged at start. A 150 uA mirror drives a diode of the sink's width and length while the
+settle timer of attempt 2 is low, and a transmission gate (8 um NMOS and 16 um PMOS) joins the
+diode to level. A PMOS in series with the pre-charge mirror cuts its 150 uA once settle rises, so
+it costs no running current.
+
+The varactor bias no longer comes from a divider on vdd_vco. The 16 uA replica current runs into
+an rppd resistor to vss, so the center node is 16 uA times R and needs no slow filter. The
+first cut's 6 pF hold capacitor and its 10 MHz pole are gone.
+
+Devices
+-------
+
+Devices not listed (the pairs, the tank wire loads, the coupling caps, the gate resistors and the
+varactors) keep the first cut's sizes. The first cut's xboost_source, xboost_diode, xrtop and
+xrbottom are removed.
+
+================  ========================  ===============================  ==================================================
+Instance          Type                      Size                             Reason
+================  ========================  ===============================  ==================================================
+xdiode            sg13_lv_pmos              1.2 um / 1 um, 1 finger          10 uA of ibias, 1 um like every mirror on ibias
+xref_source       sg13_lv_pmos              2.4 um / 1 um, 1 finger          20 uA reference into level
+xlevel_hold       cap_cmim                  57.5 um by 57.5 um (5 pF)        integrator, sets the loop crossover near 1.7 MHz
+xboost_sink       sg13_lv_nmos              12 um / 2 um, 6 fingers          sink gate on level, 2 um for low drain conductance
+xtail_diode       sg13_lv_pmos              120 um / 0.5 um, 12 fingers      tail gate settles within 10 ns of a start
+xtail             sg13_lv_pmos              1440 um / 0.5 um, 144 fingers    twelve times the diode, reach for band 15 at slow
+xdet_bias_source  sg13_lv_pmos              1.2 um / 1 um, 1 finger          10 uA into the rectifiers' replica
+xdet_replica      sg13_lv_nmos              2 um / 0.5 um, 1 finger          sets 5 uA in each rectifier at rest
+xdet_rp, xdet_rn  rppd                      0.5 um by 190 um (100 kOhm)      bias the rectifier gates, 5 ns with the divider
+xdet_cp, xdet_cn  cap_cmim                  4 um by 4 um                     upper arm of the divider from the tank
+xdet_gp, xdet_gn  cap_cmim                  4 um by 4 um                     lower arm, half the tank swing at the gate
+xdet_p, xdet_n    sg13_lv_nmos              1 um / 0.5 um, 1 finger          square-law rectifiers into level
+xpre_enable       sg13_lv_pmos              20 um / 0.13 um, 10 fingers      switches the pre-charge current off with settle
+xpre_source       sg13_lv_pmos              18 um / 1 um, 15 fingers         150 uA, charges 5 pF in about 20 ns
+xpre_diode        sg13_lv_nmos              12 um / 2 um, 1 finger           sink's density at 150 uA, so a 1.8 mA tail
+xpre_pass_n       sg13_lv_nmos              8 um / 0.13 um, 4 fingers        pre-charge switch, not the limit on the charge
+xpre_pass_p       sg13_lv_pmos              16 um / 0.13 um, 8 fingers       as xpre_pass_n, carries the charge near 0.8 V
+xsettle_source    sg13_lv_pmos              0.6 um / 1 um, 1 finger          5 uA, as attempt 2
+xsettle_leak      sg13_lv_nmos              0.15 um / 20 um, 1 finger        about 1 uA, as attempt 2
+xsettle_cap       cap_cmim                  26 um by 26 um (1 pF)            releases about 140 ns after en
+xsettle_invert_*  sg13_lv_pmos, nmos        1 um and 0.5 um / 0.13 um        drive the two switch gates
+xsource           sg13_lv_pmos              1.92 um / 1 um, 2 fingers        16 uA replica current, as attempt 2
+xrcenter          rppd                      1 um by 165 um (about 43 kOhm)   center at 0.526 V at typical
+xccenter          cap_cmim                  26 um by 26 um (1 pF)            holds center, 43 ns
+xcbias            cap_cmim                  26 um by 26 um (1 pF)            holds replica_bias against the gates' 2f current
+================  ========================  ===============================  ==================================================
+
+The extra running current over the tail and its diode is 35 uA (reference, rectifier replica and
+settle timer). The first cut's 100 uA boost stage and 120 uA divider are gone, so the candidate
+draws 2.21 mA from vdd_vco at typical (band 8) against 3.44 mA for attempt 2. The added
+capacitor area is about 5400 um2 of cap_cmim (level, settle, center and bias holds, dividers),
+against 3970 um2 for the first cut's center capacitor that it replaces, and the tail's gate area
+grows from 108 um2 to 720 um2 as in attempt 2.
+
+Results
+-------
+
+Each corner's band and lock voltage were found as in the ripple bench (band search at the preset,
+two runs behind the loop filter). The level node was started from the value of a longer run, so
+that the loop had settled before the 30 ns settling window and the five ripple periods of the fit.
+The ripple is 10 mV at 50 MHz, on one path alone for the path rows and on the whole supply through
+1 Ohm for the spur rows.
+
+================================================  ==============  ==============  ==============
+Figure (scratch, schematic)                       Typical         Slow            Fast
+================================================  ==============  ==============  ==============
+Band, lock voltage                                8, 0.593 V      3, 0.557 V      14, 0.574 V
+Swing at the lock point (V, peak to peak a side)  0.908           0.850           0.785
+Current from vdd_vco (mA)                         2.21            2.58            1.52
+Voltage across the tail (V)                       0.225           0.109           0.417
+Tail source-gate voltage (V)                      0.485           0.520           0.431
+Tail path (MHz/V at deg)                          171 at -161     248 at -178     188 at -157
+Varactor bias path (MHz/V at deg)                 11.6 at 69      10.1 at 82      14.5 at 92
+Whole supply on the tank (MHz/V at deg)           167 at -164     246 at 180      180 at -162
+Spur of the tank phase (dBc)                      -35.6           -32.2           -34.9
+Whole supply on clk_out (MHz/V at deg)            210 at -180     429 at 166      212 at -176
+Spur on clk_out (dBc)                             -33.5           -27.3           -33.5
+Tail node ripple, whole supply (mV)               3.16            6.52            2.99
+Level node ripple, whole supply (mV)              0.073           0.129           0.076
+replica_bias ripple, whole supply (mV)            1.03            1.67            0.82
+================================================  ==============  ==============  ==============
+
+The spur rows are still missed by 6 to 13 dB, and the aim of 30 MHz/V is missed by six to eight
+times. The level node carries under 0.13 mV of ripple, so the loop adds nothing at 50 MHz. At fast
+the tail has 0.42 V across it and is plainly saturated, yet its path still pushes by 188 MHz/V,
+so the tail's drain conductance is not the main route. The tail node follows 0.3 of the ripple
+at typical and fast with a saturated tail, which points at the tail gate not following vdd_vco at
+50 MHz (its 0.5 um gate carries several pF against the tail diode's few hundred ohms). The
+replica_bias node now follows 0.1 to 0.17 of the ripple, so the varactor path, although fast, is
+larger than attempt 2's 0.6 to 3.2 MHz/V.
+
+Swing at the band ends
+----------------------
+
+Band 0 at 0.85 V and band 15 at 0.30 V were run for 400 ns from the settled level. Edges are the
+rising crossings over the last 100 ns.
+
+================================  ==================  ==================  ==================  ==================
+Figure (scratch, schematic)       Slow, band 0        Slow, band 15       Fast, band 0        Fast, band 15
+================================  ==================  ==================  ==================  ==================
+Frequency (GHz)                   6.529               6.018               6.826               6.333
+Swing (V, peak to peak a side)    0.872               0.785               0.786               0.780
+Rising edges, tank / clk_out      653 / 653           601 / 602           682 / 683           633 / 634
+Current from vdd_vco (mA)         2.55                2.64                1.38                1.56
+Voltage across the tail (V)       0.109               0.105               0.430               0.414
+================================  ==================  ==================  ==================  ==================
+
+Every band end keeps every clk_out edge (the one-edge differences are the window's ends), and the
+swing spread over the four cases is 0.78 to 0.87 V, against 0.27 to 1.18 V for the fixed-ratio
+tails of attempt 2. At slow the loop raises the tail to 2.6 mA and the tail is left with about
+0.11 V, so at slow it is still close to triode. At slow, band 15's level was still moving by
+1.7 mV in the last 100 ns of the run.
+
+Start and settling
+------------------
+
+Two runs from discharged nodes (the startup bench's ramps, band 8, en at 20 ns, 500 ns, 3.125 ps
+steps) gave the start and the settling of the filtered nodes. The fast corner was not run.
+
+==================================================  ======================  ======================
+Figure (scratch, schematic)                         Typical                 Slow
+==================================================  ======================  ======================
+Oscillation seen (differential peak over 0.5 V)     under 80 ns             under 130 ns
+Swing within 10% of its final value                 253 ns                  263 ns
+Settle crosses 0.5 V (pre-charge released)          139 ns                  149 ns
+level at 280, 380 and 480 ns after en (V)           0.613, 0.632, 0.641     0.792, 0.839, 0.862
+center at 280, 380 and 480 ns after en (V)          0.505, 0.524, 0.526     0.484, 0.501, 0.503
+Every filtered node within 1 mV                     not by 480 ns           not by 480 ns
+==================================================  ======================  ======================
+
+The pre-charge does its job (level reaches 0.557 V within 80 ns of en at typical), but it aims at
+the sink's gate for 150 uA, while the loop settles at 0.644 V at typical and 0.87 V at slow. The
+loop then closes the gap with its own time constant of about 100 ns, so level is still 3 to 8 mV
+from its final value 480 ns after en, and the 0.5 us wait is missed at both corners. The center
+node also creeps by 2 mV between 380 and 480 ns after en, which follows the bias block's slow
+tail rather than its own 43 ns pole.
+
+Loop stability
+--------------
+
+A 0.5 uA step drawn from level at 200 ns (typical, band 8 at 0.576 V, settled start) moved level
+by 9.4 mV and the differential peak by 21 mV, with no overshoot and a single time constant of
+about 99 ns. The loop therefore behaves as a single pole with a phase margin near 90 degrees and a
+crossover near 1.6 MHz, which agrees with 53 uA/V of rectifier gain on 5 pF. An offset of 0.5 uA in
+the rectifier currents moves the swing by 2.3%.
+
+Tried and failed
+----------------
+
+==================================================  ==================================================================
+Change (scratch, schematic)                         Result
+==================================================  ==================================================================
+30 uA pre-charge into a 2.4 um diode, 8 uA           start 80 to 180 ns after en, level not settled at 380 ns, and at
+reference (first cut of the loop)                    slow 210 of 313 clk_out edges while the loop was still rising
+Divider of 4 um over 5 um (larger target swing)      swing 1.01 V at typical, 2.68 mA, tail headroom down to 0.15 V
+Level hold cut to 2.5 pF with that divider           level still moving 480 ns after en at typical and slow
+Tail and diode doubled (2880 um / 0.5 um)            tail path 197, 255 and 226 MHz/V at typical, slow and fast
+Tail and diode doubled at 1 um (2880 um / 1 um)      tail path 137, 261 and 151 MHz/V at typical, slow and fast
+==================================================  ==================================================================
+
+The wider tail lowered the tail's source-gate voltage by about 50 mV at the same current but made
+the path worse at 0.5 um, which again points at the tail's gate and its transconductance rather
+than at its drain.
+
