@@ -182,9 +182,40 @@ Divider of 4 um over 5 um (larger target swing)      swing 1.01 V at typical, 2.
 Level hold cut to 2.5 pF with that divider           level still moving 480 ns after en at typical and slow
 Tail and diode doubled (2880 um / 0.5 um)            tail path 197, 255 and 226 MHz/V at typical, slow and fast
 Tail and diode doubled at 1 um (2880 um / 1 um)      tail path 137, 261 and 151 MHz/V at typical, slow and fast
+10 pF cap_cmim from the tail gate to vdd_vco         tail path 122, 233 and 124 MHz/V at typical, slow and fast
+20 pF cap_cmim from the tail gate to vdd_vco         tail path 105, 228 and 99 MHz/V at typical, slow and fast
 ==================================================  ==================================================================
 
 The wider tail lowered the tail's source-gate voltage by about 50 mV at the same current but made
 the path worse at 0.5 um, which again points at the tail's gate and its transconductance rather
-than at its drain.
+than at its drain. A capacitor that ties the tail gate to vdd_vco (as in the note on the tail
+gate's following at ripple) takes out about 40% of the path at typical and half of it at fast,
+and the tail node's ripple falls from 3.1 to 2.0 mV at typical. It does nothing at slow, where the
+tail with 0.11 V across it is the limit. The cap runs on the settled level of the candidate, with
+every other device unchanged.
 
+What is left
+------------
+
+The amplitude loop settles the swing question of the note on the third attempt. It keeps
+0.78 to 0.91 V at every corner and band end with no lost clk_out edge, and it leaves the tail
+0.22 V at typical and 0.42 V at fast. It does not settle the spur, and it brings a start-up that
+misses the 0.5 us wait. Before the next build:
+
+* The tail path must be traced inside the tail before any more sizing. At fast the tail is
+  saturated, and the path is still 99 MHz/V with the gate held to vdd_vco. The tail current and
+  the tail gate's ripple should be saved in the split deck, so that the drain, the gate and the
+  junction capacitance can be told apart.
+* At slow the tail keeps only 0.11 V at 2.6 mA, so the loop's target at slow must come down
+  towards the 0.78 V that band 15 needs, or the pairs' source-gate voltage must fall. The
+  rectifiers' target rises from fast to slow by about 10%, which is more than vco_buffer needs.
+* The pre-charge must aim at the loop's own settled level, for example by a replica of the
+  sink at each corner's expected current, or the loop must be faster. With a 100 ns loop the
+  level node needs about 450 ns to come within 1 mV from a 90 mV error. A faster loop raises its
+  gain at 50 MHz (0.03 now), which the level ripple row shows is still harmless.
+* The varactor bias now carries 0.8 to 1.7 mV of the ripple through the replica's mirror, 10 to
+  15 MHz/V. A cap from ibias to vdd_vco or a cascode on xsource should hold it.
+* The benches start from a DC operating point, in which an integrating loop rails. The
+  oscillator, ripple and kick runs need level started from a settled value, or the core needs
+  a start state that the operating point reaches, before any sign-off run can read this core.
+* Noise of the rectifiers inside the 1.6 MHz loop and the model bench's jitter were not run.
