@@ -8,10 +8,12 @@ aa78151 with vco_core replaced by a scratch copy). The scratch decks and the scr
 lie under build/scratch/ and are not committed. None of the sign-off benches was run on the
 candidate, so no row of the specification is claimed for it.
 
-The study answers one question. An amplitude loop does hold the swing to within a few percent at
-every corner and band, with the tail far out of triode at typical and fast, but the tail path still
-pushes by 170 to 250 MHz/V. The headroom was not what held the tail path up, so the amplitude loop
-alone does not meet the spur rows.
+The study answers one question. An amplitude loop holds the swing to 0.78 to 0.91 V at every
+corner and band end tried, with the tail far out of triode at typical and fast, but the whole
+supply still pushes the tank by 167 to 246 MHz/V (-32 to -36 dBc). A capacitor that holds the
+tail gate to vdd_vco brings typical and fast to -39.7 and -40.7 dBc on the tank, still short of
+the aim. The headroom was not what held the pushing up, so the amplitude loop alone does not meet
+the spur rows.
 
 Candidate core
 --------------
@@ -32,7 +34,10 @@ it costs no running current.
 
 The varactor bias no longer comes from a divider on vdd_vco. The 16 uA replica current runs into
 an rppd resistor to vss, so the center node is 16 uA times R and needs no slow filter. The
-first cut's 6 pF hold capacitor and its 10 MHz pole are gone.
+first cut's 6 pF hold capacitor and its 10 MHz pole are gone. The resistor as run puts center at
+0.526 V at typical, 0.503 V at slow and 0.544 V at fast, against 0.48 of vdd_vco (0.576, 0.547 and
+0.605 V) in the first cut, which moved the lock points. About 181 um of length would give 0.576 V
+at typical. The bank is the first cut's capbank, not attempt 2's.
 
 Devices
 -------
@@ -66,8 +71,8 @@ xsettle_leak      sg13_lv_nmos              0.15 um / 20 um, 1 finger        abo
 xsettle_cap       cap_cmim                  26 um by 26 um (1 pF)            releases about 140 ns after en
 xsettle_invert_*  sg13_lv_pmos, nmos        1 um and 0.5 um / 0.13 um        drive the two switch gates
 xsource           sg13_lv_pmos              1.92 um / 1 um, 2 fingers        16 uA replica current, as attempt 2
-xrcenter          rppd                      1 um by 165 um (about 43 kOhm)   center at 0.526 V at typical
-xccenter          cap_cmim                  26 um by 26 um (1 pF)            holds center, 43 ns
+xrcenter          rppd                      1 um by 165 um (about 33 kOhm)   center at 0.526 V at typical, as run
+xccenter          cap_cmim                  26 um by 26 um (1 pF)            holds center, 33 ns
 xcbias            cap_cmim                  26 um by 26 um (1 pF)            holds replica_bias against the gates' 2f current
 ================  ========================  ===============================  ==================================================
 
@@ -115,6 +120,35 @@ at typical and fast with a saturated tail, which points at the tail gate not fol
 replica_bias node now follows 0.1 to 0.17 of the ripple, so the varactor path, although fast, is
 larger than attempt 2's 0.6 to 3.2 MHz/V.
 
+Note that the split of the ripple bench, which this study copies, puts xdiode on the tail's
+supply and xsource on the varactor's. With the candidate's unfiltered replica, rippling the tail
+supply alone moves ibias against a quiet xsource, so the replica current and the varactor bias
+move with it and land in the tail row. The whole-supply rows do not have this fault, and they are
+the figures to compare.
+
+Two changes on top of the candidate were run with the whole supply rippled, from the same bands,
+lock voltages and settled levels:
+
+================================================  ==============  ==============  ==============
+Figure (scratch, schematic, whole supply)         Typical         Slow            Fast
+================================================  ==============  ==============  ==============
+20 pF from the tail gate to vdd_vco, tank         -39.7 dBc       -32.9 dBc       -40.7 dBc
+Same, tank pushing (MHz/V at deg)                 103 at -178     227 at 177      92 at -175
+Same, clk_out                                     -37.6 dBc       -28.0 dBc       -39.2 dBc
+Same, tail node ripple (mV)                       2.02            6.16            1.55
+Also 1000 um by 10 um MOS cap on the tail, tank   -39.1 dBc       -39.3 dBc       -29.0 dBc
+Same, tank pushing (MHz/V at deg)                 111 at 179      108 at 119      354 at -177
+Same, clk_out                                     -39.2 dBc       -34.7 dBc       -29.0 dBc
+Same, tail node ripple (mV)                       0.085           2.73            0.56
+================================================  ==============  ==============  ==============
+
+The tail gate capacitor gains 4 to 6 dB at typical and fast and nothing at slow. The tail node
+capacitor holds the tail node to 0.085 mV at typical, yet the pushing stays at 111 MHz/V, so about
+100 MHz/V at typical reaches the frequency by a path other than the tail node. At slow and fast
+the tail node capacitor's runs are not trusted: the angles (119 degrees at slow) and the fast
+figure suggest that the node had not settled within the 30 ns before the fit, as the note on the
+tail gate's settling found for this capacitor.
+
 Swing at the band ends
 ----------------------
 
@@ -159,7 +193,7 @@ the sink's gate for 150 uA, while the loop settles at 0.644 V at typical and 0.8
 loop then closes the gap with its own time constant of about 100 ns, so level is still 3 to 8 mV
 from its final value 480 ns after en, and the 0.5 us wait is missed at both corners. The center
 node also creeps by 2 mV between 380 and 480 ns after en, which follows the bias block's slow
-tail rather than its own 43 ns pole.
+tail rather than its own 33 ns pole.
 
 Loop stability
 --------------
