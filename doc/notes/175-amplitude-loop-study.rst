@@ -111,14 +111,11 @@ Level node ripple, whole supply (mV)              0.073           0.129         
 replica_bias ripple, whole supply (mV)            1.03            1.67            0.82
 ================================================  ==============  ==============  ==============
 
-The spur rows are still missed by 6 to 13 dB, and the aim of 30 MHz/V is missed by six to eight
-times. The level node carries under 0.13 mV of ripple, so the loop adds nothing at 50 MHz. At fast
-the tail has 0.42 V across it and is plainly saturated, yet its path still pushes by 188 MHz/V,
-so the tail's drain conductance is not the main route. The tail node follows 0.3 of the ripple
-at typical and fast with a saturated tail, which points at the tail gate not following vdd_vco at
-50 MHz (its 0.5 um gate carries several pF against the tail diode's few hundred ohms). The
-replica_bias node now follows 0.1 to 0.17 of the ripple, so the varactor path, although fast, is
-larger than attempt 2's 0.6 to 3.2 MHz/V.
+The spur rows are still missed by 4 to 13 dB, and the aim of 30 MHz/V is missed by six to eight
+times. The level node carries under 0.13 mV of ripple, so the loop adds nothing at 50 MHz. The
+tail node follows 0.3 of the ripple at typical and fast although the tail is saturated there, so
+headroom alone does not remove the tail path. The replica_bias node now follows 0.1 to 0.17 of the
+ripple, which is more than attempt 2's filtered node but, as shown below, adds little.
 
 Note that the split of the ripple bench, which this study copies, puts xdiode on the tail's
 supply and xsource on the varactor's. With the candidate's unfiltered replica, rippling the tail
@@ -143,11 +140,27 @@ Same, tail node ripple (mV)                       0.085           2.73          
 ================================================  ==============  ==============  ==============
 
 The tail gate capacitor gains 4 to 6 dB at typical and fast and nothing at slow. The tail node
-capacitor holds the tail node to 0.085 mV at typical, yet the pushing stays at 111 MHz/V, so about
-100 MHz/V at typical reaches the frequency by a path other than the tail node. At slow and fast
-the tail node capacitor's runs are not trusted: the angles (119 degrees at slow) and the fast
+capacitor's runs are not trusted at any corner. The angle at slow (119 degrees) and the fast
 figure suggest that the node had not settled within the 30 ns before the fit, as the note on the
-tail gate's settling found for this capacitor.
+tail gate's settling found for this capacitor, and such a drift also corrupts the typical fit.
+
+To find what carries the rest, the candidate with the 20 pF tail gate capacitor was split once
+more, with a group of devices on a quiet supply and every other device on the rippled one (tank
+phase, no source resistance):
+
+==================================================  ==================  ==================
+Devices rippled (scratch, schematic)                Typical             Fast
+==================================================  ==================  ==================
+Every device but xsource                            104 MHz/V at -172   not run
+xtail, xtail_diode and the tail gate capacitor      104 MHz/V at -172   94 MHz/V at -169
+Every device but those three                        9.5 MHz/V at 84     10.6 MHz/V at 105
+==================================================  ==================  ==================
+
+The tail, its diode and the gate capacitor carry nearly all of the pushing at typical and fast,
+and the rest of the core (mirrors, rectifiers, pre-charge and the varactor bias on the whole
+supply) adds about 10 MHz/V in quadrature. The replica's mirror therefore does no harm when it
+moves with xdiode, as it does on the real pin.
+
 
 Swing at the band ends
 ----------------------
@@ -228,6 +241,26 @@ and the tail node's ripple falls from 3.1 to 2.0 mV at typical. It does nothing 
 tail with 0.11 V across it is the limit. The cap runs on the settled level of the candidate, with
 every other device unchanged.
 
+The tail's own current was then read in the split deck with only the tail, its diode and the
+20 pF gate capacitor rippled:
+
+==================================================  ==============  ==============
+Figure (scratch, schematic, 10 mV on the tail)      Typical         Fast
+==================================================  ==============  ==============
+Tail source-gate ripple (mV)                        0.19            0.20
+Tail source-drain ripple (mV)                       8.0             8.5
+Tail current, mean (mA)                             1.99            1.36
+Tail current ripple (uA peak)                       11.6            7.4
+Tank common mode ripple (mV)                        0.94            0.72
+==================================================  ==============  ==============
+
+With the gate held, the tail current still moves by 0.55% for 10 mV, and about 90 MHz/mA turns
+that into the 100 MHz/V above. The 0.2 mV on the gate accounts for about a third of it at 20 mS
+of transconductance, and the rest comes through the drain. The 0.5 um tail has only about 1 kOhm
+of output resistance at 2 mA, even with 0.22 to 0.42 V across it. The aim of 30 MHz/V needs the
+tail current to move by under about 3.3 uA for 10 mV, so about three times the output resistance
+with the gate held as well as now.
+
 What is left
 ------------
 
@@ -236,10 +269,11 @@ The amplitude loop settles the swing question of the note on the third attempt. 
 0.22 V at typical and 0.42 V at fast. It does not settle the spur, and it brings a start-up that
 misses the 0.5 us wait. Before the next build:
 
-* The tail path must be traced inside the tail before any more sizing. At fast the tail is
-  saturated, and the path is still 99 MHz/V with the gate held to vdd_vco. The tail current and
-  the tail gate's ripple should be saved in the split deck, so that the drain, the gate and the
-  junction capacitance can be told apart.
+* The tail needs about three times its output resistance with its gate held to vdd_vco. A longer
+  tail (1 um or more) with a gate capacitor scaled to its gate, or a tail-node capacitor that
+  does not spoil the settling, are the candidates. The 1 um tail with a 20 pF gate capacitor gave
+  116 MHz/V at fast and a singular matrix at typical in the split deck, so its gate capacitor must
+  grow with it. The wider 0.5 um tail made the path worse.
 * At slow the tail keeps only 0.11 V at 2.6 mA, so the loop's target at slow must come down
   towards the 0.78 V that band 15 needs, or the pairs' source-gate voltage must fall. The
   rectifiers' target rises from fast to slow by about 10%, which is more than vco_buffer needs.
