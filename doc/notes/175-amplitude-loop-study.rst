@@ -111,7 +111,7 @@ Level node ripple, whole supply (mV)              0.073           0.129         
 replica_bias ripple, whole supply (mV)            1.03            1.67            0.82
 ================================================  ==============  ==============  ==============
 
-The spur rows are still missed by 4 to 13 dB, and the aim of 30 MHz/V is missed by six to eight
+The spur rows are still missed by 6 to 13 dB, and the aim of 30 MHz/V is missed by six to eight
 times. The level node carries under 0.13 mV of ripple, so the loop adds nothing at 50 MHz. The
 tail node follows 0.3 of the ripple at typical and fast although the tail is saturated there, so
 headroom alone does not remove the tail path. The replica_bias node now follows 0.1 to 0.17 of the
@@ -233,9 +233,10 @@ Tail and diode doubled at 1 um (2880 um / 1 um)      tail path 137, 261 and 151 
 20 pF cap_cmim from the tail gate to vdd_vco         tail path 105, 228 and 99 MHz/V at typical, slow and fast
 ==================================================  ==================================================================
 
-The wider tail lowered the tail's source-gate voltage by about 50 mV at the same current but made
-the path worse at 0.5 um, which again points at the tail's gate and its transconductance rather
-than at its drain. A capacitor that ties the tail gate to vdd_vco (as in the note on the tail
+The tail path rows of this table come from the ripple bench's split, so they hold the replica's
+share described above. The wider tail lowered the tail's source-gate voltage by about 50 mV at the
+same current but made the path worse at 0.5 um, because its larger gate followed vdd_vco less
+well. A capacitor that ties the tail gate to vdd_vco (as in the note on the tail
 gate's following at ripple) takes out about 40% of the path at typical and half of it at fast,
 and the tail node's ripple falls from 3.1 to 2.0 mV at typical. It does nothing at slow, where the
 tail with 0.11 V across it is the limit. The cap runs on the settled level of the candidate, with
@@ -261,6 +262,24 @@ of output resistance at 2 mA, even with 0.22 to 0.42 V across it. The aim of 30 
 tail current to move by under about 3.3 uA for 10 mV, so about three times the output resistance
 with the gate held as well as now.
 
+Longer tails were then run in the same deck, with only the tail, its diode and a 40 pF gate
+capacitor (163 um by 163 um cap_cmim) rippled. They start from the candidate's settled level, so
+the loop had not re-settled for the new tails, and their swing and current were not read.
+
+==================================================  ==============  ==============  ==============
+Tail and diode, 40 pF gate capacitor                Typical         Slow            Fast
+==================================================  ==============  ==============  ==============
+1440 um / 1 um and 120 um / 1 um (MHz/V at deg)     80 at -169      225 at -180          32 at -152
+2880 um / 1 um and 240 um / 1 um (MHz/V at deg)     99 at -164      not run         85 at -157
+1440 um / 2 um and 120 um / 2 um (MHz/V at deg)     128 at -168           215 at -176          18 at -91
+==================================================  ==============  ==============  ==============
+
+The 1 um tail at its first cut's width comes close to the aim at fast (32 MHz/V), and the 2 um
+tail meets it there (18 MHz/V), but both are no better at slow and the 2 um tail is worse at
+typical, where its larger source-gate voltage eats the headroom. Output resistance helps only
+where the tail has the headroom to use it, so the tail node itself (the pairs' source, about 0.98 V
+at typical and 1.03 V at slow) must come down before a longer tail can pay off.
+
 What is left
 ------------
 
@@ -269,11 +288,13 @@ The amplitude loop settles the swing question of the note on the third attempt. 
 0.22 V at typical and 0.42 V at fast. It does not settle the spur, and it brings a start-up that
 misses the 0.5 us wait. Before the next build:
 
-* The tail needs about three times its output resistance with its gate held to vdd_vco. A longer
-  tail (1 um or more) with a gate capacitor scaled to its gate, or a tail-node capacitor that
-  does not spoil the settling, are the candidates. The 1 um tail with a 20 pF gate capacitor gave
-  116 MHz/V at fast and a singular matrix at typical in the split deck, so its gate capacitor must
-  grow with it. The wider 0.5 um tail made the path worse.
+* The tail needs about three times its output resistance with its gate held to vdd_vco, and the
+  headroom to keep it. A 1 to 2 um tail with a 40 pF gate capacitor does it at fast only. The
+  tail node must come down at typical and slow first, for example by wider PMOS pairs (which
+  moves the bands) or a lower swing target at slow. The 40 pF gate capacitor alone takes about
+  26600 um2 of cap_cmim, so a MOS capacitor should be tried there (the gate is driven, so its
+  leakage does no harm). The 1 um tail at twice the width with a 20 pF gate capacitor gave
+  116 MHz/V at fast and a singular matrix at typical in the split deck.
 * At slow the tail keeps only 0.11 V at 2.6 mA, so the loop's target at slow must come down
   towards the 0.78 V that band 15 needs, or the pairs' source-gate voltage must fall. The
   rectifiers' target rises from fast to slow by about 10%, which is more than vco_buffer needs.
