@@ -269,9 +269,9 @@ the loop had not re-settled for the new tails, and their swing and current were 
 ==================================================  ==============  ==============  ==============
 Tail and diode, 40 pF gate capacitor                Typical         Slow            Fast
 ==================================================  ==============  ==============  ==============
-1440 um / 1 um and 120 um / 1 um (MHz/V at deg)     80 at -169      225 at -180          32 at -152
+1440 um / 1 um and 120 um / 1 um (MHz/V at deg)     80 at -169      225 at -180     32 at -152
 2880 um / 1 um and 240 um / 1 um (MHz/V at deg)     99 at -164      not run         85 at -157
-1440 um / 2 um and 120 um / 2 um (MHz/V at deg)     128 at -168           215 at -176          18 at -91
+1440 um / 2 um and 120 um / 2 um (MHz/V at deg)     128 at -168     215 at -176     18 at -91
 ==================================================  ==============  ==============  ==============
 
 The 1 um tail at its first cut's width comes close to the aim at fast (32 MHz/V), and the 2 um
