@@ -55,6 +55,7 @@ xlevel_hold       cap_cmim                  57.5 um by 57.5 um (5 pF)        int
 xboost_sink       sg13_lv_nmos              12 um / 2 um, 6 fingers          sink gate on level, 2 um for low drain conductance
 xtail_diode       sg13_lv_pmos              120 um / 0.5 um, 12 fingers      tail gate settles within 10 ns of a start
 xtail             sg13_lv_pmos              1440 um / 0.5 um, 144 fingers    twelve times the diode, reach for band 15 at slow
+xtail_follow      cap_cmim                  115 um by 115 um (20 pF)         holds the tail gate to vdd_vco at 50 MHz, best case only
 xdet_bias_source  sg13_lv_pmos              1.2 um / 1 um, 1 finger          10 uA into the rectifiers' replica
 xdet_replica      sg13_lv_nmos              2 um / 0.5 um, 1 finger          sets 5 uA in each rectifier at rest
 xdet_rp, xdet_rn  rppd                      0.5 um by 190 um (100 kOhm)      bias the rectifier gates, 5 ns with the divider
@@ -279,6 +280,32 @@ tail meets it there (18 MHz/V), but both are no better at slow and the 2 um tail
 typical, where its larger source-gate voltage eats the headroom. Output resistance helps only
 where the tail has the headroom to use it, so the tail node itself (the pairs' source, about 0.98 V
 at typical and 1.03 V at slow) must come down before a longer tail can pay off.
+
+Best case
+---------
+
+The best case of the study is the candidate with xtail_follow, the 20 pF gate capacitor. Its
+figures, all scratch runs of the schematic, are collected here from the tables above. The swing,
+start and loop rows were run without xtail_follow, which does not change the operating point.
+
+==================================================  ==============  ==============  ==============
+Figure                                              Typical         Slow            Fast
+==================================================  ==============  ==============  ==============
+Tail alone (MHz/V at deg)                           104 at -172     228 at 180      94 at -169
+Spur of the tank phase, whole supply (dBc)          -39.7           -32.9           -40.7
+Spur on clk_out, whole supply (dBc)                 -37.6           -28.0           -39.2
+Swing, band 0 and band 15 (V)                       not run         0.872, 0.785    0.786, 0.780
+Lost clk_out edges at the band ends                 not run         none            none
+Swing within 10% after en                           253 ns          263 ns          not run
+Every filtered node within 1 mV after en            over 480 ns     over 480 ns     not run
+Loop step, time constant (no overshoot)             99 ns           not run         not run
+Current from vdd_vco at the lock point (mA)         2.21            2.58            1.52
+==================================================  ==============  ==============  ==============
+
+The tail alone at slow is the ripple bench's split (with the replica's share), the others are the
+tail, its diode and the capacitor alone. Against attempt 2 (3.44 mA), the running current falls by
+about 1.2 mA at typical. Against the first cut, the cap_cmim area grows by about 14600 um2 (5400 um2 of holds and
+dividers plus 13200 um2 for xtail_follow, less the first cut's 3970 um2).
 
 What is left
 ------------
