@@ -146,7 +146,9 @@ covers a finding yet, the last column says so, and the item stands on the pendin
        because the 2.4 mA tail leaves saturation, and it was withdrawn for a bypass that opens
        before the filtered nodes settle (doc/notes/170 and 174). Scratch runs of a third attempt
        show that no fixed tail ratio serves both the tail's headroom at typical and fast and the
-       buffer's swing at slow, so the tail current must follow the swing (doc/notes/173).
+       buffer's swing at slow, so the tail current must follow the swing (doc/notes/173). A
+       scratch study of such an amplitude loop reached -37.6, -28.0 and -39.2 dBc on clk_out,
+       because the short tail's drain still carries the ripple (doc/notes/175).
      - Rows supply_spur_bench, supply_spur_model and supply_spur_agreement (bench ripple, every
        corner), on the pending list.
    * - L2
