@@ -34,9 +34,10 @@ signoff: setup
 
 setup: .venv/ready tools
 
-# install Icarus for the logic bench where it is missing
+# install Icarus for the logic bench, and time for the benches' CPU figures, where they are missing
 tools:
 	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
+	@[ -x /usr/bin/time ] || { apt-get update -qq && apt-get install -y -qq time; }
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv

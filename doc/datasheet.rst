@@ -250,7 +250,13 @@ to 0.48 vdd behind a T-switch whose middle node a follower holds at vctl while h
      - -94.0
 
 The worst sample at slow, 26.9 ps, is within the specification's 40 ps but above the plan's
-22 ps budget. The whole vctl node leaks at most 1.69 nA, which costs under 0.1 ps against the
+22 ps budget.
+
+The reference spur holds for the nominal pump without mismatch. The refspur bench locks the
+detector at the phase where the pump's net charge is zero (the lock_offset_ps that it prints) and
+takes the ripple on vtune there, so the figure leaves out the static offset that mismatch gives,
+up to 26.9 ps at slow in the pump bench's 20 samples. The spur at that worst sample's offset has
+not been measured. The whole vctl node leaks at most 1.69 nA, which costs under 0.1 ps against the
 20 nA (1 ps) that the plan allows. The pump bench stands a capacitor for the varactor input in its
 periodic runs, sized from the core's small-signal input at its operating point (103 to 188 fF).
 

@@ -5,9 +5,9 @@ The plan was reviewed before design work began, by working concrete cases throug
 recomputing its budgets. No circuit was simulated for the review. A second reading of the plan
 later added the cases R1 to R4. After the first loop closed, its results were reviewed (L1 to
 L8), and the changed plan was reviewed once more by reading and by the loop's linear equations
-(E to I). This table keeps each finding with its fix and the run that covers it. Where no run
-covers a finding yet, the last column says so, and the item stands on the pending list
-(signoff/pending).
+(E to I). A third review, of the loop with its corner benches and CI's run time, added T1 to T4.
+This table keeps each finding with its fix and the run that covers it. Where no run covers a
+finding yet, the last column says so, and the item stands on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -233,3 +233,25 @@ covers a finding yet, the last column says so, and the item stands on the pendin
      - A wiring budget, the bank's fixed share trimmed by the extracted wiring in the same change,
        and both range rows 20 MHz clear on the extracted netlist.
      - Not yet covered: capbank is not drawn (pending item capbank-layout).
+   * - T1
+     - README.md's block diagram labelled pll_ctrl "not built yet" while rtl/pll_ctrl.sv and its
+       bench ran in CI.
+     - Minor
+     - The diagram names pll_ctrl and its source.
+     - Not a run: README.md.
+   * - T2
+     - The refspur bench takes its ripple at the zero of the nominal pump, so ref_spur_dbc leaves
+       out the static offset that mismatch gives (up to 26.8 ps at slow in the pump bench's 20
+       samples).
+     - Minor
+     - The datasheet says that the figure holds for the nominal pump at its zero-charge phase and
+       that the spur at the worst sample's offset has not been measured.
+     - Not a run: the datasheet's section on the detector and pump. No bench measures the spur at
+       a mismatch sample's offset.
+   * - T3
+     - range_high at slow is 26 MHz clear on the schematic (6.586 GHz), where 40 MHz was asked so
+       that the drawn bank's wiring fits.
+     - Major
+     - The drawn and extracted capbank settles it, with both range rows at least 20 MHz clear on
+       the extracted netlist.
+     - Not yet covered: pending item range-high-clearance, until capbank is drawn.

@@ -19,8 +19,8 @@ project's sign-off is `signoff`. The datasheet is [doc/datasheet.rst](doc/datash
                +--------+      +-----+       +------+   |  +-------------+   |   | capbank  |
                   | clk_logic     ^ fb          ^       |                    |   | coil     |
                   v 100 MHz       |             |    vtune_preset   tune_monitor +----------+
-             (pll_ctrl, not       |          ibias_cp   (hold)     (tune_low/high)   | tank
-              built yet)          |             |                                    v
+             pll_ctrl (RTL,       |          ibias_cp   (hold)     (tune_low/high)   | tank
+             rtl/pll_ctrl.sv)     |             |                                    v
                             +------+   +----------------+   +------------+    clk_out 6.4 GHz
                             | div8 |<--| tspc_div2 (x2)  |<--| vco_buffer |--> 100 fF clock tree
                             +------+   +----------------+   +------------+
@@ -84,13 +84,13 @@ the same transistor deck.
 ## Using it
 
 You need `signoff` (the project's sign-off tool), ngspice 45 with the kit's OSDI models, the
-ihp-sg13g2 kit under `PDK_ROOT`, GNU make, Python 3.11 with venv, and Icarus Verilog (`make`
-installs Debian's iverilog package where it is missing). Only a last line of
+ihp-sg13g2 kit under `PDK_ROOT`, GNU make, Python 3.11 with venv, Icarus Verilog and GNU time (`make`
+installs Debian's iverilog and time packages where they are missing). Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list, and the design is not signed off.
 
 Two commands do all the set-up on a fresh machine (they create `.venv` with the packages of
-requirements.txt and install Icarus where it is missing):
+requirements.txt and install Icarus and GNU time where they are missing):
 
 ```
 make loop    # main job: the locked loop at typical, prints its figures, writes build/plots/lock_transient_typical.png
