@@ -10,7 +10,7 @@ export OPENBLAS_NUM_THREADS := 1
 CORNER ?= typical
 RUNS := build/signoff
 
-.PHONY: loop test pytest signoff setup tools vco divider startup ripple refspur model logic pump pump-fast loop-full crossings tables plots clean
+.PHONY: loop test pytest signoff setup tools vco divider startup ripple refspur model logic pump pump-fast loop-full loop-full-plot crossings tables plots clean
 
 # locked loop at one corner, with its lock-transient plot
 loop: setup
@@ -59,6 +59,10 @@ pump-fast: setup
 loop-full: setup
 	mkdir -p build
 	/usr/bin/time -f "loop-full: %e s wall, %U s user" signoff sim signoff/pll.toml loop_full --corner typical 2>&1 | tee build/loop_full.log
+
+# overlap of the macromodel's and the transistors' settling, from the last make loop-full
+loop-full-plot: setup
+	python3 benches/loop_full.py --replot $(RUNS)/pll.sim.loop_full/spec/loop_full/typical 1.2 doc/plots/settling_overlap.png
 
 # shortest benches at the crossings of the specification's ranges, recorded in doc/crossings.rst
 crossings: setup

@@ -23,6 +23,44 @@ def matched_offsets(first, second):
     return common, offsets1[where1], offsets2[where2]
 
 
+def phase_errors(data, half):
+    """Reference edges, and fb - ref at each, from a run's table."""
+    reference = waves.crossings(data["time"], data["v(ref)"], half, "rise")
+    feedback = waves.crossings(data["time"], data["v(fb)"], half, "rise")
+    times, offsets = waves.nearest_offsets(reference, feedback)
+    return times, offsets, reference
+
+
+def overlap_plot(model, full, path, title):
+    """Phase error of the macromodel's settling run and of the whole loop on one axis."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(5, 2.8), dpi=100)
+    axis.plot(full[0] * 1e6, full[1] * 1e12, linewidth=1.6, color="0.7", label="whole loop on transistors")
+    axis.plot(model[0] * 1e6, model[1] * 1e12, linewidth=0.8, color="C0", label="PPV macromodel around transistors")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("fb - ref (ps)")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def replot(folder, vdd, output):
+    """Redraw the overlap of a finished run from its two tables."""
+    saves = ["time", "v(ref)", "v(fb)", "v(vtune)", "v(vctl)", "v(xfilter.zero)"]
+    model = spice.table(Path(folder) / "settling.txt", saves)
+    full_saves = ["time", "v(tank_p)", "v(tank_n)", "v(ref)", "v(fb)", "v(vctl)", "v(vtune)", "v(xfilter.zero)",
+                  "i(xcp:vctl)", "i(vsupply)", "i(vcore_supply)"]
+    full = spice.table(Path(folder) / "full_loop.txt", full_saves)
+    overlap_plot(phase_errors(model, vdd / 2), phase_errors(full, vdd / 2), output,
+                 "Settling at typical, macromodel and transistors")
+    loop.progress(f"loop_full: wrote {output}")
+
+
 def main():
     corner = spice.Corner()
     clock = loop.Stopwatch()
@@ -93,12 +131,17 @@ def main():
     predicted = loop.model_response(corner, fit, loop.STEP, loop.AFTER)
     loop.figure("step_agreement_pct", lock.step_agreement(before, after, predicted, loop.STEP))
     loop.plot(corner, data, reference, feedback, "lock_transient_full.png", "Whole loop on transistors")
+    overlap_plot((model_times, model_offsets), (times, offsets), corner.folder / "settling_overlap.png",
+                 f"Settling at {corner.name}, macromodel and transistors")
     loop.figure("cpu_s", clock.cpu(), 5)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if len(sys.argv) == 5 and sys.argv[1] == "--replot":
+            replot(sys.argv[2], float(sys.argv[3]), sys.argv[4])
+        else:
+            main()
     except (spice.SimulationError, waves.WaveformError, ppv.PpvError, lock.LockError,
             oscillator.OscillatorError) as failure:
         print(f"loop_full: failed: {failure}", file=sys.stderr)
