@@ -40,6 +40,19 @@ def progress(text):
     print(f"ripple: {text}", flush=True)
 
 
+class Steps:
+    """Prints each step's wall and CPU time, the CPU time counting the simulator runs waited for."""
+
+    def __init__(self):
+        self.wall = time.monotonic()
+        self.cpu = blocks.processor_seconds()
+
+    def lap(self, what):
+        wall, cpu = time.monotonic(), blocks.processor_seconds()
+        progress(f"step {what} took {cpu - self.cpu:.0f} s CPU, {wall - self.wall:.0f} s wall")
+        self.wall, self.cpu = wall, cpu
+
+
 def lock_voltage(corner, band, preset):
     """Tune voltage at which the band reaches the target, from two runs behind the loop filter."""
     levels = (preset - LOCK_OFFSET, preset + LOCK_OFFSET)
@@ -85,7 +98,7 @@ def transient(corner, name, body, saves):
     return spice.table(table, ["time", *saves]), stop
 
 
-def path_pushing(corner, band, volts):
+def path_pushing(corner, band, volts, steps):
     """Pushing at the ripple frequency of each supply path alone, from the tank phase."""
     result = {}
     for path in PATHS:
@@ -96,6 +109,7 @@ def path_pushing(corner, band, volts):
                                          RIPPLE_PHASE)["pushing"]
         progress(f"{path} path alone: {abs(result[path]) / 1e6:.1f} MHz/V at "
                  f"{np.degrees(np.angle(result[path])):.0f} deg")
+        steps.lap(f"{path} path")
     return result
 
 
@@ -115,21 +129,26 @@ def main():
     corner = spice.Corner()
     preset = blocks.PRESET_SHARE * corner.vdd
     progress(f"corner {corner.name}, preset {preset:.3f} V")
+    steps = Steps()
 
     # find the band and its lock point
     band = blocks.choose_band(corner, preset)
+    steps.lap("band search")
     volts = lock_voltage(corner, band, preset)
     progress(f"band {band} locks at {volts:.3f} V")
+    steps.lap("lock voltage")
 
     # measure the frequency with vtune held at the pin, as the kicks drive it
     frequency, _ = blocks.level_frequency(corner, "direct", band, f"vtune_drive vtune 0 {volts:.6f}", corner.vdd)
     progress(f"with vtune held at the pin the core runs at {frequency / 1e9:.4f} GHz")
+    steps.lap("pin-driven run")
 
     # ripple each supply path alone
-    paths = path_pushing(corner, band, volts)
+    paths = path_pushing(corner, band, volts, steps)
 
     # ripple the whole supply
     data, stop = ripple_run(corner, band, volts)
+    steps.lap("ripple transient")
     start = stop - PERIODS / RIPPLE_HZ
     output = ripple.modulation(waves.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise"),
                                RIPPLE_HZ, RIPPLE_V, start, stop, RIPPLE_PHASE)
@@ -146,6 +165,7 @@ def main():
     supply = found.ppv["vdd_vco"].mean
     predicted = spur.fm_spur_dbc(supply, RIPPLE_V, RIPPLE_HZ)
     progress(f"PPV of vdd_vco from kicks, mean {supply / 1e6:.1f} MHz/V, run took {found.cpu_s:.0f} s")
+    steps.lap("kick set")
 
     figures = {
         "spur_measured_dbc": measured,
