@@ -138,11 +138,6 @@ def main():
     progress(f"band {band} locks at {volts:.3f} V")
     steps.lap("lock voltage")
 
-    # measure the frequency with vtune held at the pin, as the kicks drive it
-    frequency, _ = blocks.level_frequency(corner, "direct", band, f"vtune_drive vtune 0 {volts:.6f}", corner.vdd)
-    progress(f"with vtune held at the pin the core runs at {frequency / 1e9:.4f} GHz")
-    steps.lap("pin-driven run")
-
     # ripple each supply path alone
     paths = path_pushing(corner, band, volts, steps)
 
@@ -161,7 +156,11 @@ def main():
              f"{abs(output['pushing']) / 1e6:.1f} MHz/V at {np.degrees(np.angle(output['pushing'])):.0f} deg")
 
     # predict the spur from the PPV
-    found = kicks.extract_set(corner, band, volts, frequency)
+    # The kick set spaces its kicks by its own static runs with vtune held at the pin, and those
+    # runs give the pin-driven frequency over the window of a level run.
+    found = kicks.extract_set(corner, band, volts, lock.TARGET)
+    _, frequency = blocks.early_gain(found)
+    progress(f"with vtune held at the pin the core runs at {frequency / 1e9:.4f} GHz")
     supply = found.ppv["vdd_vco"].mean
     predicted = spur.fm_spur_dbc(supply, RIPPLE_V, RIPPLE_HZ)
     progress(f"PPV of vdd_vco from kicks, mean {supply / 1e6:.1f} MHz/V, run took {found.cpu_s:.0f} s")
