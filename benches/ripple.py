@@ -53,17 +53,19 @@ class Steps:
         self.wall, self.cpu = wall, cpu
 
 
-def lock_voltage(corner, band, preset):
-    """Tune voltage at which the band reaches the target, from two runs behind the loop filter."""
-    levels = (preset - LOCK_OFFSET, preset + LOCK_OFFSET)
-    found = []
-    for index, level in enumerate(levels):
-        frequency, _ = blocks.level_frequency(corner, f"lock{index}", band, blocks.filter_drive(level), corner.vdd)
-        found.append(frequency)
-        progress(f"band {band} at {level:.3f} V gives {frequency / 1e9:.4f} GHz")
-    if found[1] <= found[0]:
-        raise oscillator.OscillatorError(f"band {band} does not tune upward around {preset:.3f} V")
-    volts = levels[0] + (lock.TARGET - found[0]) * (levels[1] - levels[0]) / (found[1] - found[0])
+def lock_voltage(corner, band, preset, at_preset):
+    """Tune voltage at which the band reaches the target, behind the loop filter.
+
+    at_preset is the band search's frequency of the band at the preset, which is the same deck as
+    a level run there. One more run LOCK_OFFSET to the side of the target gives the second point."""
+    level = ripple.lock_side(preset, at_preset, lock.TARGET, LOCK_OFFSET)
+    frequency, _ = blocks.level_frequency(corner, "lock", band, blocks.filter_drive(level), corner.vdd)
+    progress(f"band {band} at {level:.3f} V gives {frequency / 1e9:.4f} GHz, "
+             f"at the preset {preset:.3f} V {at_preset / 1e9:.4f} GHz")
+    try:
+        volts = ripple.crossing([(preset, at_preset), (level, frequency)], lock.TARGET)
+    except ripple.RippleError as error:
+        raise oscillator.OscillatorError(f"band {band}: {error}") from None
     if not WINDOW_LOW <= volts <= WINDOW_HIGH:
         raise oscillator.OscillatorError(f"band {band} reaches the target at {volts:.3f} V, outside the window")
     return volts
@@ -132,9 +134,10 @@ def main():
     steps = Steps()
 
     # find the band and its lock point
-    band = blocks.choose_band(corner, preset)
+    searched = {}
+    band = blocks.choose_band(corner, preset, searched)
     steps.lap("band search")
-    volts = lock_voltage(corner, band, preset)
+    volts = lock_voltage(corner, band, preset, searched[band])
     progress(f"band {band} locks at {volts:.3f} V")
     steps.lap("lock voltage")
 

@@ -61,6 +61,21 @@ def split_supply(subcircuit, paths, supply="vdd_vco", name="vco_core_split"):
     return "\n".join(result)
 
 
+def lock_side(preset, at_preset, target, offset):
+    """Level offset from the preset toward the voltage where the frequency meets target."""
+    if offset <= 0:
+        raise RippleError(f"offset of {offset!r} V")
+    return preset - offset if at_preset > target else preset + offset
+
+
+def crossing(points, target):
+    """Voltage at which the straight line through two (volts, Hz) points of a rising curve meets target."""
+    (first, low), (second, high) = sorted(points)
+    if not second > first or not high > low:
+        raise RippleError(f"the frequency does not rise from {first:.3f} to {second:.3f} V")
+    return first + (target - low) * (second - first) / (high - low)
+
+
 def phase_fit(edges, ripple_hz, start, stop):
     """Timing modulation of edges at the ripple frequency, by least squares.
 

@@ -110,3 +110,27 @@ def test_core_subcircuit_is_cut_from_a_netlist():
     print("ripple: vco_core between two other cells")
     text = ".subckt coil a b vss\nl1 a b 1n\n.ends coil\n" + CORE + "\n.subckt bias en vdd vss\n.ends bias\n"
     assert ripple.core_subcircuit(text) == CORE
+
+
+def test_lock_side_runs_toward_the_target():
+    print("ripple: second lock level below the preset for a fast band, above it for a slow one")
+    assert ripple.lock_side(0.576, 6.414e9, 6.4e9, 0.06) == pytest.approx(0.516)
+    assert ripple.lock_side(0.576, 6.386e9, 6.4e9, 0.06) == pytest.approx(0.636)
+    with pytest.raises(ripple.RippleError, match="offset"):
+        ripple.lock_side(0.576, 6.414e9, 6.4e9, 0.0)
+
+
+def test_crossing_of_a_known_line():
+    print("ripple: 180 MHz/V through 6.414 GHz at 0.576 V meets 6.4 GHz at 0.4982 V")
+    points = [(0.576, 6.414e9), (0.516, 6.4032e9)]
+    assert ripple.crossing(points, 6.4e9) == pytest.approx(0.576 - 0.014 / 0.18, abs=1e-6)
+    assert ripple.crossing(points[::-1], 6.4e9) == ripple.crossing(points, 6.4e9)
+    assert ripple.crossing([(0.5, 6.3e9), (0.6, 6.5e9)], 6.45e9) == pytest.approx(0.575)
+
+
+def test_crossing_refuses_a_falling_or_flat_curve():
+    print("ripple: lock points that can't be interpolated")
+    with pytest.raises(ripple.RippleError, match="does not rise"):
+        ripple.crossing([(0.516, 6.42e9), (0.576, 6.41e9)], 6.4e9)
+    with pytest.raises(ripple.RippleError, match="does not rise"):
+        ripple.crossing([(0.576, 6.41e9), (0.576, 6.42e9)], 6.4e9)
