@@ -40,17 +40,32 @@ def progress(text):
     print(f"ripple: {text}", flush=True)
 
 
-def lock_voltage(corner, band, preset):
-    """Tune voltage at which the band reaches the target, from two runs behind the loop filter."""
-    levels = (preset - LOCK_OFFSET, preset + LOCK_OFFSET)
-    found = []
-    for index, level in enumerate(levels):
-        frequency, _ = blocks.level_frequency(corner, f"lock{index}", band, blocks.filter_drive(level), corner.vdd)
-        found.append(frequency)
-        progress(f"band {band} at {level:.3f} V gives {frequency / 1e9:.4f} GHz")
-    if found[1] <= found[0]:
-        raise oscillator.OscillatorError(f"band {band} does not tune upward around {preset:.3f} V")
-    volts = levels[0] + (lock.TARGET - found[0]) * (levels[1] - levels[0]) / (found[1] - found[0])
+class Steps:
+    """Prints each step's wall and CPU time, the CPU time counting the simulator runs waited for."""
+
+    def __init__(self):
+        self.wall = time.monotonic()
+        self.cpu = blocks.processor_seconds()
+
+    def lap(self, what):
+        wall, cpu = time.monotonic(), blocks.processor_seconds()
+        progress(f"step {what} took {cpu - self.cpu:.0f} s CPU, {wall - self.wall:.0f} s wall")
+        self.wall, self.cpu = wall, cpu
+
+
+def lock_voltage(corner, band, preset, at_preset):
+    """Tune voltage at which the band reaches the target, behind the loop filter.
+
+    at_preset is the band search's frequency of the band at the preset, which is the same deck as
+    a level run there. One more run LOCK_OFFSET to the side of the target gives the second point."""
+    level = ripple.lock_side(preset, at_preset, lock.TARGET, LOCK_OFFSET)
+    frequency, _ = blocks.level_frequency(corner, "lock", band, blocks.filter_drive(level), corner.vdd)
+    progress(f"band {band} at {level:.3f} V gives {frequency / 1e9:.4f} GHz, "
+             f"at the preset {preset:.3f} V {at_preset / 1e9:.4f} GHz")
+    try:
+        volts = ripple.crossing([(preset, at_preset), (level, frequency)], lock.TARGET)
+    except ripple.RippleError as error:
+        raise oscillator.OscillatorError(f"band {band}: {error}") from None
     if not WINDOW_LOW <= volts <= WINDOW_HIGH:
         raise oscillator.OscillatorError(f"band {band} reaches the target at {volts:.3f} V, outside the window")
     return volts
@@ -85,7 +100,7 @@ def transient(corner, name, body, saves):
     return spice.table(table, ["time", *saves]), stop
 
 
-def path_pushing(corner, band, volts):
+def path_pushing(corner, band, volts, steps):
     """Pushing at the ripple frequency of each supply path alone, from the tank phase."""
     result = {}
     for path in PATHS:
@@ -96,6 +111,7 @@ def path_pushing(corner, band, volts):
                                          RIPPLE_PHASE)["pushing"]
         progress(f"{path} path alone: {abs(result[path]) / 1e6:.1f} MHz/V at "
                  f"{np.degrees(np.angle(result[path])):.0f} deg")
+        steps.lap(f"{path} path")
     return result
 
 
@@ -115,21 +131,22 @@ def main():
     corner = spice.Corner()
     preset = blocks.PRESET_SHARE * corner.vdd
     progress(f"corner {corner.name}, preset {preset:.3f} V")
+    steps = Steps()
 
     # find the band and its lock point
-    band = blocks.choose_band(corner, preset)
-    volts = lock_voltage(corner, band, preset)
+    searched = {}
+    band = blocks.choose_band(corner, preset, searched)
+    steps.lap("band search")
+    volts = lock_voltage(corner, band, preset, searched[band])
     progress(f"band {band} locks at {volts:.3f} V")
-
-    # measure the frequency with vtune held at the pin, as the kicks drive it
-    frequency, _ = blocks.level_frequency(corner, "direct", band, f"vtune_drive vtune 0 {volts:.6f}", corner.vdd)
-    progress(f"with vtune held at the pin the core runs at {frequency / 1e9:.4f} GHz")
+    steps.lap("lock voltage")
 
     # ripple each supply path alone
-    paths = path_pushing(corner, band, volts)
+    paths = path_pushing(corner, band, volts, steps)
 
     # ripple the whole supply
     data, stop = ripple_run(corner, band, volts)
+    steps.lap("ripple transient")
     start = stop - PERIODS / RIPPLE_HZ
     output = ripple.modulation(waves.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise"),
                                RIPPLE_HZ, RIPPLE_V, start, stop, RIPPLE_PHASE)
@@ -142,10 +159,15 @@ def main():
              f"{abs(output['pushing']) / 1e6:.1f} MHz/V at {np.degrees(np.angle(output['pushing'])):.0f} deg")
 
     # predict the spur from the PPV
-    found = kicks.extract_set(corner, band, volts, frequency)
+    # The kick set spaces its kicks by its own static runs with vtune held at the pin, and those
+    # runs give the pin-driven frequency over the window of a level run.
+    found = kicks.extract_set(corner, band, volts, lock.TARGET)
+    _, frequency = blocks.early_gain(found)
+    progress(f"with vtune held at the pin the core runs at {frequency / 1e9:.4f} GHz")
     supply = found.ppv["vdd_vco"].mean
     predicted = spur.fm_spur_dbc(supply, RIPPLE_V, RIPPLE_HZ)
     progress(f"PPV of vdd_vco from kicks, mean {supply / 1e6:.1f} MHz/V, run took {found.cpu_s:.0f} s")
+    steps.lap("kick set")
 
     figures = {
         "spur_measured_dbc": measured,
