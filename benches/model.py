@@ -250,7 +250,7 @@ def main():
     figure("phase_margin_deg", margin)
 
     # time the cold start
-    start = startup.start(corner)["start_us"] * 1e-6
+    start = startup.start(corner, check=startup.CHECK_CYCLES)["start_us"] * 1e-6
     clock.lap(f"model: bias and oscillator start in {start * 1e6:.3f} us")
     sequence = coldstart.Sequence.from_constants(coldstart.read_constants())
     residue = coldstart.calibration_residue(*(steps * 2 if len(steps) == 1 else steps))

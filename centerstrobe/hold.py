@@ -98,10 +98,13 @@ def crossing(known):
     return None
 
 
-def next_level(known, preset, gain):
-    """Tune level of the next run: the preset first, then the straight line through the closest runs."""
+def next_level(known, preset, gain, estimate=None):
+    """Tune level of the next run: the preset first, then the straight line through the closest runs.
+
+    estimate, the band's frequency at the preset where it can be told from its neighbours' runs,
+    moves the first run from the preset to where the gain puts the target."""
     if not known:
-        return preset
+        return preset if estimate is None else preset + (lock.TARGET - estimate) / gain
     if len(known) == 1:
         (volts, frequency), = known.items()
         return volts + (lock.TARGET - frequency) / gain
@@ -131,22 +134,32 @@ class Point:
         self.runs += len(self.bands) - before
         return self.band
 
-    def lock_voltage(self, band, gain):
+    def preset_estimate(self, band, spacing):
+        """Frequency of band at the preset from the nearest band run here and the band spacing, or None."""
+        if not spacing or not self.bands:
+            return None
+        nearest = min(self.bands, key=lambda other: (abs(other - band), other))
+        return self.bands[nearest] - (band - nearest) * abs(spacing)
+
+    def lock_voltage(self, band, gain, spacing=None):
         """Tune voltage at which band runs at the target here, from as few tuning runs as pin it down.
 
-        A lock point beyond the levels tried is extended along the last straight line, which
-        places it outside the monitor's window but not exactly."""
+        A band that the walk has not run here starts where the spacing from its nearest run band
+        and the gain put the target, rather than at the preset. A lock point beyond the levels
+        tried is extended along the last straight line, which places it outside the monitor's
+        window but not exactly."""
         if band in self.locks:
             return self.locks[band]
         known = self.levels.setdefault(band, {})
         if band in self.bands:
             known.setdefault(self.preset, self.bands[band])
+        estimate = None if known else self.preset_estimate(band, spacing)
         for _ in range(MOST_RUNS + 1):
             found = crossing(known)
             if found is not None:
                 self.locks[band] = found
                 return found
-            level = float(np.clip(next_level(known, self.preset, gain), LEVEL_LOW, LEVEL_HIGH))
+            level = float(np.clip(next_level(known, self.preset, gain, estimate), LEVEL_LOW, LEVEL_HIGH))
             if level in known:
                 closest = sorted(known, key=lambda volts: abs(known[volts] - lock.TARGET))[:2]
                 found = lock.crossing_voltage(closest, [known[volts] for volts in closest])[0]
@@ -202,13 +215,14 @@ def lock_voltages(corner, band, levels, gain, searched=None):
     temperature, other temperature, calibrated volts, moved volts) rows and the number of
     simulator runs made for them."""
     chosen = points(corner, band, levels, searched)
+    spacing = spacing_of(searched or {})
     rows = []
     for vdd in SUPPLIES:
         for temp in TEMPERATURES:
             other = next(end for end in TEMPERATURES if end != temp)
             here, there = chosen[vdd, temp], chosen[vdd, other]
-            calibrated = here.lock_voltage(here.band, gain)
-            moved = there.lock_voltage(here.band, gain)
+            calibrated = here.lock_voltage(here.band, gain, spacing)
+            moved = there.lock_voltage(here.band, gain, spacing)
             blocks.progress(f"hold: band {here.band} at {vdd:g} V locks at {calibrated:.3f} V at {temp:g} C "
                             f"and at {moved:.3f} V at {other:g} C")
             rows.append((vdd, temp, other, calibrated, moved))

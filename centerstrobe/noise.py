@@ -12,6 +12,7 @@ BOLTZMANN = 1.380649e-23
 POINTS = 12
 OFFSETS = np.logspace(3, 9, 61)
 BASEBAND = "dec 5 1e3 1e10"
+CORE_BASEBAND = "dec 5 1e3 1e9"
 CARRIER_SPAN = 0.02
 
 # noise generators that count as bias and tail rather than as the oscillator's own
@@ -67,7 +68,11 @@ def processor_seconds():
 
 
 def loglog(frequency, values, offsets):
-    """values (last axis on frequency) interpolated on log scales at offsets."""
+    """values (last axis on frequency) interpolated on log scales at offsets, which the sweep must cover."""
+    frequency = np.asarray(frequency, dtype=float)
+    if (frequency.size < 2 or np.min(offsets) < frequency[0] * (1 - 1e-9)
+            or np.max(offsets) > frequency[-1] * (1 + 1e-9)):
+        raise NoiseError(f"a sweep of {frequency[0]:g} to {frequency[-1]:g} Hz does not cover the offsets")
     logs = np.log(np.maximum(values, 1e-300))
     return np.exp(np.apply_along_axis(lambda row: np.interp(np.log(offsets), np.log(frequency), row), -1, logs))
 
@@ -235,18 +240,20 @@ def core_noise(corner, band, volts, phases, levels, isf, carrier, static):
     """Noise of the core's devices with the tank held at each point's voltages.
 
     Each device's noise current into the held nodes is weighted by the tank's phase sensitivity at
-    that point."""
+    that point. Its baseband sweeps end at the highest offset, where the pump's must go on, because
+    the pump's noise folds down from harmonics of the reference."""
     body = frozen_core(band, volts, levels[:, 0])
     jobs = []
     for index in range(phases.size):
         setup = [f"alter vhold_p dc={levels[0, index]:.6f}", f"alter vhold_n dc={levels[1, index]:.6f}"]
         for output in ("v(sense_p)", "v(sense_n)", "v(sense_p,sense_n)"):
-            jobs += [(setup, output, carrier_sweep(carrier)), ([], output, BASEBAND)]
+            jobs += [(setup, output, carrier_sweep(carrier)), ([], output, CORE_BASEBAND)]
             setup = []
 
     # varactor gates with the tank at its common level
     common = float(np.mean(levels))
-    jobs.append(([f"alter vhold_p dc={common:.6f}", f"alter vhold_n dc={common:.6f}"], "v(gate_sum)", BASEBAND))
+    jobs.append(([f"alter vhold_p dc={common:.6f}", f"alter vhold_n dc={common:.6f}"], "v(gate_sum)",
+                 CORE_BASEBAND))
     devices, results = analyses(corner, "noise_core", body, jobs)
     frequency = results[1][0]
 

@@ -16,6 +16,7 @@ ENABLE_SOURCE_OHMS = 1000
 NOMINAL = 6.4e9
 STEPS_PER_CYCLE = 50
 RUN_CYCLES = (1152, 2304, 3584)
+CHECK_CYCLES = 640
 PROOF_CYCLES = 256
 FINAL_TOLERANCE = 0.01
 SHARE = 0.9
@@ -59,8 +60,11 @@ def ramped(netlist):
     return "\n".join(band.sub(rf"\1 {ramp}", line) for line in lines) + "\n"
 
 
-def simulate(corner, cycles):
-    """Transient from discharged nodes to `cycles` nominal cycles after en, as columns by name."""
+def simulate(corner, cycles, check=None):
+    """Transient from discharged nodes to `cycles` nominal cycles after en, as columns by name.
+
+    With check, the run pauses `check` cycles after en and ends there if the start has already
+    settled by the proof of measure, so the table then holds the run up to the pause."""
     step = 1 / (NOMINAL * STEPS_PER_CYCLE)
     stop = ENABLE_TIME + cycles / NOMINAL
     preset = PRESET_SHARE * corner.vdd
@@ -70,15 +74,32 @@ def simulate(corner, cycles):
     table = corner.folder / "startup.txt"
     body = ramped(oscillator.netlist(BAND, tune, kick=False))
     body += "\n* every node starts discharged\n.ic " + " ".join(f"v({node})=0" for node in NODES) + "\n"
-    body += f".save {' '.join(saves)}\n" + spice.control(
-        f"tran {step:.6e} {stop:.6e} 0 {step:.6e} uic", f"wrdata {table} {' '.join(saves)}")
+    body += f".save {' '.join(saves)}\n"
+    analysis = f"tran {step:.6e} {stop:.6e} 0 {step:.6e} uic"
 
     progress(f"startup: {corner.name} corner, band {BAND}, vtune preset {preset:.3f} V, "
              f"{cycles} cycles after en at {step * 1e12:.2f} ps steps")
     began = cpu_seconds()
-    spice.run(corner, "startup", body)
+    if check is None or not 0 < check < cycles:
+        spice.run(corner, "startup", body + spice.control(analysis, f"wrdata {table} {' '.join(saves)}"))
+    else:
+        went_on, _ = spice.paused_run(corner, "startup", body, analysis, table, saves,
+                                      ENABLE_TIME + check / NOMINAL, lambda data: not settled(corner, data))
+        progress(f"startup: {'not settled' if went_on else 'settled'} at the check {check} cycles after en"
+                 + (", running on" if went_on else ", run ends there"))
     progress(f"startup: transient took {cpu_seconds() - began:.0f} s of CPU")
     return spice.table(table, ["time", *saves])
+
+
+def settled(corner, data):
+    """Whether the start in data passes the proof of measure.
+
+    Any failure counts as not yet settled here, because the rest of the run decides it."""
+    try:
+        measure(corner, data, say=lambda text: None)
+    except (StartError, waves.WaveformError):
+        return False
+    return True
 
 
 def cpu_seconds():
@@ -86,7 +107,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(corner, data):
+def measure(corner, data, say=progress):
     """Start time of the tank swing and of the bias current, each from the rising edge of en.
 
     Both must hold a level that is flat within FINAL_TOLERANCE over the last PROOF_CYCLES cycles,
@@ -109,7 +130,7 @@ def measure(corner, data):
         bias_held.append(held_before(t, data[column], SHARE * final, enable, proof, f"bias output {name}"))
         figures[name] = final * 1e6
     figures["bias_start_us"] = (max(bias_held) - enable) * 1e6
-    progress(f"startup: bias sinks {figures['bias_cp_ua']:.2f} and {figures['bias_vco_ua']:.2f} uA, "
+    say(f"startup: bias sinks {figures['bias_cp_ua']:.2f} and {figures['bias_vco_ua']:.2f} uA, "
              f"both above {SHARE:.0%} of that {figures['bias_start_us'] * 1e3:.1f} ns after en")
 
     # follow the differential tank envelope
@@ -129,10 +150,10 @@ def measure(corner, data):
     figures["onset_us"] = (onset - enable) * 1e6
     figures["start_us"] = (held - enable) * 1e6
     figures["settled_cycles"] = int(np.count_nonzero(edges >= held))
-    progress(f"startup: tank swing passes {ONSET_SHARE:.0%} of its final {amplitude:.3f} V peak "
+    say(f"startup: tank swing passes {ONSET_SHARE:.0%} of its final {amplitude:.3f} V peak "
              f"{figures['onset_us'] * 1e3:.0f} ns after en and holds {SHARE:.0%} from "
              f"{figures['start_us'] * 1e3:.0f} ns, at {figures['frequency_ghz']:.3f} GHz")
-    progress(f"startup: {figures['settled_cycles']} cycles follow the start, the last {PROOF_CYCLES} "
+    say(f"startup: {figures['settled_cycles']} cycles follow the start, the last {PROOF_CYCLES} "
              f"flat within {FINAL_TOLERANCE:.0%}")
     return figures
 
@@ -156,10 +177,14 @@ def held_before(time, value, level, start, proof, what):
     return held
 
 
-def start(corner):
-    """Figures of the start from discharged nodes, lengthening the run until the start has settled."""
-    for cycles in RUN_CYCLES:
-        data = simulate(corner, cycles)
+def start(corner, check=None):
+    """Figures of the start from discharged nodes, lengthening the run until the start has settled.
+
+    With check, the first run ends that many cycles after en if the start has settled there. The
+    start is then read against the level of its last PROOF_CYCLES before the check, which moves
+    start_us only as far as that level differs from the one at the end of the full run."""
+    for index, cycles in enumerate(RUN_CYCLES):
+        data = simulate(corner, cycles, check if index == 0 else None)
         try:
             figures = measure(corner, data)
         except Unsettled as reason:
@@ -167,5 +192,5 @@ def start(corner):
                 raise StartError(f"no settled start within {cycles} cycles after en: {reason}") from None
             progress(f"startup: not settled after {cycles} cycles ({reason}), running longer")
             continue
-        figures["run_cycles"] = cycles
+        figures["run_cycles"] = min(cycles, int(round((data["time"][-1] - ENABLE_TIME) * NOMINAL)))
         return figures

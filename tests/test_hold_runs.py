@@ -157,3 +157,29 @@ def test_the_spacing_is_the_median_step_of_the_search():
     assert hold.spacing_of({band: frequencies[band] for band in (8, 4, 6, 7)}) == pytest.approx(25e6)
     assert hold.spacing_of({8: 6.4e9}) is None
 
+
+
+def test_the_first_level_of_an_unrun_band_follows_its_neighbours():
+    print("hold: band 9 estimated from band 7 at 6.41 GHz, 25 MHz a code, 150 MHz/V")
+    here = hold.Point.__new__(hold.Point)
+    here.bands = {7: 6.41e9, 12: 6.29e9}
+    assert here.preset_estimate(9, 25e6) == pytest.approx(6.36e9)
+    assert here.preset_estimate(9, -25e6) == pytest.approx(6.36e9)
+    assert here.preset_estimate(11, 25e6) == pytest.approx(6.315e9)
+    assert here.preset_estimate(9, None) is None
+    assert hold.next_level({}, 0.576, 150e6, 6.36e9) == pytest.approx(0.576 + 0.04 / 0.15, abs=1e-9)
+    assert hold.next_level({0.6: 6.39e9}, 0.576, 150e6, 6.36e9) == pytest.approx(0.6 + 0.01 / 0.15, abs=1e-9)
+
+
+def test_an_unrun_band_locks_in_two_runs_from_the_estimate(monkeypatch):
+    def curve(volts):
+        return 6.30e9 + 180e6 * volts - 60e6 * (volts - 0.6) ** 2
+
+    here = point(curve, monkeypatch)
+    here.bands = {5: curve(0.576) - 2 * 25e6}
+    volts = np.linspace(0.2, 1.0, 80001)
+    exact = volts[np.argmin(np.abs(curve(volts) - lock.TARGET))]
+    found = here.lock_voltage(3, 170e6, 25e6)
+    print(f"hold: band 3 locks at {found:.4f} V against {exact:.4f} V in {here.runs} runs")
+    assert found == pytest.approx(exact, abs=2e-3)
+    assert here.runs == 2

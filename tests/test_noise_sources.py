@@ -189,3 +189,21 @@ def test_sources_refuse_block_runs_without_what_they_need():
         noise.sources(None, dict(band=8, vlock=0.6, gain=170e6), Kicks)
     with pytest.raises(noise.NoiseError, match="tank"):
         noise.sources(None, dict(band=8, vlock=0.6, gain=170e6, rise=30e-12), Kicks)
+
+
+def test_the_log_interpolation_reads_a_power_law_and_refuses_a_short_sweep():
+    print("noise: 1/f^2 on the core's sweep, and a sweep that stops short of 1 GHz")
+    frequency = np.logspace(3, 9, 31)
+    values = 1e6 / frequency ** 2
+    found = noise.loglog(frequency, values, noise.OFFSETS)
+    assert found == pytest.approx(1e6 / noise.OFFSETS ** 2, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.loglog(frequency[:-1], values[:-1], noise.OFFSETS)
+    with pytest.raises(noise.NoiseError):
+        noise.loglog(frequency[1:], values[1:], noise.OFFSETS)
+
+
+def test_the_core_sweep_ends_at_the_highest_offset_and_the_pump_sweep_beyond():
+    print(f"noise: core sweep {noise.CORE_BASEBAND}, pump sweep {noise.BASEBAND}")
+    assert float(noise.CORE_BASEBAND.split()[-1]) == pytest.approx(noise.OFFSETS[-1])
+    assert float(noise.BASEBAND.split()[-1]) >= 10 * noise.OFFSETS[-1]

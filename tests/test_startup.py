@@ -73,7 +73,7 @@ def test_run_is_lengthened_until_settled(monkeypatch):
     print("startup: a slow start that needs the second run length")
     lengths = []
 
-    def simulate(corner, cycles):
+    def simulate(corner, cycles, check=None):
         lengths.append(cycles)
         return waves(cycles, delay=150e-9, tau=20e-9)
 
@@ -85,6 +85,62 @@ def test_run_is_lengthened_until_settled(monkeypatch):
 
 def test_start_that_never_settles_fails(monkeypatch):
     print("startup: a tank that never grows in any run length")
-    monkeypatch.setattr(startup, "simulate", lambda corner, cycles: waves(cycles, amplitude=0.05))
+    monkeypatch.setattr(startup, "simulate", lambda corner, cycles, check=None: waves(cycles, amplitude=0.05))
     with pytest.raises(startup.StartError):
         startup.start(CORNER)
+
+
+def test_the_check_knows_a_settled_start_from_an_unsettled_one():
+    print("startup: check at 640 cycles of a settled start, a creeping bias and a dead tank")
+    assert startup.settled(CORNER, waves(640))
+    assert not startup.settled(CORNER, waves(640, creep=0.2))
+    assert not startup.settled(CORNER, waves(640, amplitude=0.05))
+    assert not startup.settled(CORNER, waves(640, delay=80e-9))
+
+
+def test_a_start_settled_at_the_check_ends_there(monkeypatch):
+    print("startup: the first run stops at the check once settled")
+    calls = []
+
+    def simulate(corner, cycles, check=None):
+        calls.append((cycles, check))
+        return waves(check if check and startup.settled(corner, waves(check)) else cycles)
+
+    monkeypatch.setattr(startup, "simulate", simulate)
+    full = startup.measure(CORNER, waves(1152))
+    figures = startup.start(CORNER, check=startup.CHECK_CYCLES)
+    assert calls == [(1152, startup.CHECK_CYCLES)]
+    assert figures["run_cycles"] == startup.CHECK_CYCLES
+    assert figures["start_us"] == pytest.approx(full["start_us"], abs=0.3e-3)
+
+
+def test_a_start_unsettled_at_the_check_runs_to_its_end(monkeypatch):
+    print("startup: a late start runs on past the check")
+
+    def simulate(corner, cycles, check=None):
+        return waves(check if check and startup.settled(corner, waves(check, delay=80e-9)) else cycles, delay=80e-9)
+
+    monkeypatch.setattr(startup, "simulate", simulate)
+    figures = startup.start(CORNER, check=startup.CHECK_CYCLES)
+    assert figures["run_cycles"] == 1152
+    assert figures["start_us"] * 1e3 == pytest.approx(80 + 5 * np.log(10), abs=0.3)
+
+
+def test_the_checked_run_pauses_at_the_check(monkeypatch, tmp_path):
+    print("startup: the pause lies 640 cycles after en and goes on only while unsettled")
+    seen = {}
+
+    def paused_run(corner, name, body, analysis, path, saves, pause, finish):
+        seen.update(pause=pause, analysis=analysis, body=body)
+        seen["settled"] = finish(waves(640))
+        seen["creeping"] = finish(waves(640, creep=0.2))
+        return False, ""
+
+    monkeypatch.setattr(startup.spice, "paused_run", paused_run)
+    monkeypatch.setattr(startup.spice, "table", lambda path, names: waves(640))
+    corner = SimpleNamespace(name="typical", vdd=1.2, folder=tmp_path)
+    startup.simulate(corner, 1152, check=640)
+    assert seen["pause"] == pytest.approx(ENABLE + 640 / 6.4e9)
+    assert f"{ENABLE + 1152 / 6.4e9:.6e}" in seen["analysis"]
+    assert ".control" not in seen["body"]
+    assert seen["settled"] is False and seen["creeping"] is True
