@@ -92,7 +92,7 @@ def test_start_that_never_settles_fails(monkeypatch):
 
 def test_the_check_knows_a_settled_start_from_an_unsettled_one():
     print("startup: check at 640 cycles of a settled start, a creeping bias and a dead tank")
-    assert startup.settled(CORNER, waves(640))
+    assert startup.settled(CORNER, waves(startup.CHECK_CYCLES))
     assert not startup.settled(CORNER, waves(640, creep=0.2))
     assert not startup.settled(CORNER, waves(640, amplitude=0.05))
     assert not startup.settled(CORNER, waves(640, delay=80e-9))
