@@ -131,7 +131,7 @@ def measure(corner, data, say=progress):
         figures[name] = final * 1e6
     figures["bias_start_us"] = (max(bias_held) - enable) * 1e6
     say(f"startup: bias sinks {figures['bias_cp_ua']:.2f} and {figures['bias_vco_ua']:.2f} uA, "
-             f"both above {SHARE:.0%} of that {figures['bias_start_us'] * 1e3:.1f} ns after en")
+        f"both above {SHARE:.0%} of that {figures['bias_start_us'] * 1e3:.1f} ns after en")
 
     # follow the differential tank envelope
     swing = data["v(tank_p)"] - data["v(tank_n)"]
@@ -151,10 +151,10 @@ def measure(corner, data, say=progress):
     figures["start_us"] = (held - enable) * 1e6
     figures["settled_cycles"] = int(np.count_nonzero(edges >= held))
     say(f"startup: tank swing passes {ONSET_SHARE:.0%} of its final {amplitude:.3f} V peak "
-             f"{figures['onset_us'] * 1e3:.0f} ns after en and holds {SHARE:.0%} from "
-             f"{figures['start_us'] * 1e3:.0f} ns, at {figures['frequency_ghz']:.3f} GHz")
+        f"{figures['onset_us'] * 1e3:.0f} ns after en and holds {SHARE:.0%} from "
+        f"{figures['start_us'] * 1e3:.0f} ns, at {figures['frequency_ghz']:.3f} GHz")
     say(f"startup: {figures['settled_cycles']} cycles follow the start, the last {PROOF_CYCLES} "
-             f"flat within {FINAL_TOLERANCE:.0%}")
+        f"flat within {FINAL_TOLERANCE:.0%}")
     return figures
 
 
