@@ -12,6 +12,7 @@ from centerstrobe import oscillator, spice  # noqa: E402
 
 LEVELS = (0.30, 0.41, 0.52, 0.63, 0.74, 0.85)
 DWELLS = (14e-9, 3e-9, 3e-9, 3e-9, 3e-9, 8e-9)
+SETTLED_FIRST = 5e-9
 MEASURE = 1.5e-9
 WINDOW = 1.2e-9
 RAMP = 20e-12
@@ -24,36 +25,46 @@ VECTORS = ("v(tank_p) v(tank_n) i(vcore_supply) i(vbuffer_supply) i(vtune_source
            "v(clk_div) v(div_q)")
 
 
-def level_end(k):
-    return sum(DWELLS[:k + 1])
+def level_end(k, first=DWELLS[0]):
+    return first + sum(DWELLS[1:k + 1])
 
 
-def staircase():
+def staircase(first=DWELLS[0]):
     """PWL text for vtune: the first level through start-up, then one step a dwell.
 
     The core bias follows a step of vtune with a creep of about 1 MHz over 10 ns, so the last
     level, which sets the gain over the tune window, is held longest."""
     points = [(0.0, LEVELS[0])]
     for k in range(1, len(LEVELS)):
-        points += [(level_end(k - 1), LEVELS[k - 1]), (level_end(k - 1) + RAMP, LEVELS[k])]
+        points += [(level_end(k - 1, first), LEVELS[k - 1]), (level_end(k - 1, first) + RAMP, LEVELS[k])]
     text = " ".join(f"{moment:.6g} {volts:.6g}" for moment, volts in points)
     return (f"vtune_source vtune_drive 0 pwl({text})\n"
             f"rtune_source vtune_drive vtune {oscillator.TUNE_SOURCE_OHMS}")
 
 
-def simulate(corner, name, band, tune, stop):
-    body = oscillator.netlist(band, tune) + spice.control(
-        f"tran {STEP} {stop + 10 * STEP} 0 {STEP}", f"wrdata {name}.txt {VECTORS}")
+def simulate(corner, name, band, tune, stop, start=None, extra=()):
+    body = oscillator.netlist(band, tune, start=start) + spice.control(
+        f"tran {STEP} {stop + 10 * STEP} 0 {STEP}", f"wrdata {name}.txt {VECTORS} {' '.join(extra)}")
     spice.run(corner, name, body)
-    return spice.table(corner.folder / f"{name}.txt", COLUMNS)
+    return spice.table(corner.folder / f"{name}.txt", COLUMNS + [name for name in extra])
 
 
-def measure_band(corner, band):
-    """Frequency, swing, currents and tune charge of one band at every level."""
-    data = simulate(corner, f"band{band}", band, staircase(), level_end(len(LEVELS) - 1))
-    result = {"frequency": [], "swing": [], "core": [], "buffer": [], "input": [], "drift": []}
+def measure_band(corner, band, start=None):
+    """Frequency, swing, currents and tune charge of one band at every level, and its settled start.
+
+    With start, the node voltages of another band's settled first level, the first level lasts
+    SETTLED_FIRST in place of the start-up. The band's own settled start is read over the last
+    MEASURE of its first level."""
+    first = SETTLED_FIRST if start else DWELLS[0]
+    extra = [name for name in oscillator.start_saves() if name not in ("v(tank_p)", "v(tank_n)")]
+    data = simulate(corner, f"band{band}", band, staircase(first), level_end(len(LEVELS) - 1, first),
+                    start.for_band(band) if start else None, extra)
+    columns = {name: data[name] for name in extra}
+    columns.update({"v(tank_p)": data["tank_p"], "v(tank_n)": data["tank_n"]})
+    result = {"frequency": [], "swing": [], "core": [], "buffer": [], "input": [], "drift": [],
+              "start": oscillator.sample_start(data["time"], columns, band, first - MEASURE, first)}
     for k, level in enumerate(LEVELS):
-        stop = level_end(k)
+        stop = level_end(k, first)
         start = stop - MEASURE
         frequency, swing = oscillator.oscillation(data["time"], data["tank_p"], data["tank_n"], start, stop)
         earlier, _ = oscillator.oscillation(data["time"], data["tank_p"], data["tank_n"], start - MEASURE, start)
@@ -65,17 +76,18 @@ def measure_band(corner, band):
         result["buffer"].append(-np.mean(data["buffer"][inside]))
         if k:
             result["input"].append(oscillator.input_capacitance(
-                data["time"], -data["tune"], level_end(k - 1), WINDOW, DWELLS[k] - WINDOW, LEVELS[k] - LEVELS[k - 1]))
+                data["time"], -data["tune"], level_end(k - 1, first), WINDOW, DWELLS[k] - WINDOW,
+                LEVELS[k] - LEVELS[k - 1]))
         print(f"vco: band {band} at {level:.2f} V gives {frequency / 1e9:.4f} GHz, "
               f"{result['drift'][-1] / 1e6:+.2f} MHz against the {MEASURE * 1e9:.1f} ns before, "
               f"swing {swing:.3f} V, core {result['core'][-1] * 1e3:.2f} mA", flush=True)
-    stop = level_end(EDGE_LEVEL)
+    stop = level_end(EDGE_LEVEL, first)
     result["edges_out"] = oscillator.transition_times(data["time"], data["clk_out"], corner.vdd, stop - MEASURE, stop)
     result["edges_div"] = oscillator.transition_times(data["time"], data["clk_div"], corner.vdd, stop - MEASURE, stop)
     divided, _ = oscillator.oscillation(data["time"], data["div_q"], np.full(data["time"].size, corner.vdd / 2),
                                         stop - MEASURE, stop)
     print(f"vco: band {band} divider output runs at {divided / 1e9:.4f} GHz")
-    return {key: np.asarray(value) for key, value in result.items()}
+    return {key: value if key == "start" else np.asarray(value) for key, value in result.items()}
 
 
 def separate_run(corner, band, level):
@@ -134,8 +146,10 @@ def main():
     bank = bank_quality(corner)
     print(f"vco: switched bank adds {bank['bank_step_ff']:.2f} fF a code at Q {bank['bank_q']:.1f}")
 
-    # sweep every band
-    bands = [measure_band(corner, band) for band in range(oscillator.BANDS)]
+    # sweep every band, each from the settled first level of the band before
+    bands = []
+    for band in range(oscillator.BANDS):
+        bands.append(measure_band(corner, band, bands[-1]["start"] if bands else None))
     frequency = np.array([band["frequency"] for band in bands])
     swing = np.array([band["swing"] for band in bands])
     core = np.array([band["core"] for band in bands])

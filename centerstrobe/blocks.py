@@ -12,6 +12,13 @@ PRESET_SHARE = 0.48
 TUNE_LEVELS = (-0.12, -0.06, 0.0, 0.06, 0.12)
 SUPPLY_STEP = 0.03
 
+# kicked and settled runs of the tank
+FULL_RUN = (8e-9, 14e-9)
+SHORT_RUN = (2e-9, 6e-9)
+SAMPLE_SPAN = 4e-9
+REACH_V = 0.07
+CHECK_HZ = 0.5e6
+
 
 def progress(text):
     print(text, flush=True)
@@ -53,6 +60,100 @@ def oscillator_run(corner, name, band, tune, stop, step, extra="", saves=("v(tan
     return spice.table(table, ["time", *saves])
 
 
+class Starts:
+    """Settled starts of this bench's own runs, by corner, supply, tune path and tune level.
+
+    A run at a level that was run before, at a level between two others, or at most REACH_V beyond
+    the nearest two, starts from their settled node voltages, and the others start from the kick.
+    Nothing is kept beyond the bench's own process."""
+
+    def __init__(self):
+        self.samples = {}
+        self.checked = False
+
+    @staticmethod
+    def key(corner, supply, path):
+        return (str(corner.folder), corner.name, round(corner.vdd, 6), round(corner.temp, 6), round(supply, 6), path)
+
+    def record(self, key, level, start):
+        self.samples.setdefault(key, {})[round(level, 6)] = start
+
+    def estimate(self, key, level, band, tune_node=True):
+        """Node voltages for a start at level, or None where the runs so far don't pin them down."""
+        known = self.samples.get(key, {})
+        level = round(level, 6)
+        if level in known:
+            return known[level].for_band(band, tune_node)
+        below = sorted(volts for volts in known if volts < level)
+        above = sorted(volts for volts in known if volts > level)
+        if below and above:
+            pair = (below[-1], above[0])
+        elif len(below) >= 2 and level - below[-1] <= REACH_V:
+            pair = (below[-2], below[-1])
+        elif len(above) >= 2 and above[0] - level <= REACH_V:
+            pair = (above[0], above[1])
+        else:
+            return None
+        first, second = (known[volts].for_band(band, tune_node) for volts in pair)
+        share = (level - pair[0]) / (pair[1] - pair[0])
+        return {node: first[node] + share * (second[node] - first[node]) for node in first if node in second}
+
+
+STARTS = Starts()
+FILTER_TUNE = re.compile(r"vtune_drive vctl 0 ([-+0-9.eE]+)\nxfilter vctl vtune 0 loop_filter")
+PIN_TUNE = re.compile(r"vtune_drive vtune 0 ([-+0-9.eE]+)")
+
+
+def tune_path(tune):
+    """Path and DC level of a tune drive, or None for any other drive."""
+    for path, pattern in (("filter", FILTER_TUNE), ("pin", PIN_TUNE)):
+        if match := pattern.fullmatch(tune.strip()):
+            return path, float(match[1])
+    return None
+
+
+def tank_run(corner, name, band, tune, supply, saves=("v(tank_p)", "v(tank_n)")):
+    """Frequency, swing and table of one run of the oscillator bench at a DC tune level and core supply.
+
+    Where the bench's earlier runs give a settled start, the run lasts SHORT_RUN, and otherwise it
+    starts from the kick and lasts FULL_RUN. Every run of a DC tune level leaves its own settled
+    start for later runs. The first settled run of the bench is checked once against a run from
+    the kick, and a difference above CHECK_HZ stops the bench."""
+    found = tune_path(tune)
+    key = Starts.key(corner, supply, found[0]) if found else None
+    start = STARTS.estimate(key, found[1], band, found[0] == "filter") if found else None
+    frequency, swing, data = settled_run(corner, name, band, tune, supply, saves, found, start)
+    if found:
+        STARTS.record(key, found[1], oscillator.sample_start(data["time"], data, band, data["time"][-1] - SAMPLE_SPAN,
+                                                            data["time"][-1]))
+    if start and not STARTS.checked:
+        STARTS.checked = True
+        full, _, _ = settled_run(corner, f"{name}_full", band, tune, supply, saves, found, None)
+        progress(f"settled start: {name} gives {frequency / 1e9:.5f} GHz from {SHORT_RUN[0] * 1e9:.0f} ns, "
+                 f"{(frequency - full) / 1e6:+.3f} MHz against the run from the kick")
+        if abs(frequency - full) > CHECK_HZ:
+            raise spice.SimulationError(f"{name} from a settled start lies {(frequency - full) / 1e6:+.3f} MHz from "
+                                        f"the run from the kick, more than {CHECK_HZ / 1e6:g} MHz")
+    return frequency, swing, data
+
+
+def settled_run(corner, name, band, tune, supply, saves, found, start):
+    window = SHORT_RUN if start else FULL_RUN
+    text = oscillator.netlist(band, tune, start=start)
+    netlist_supply = "vcore_supply vdd_vco 0 {vdd}"
+    if netlist_supply not in text:
+        raise spice.SimulationError("the oscillator bench no longer feeds vdd_vco from vcore_supply")
+    text = text.replace(netlist_supply, f"vcore_supply vdd_vco 0 {supply:.6f}")
+    wanted = tuple(dict.fromkeys(saves + (oscillator.start_saves(found[0] == "filter") if found else ())))
+    table = corner.folder / f"{name}.txt"
+    text += f"\n.save {' '.join(wanted)}\n" + spice.control(f"tran 2p {window[1]:.6e}",
+                                                             f"wrdata {table} {' '.join(wanted)}")
+    spice.run(corner, name, text)
+    data = spice.table(table, ["time", *wanted])
+    frequency, swing = oscillator.oscillation(data["time"], data["v(tank_p)"], data["v(tank_n)"], *window)
+    return frequency, swing, data
+
+
 def filter_drive(volts):
     """vctl held at volts, with vtune behind the loop filter as in the loop.
 
@@ -65,8 +166,7 @@ def filter_drive(volts):
 def band_frequency(corner, band, volts, cache):
     """Oscillator frequency of one band with the tune node at volts."""
     if band not in cache:
-        data = oscillator_run(corner, f"band{band}", band, filter_drive(volts), 14e-9, "2p")
-        frequency, swing = oscillator.oscillation(data["time"], data["v(tank_p)"], data["v(tank_n)"], 8e-9, 14e-9)
+        frequency, swing, _ = tank_run(corner, f"band{band}", band, filter_drive(volts), corner.vdd)
         cache[band] = frequency
         progress(f"loop: band {band} at {volts:.3f} V gives {frequency / 1e9:.4f} GHz, swing {swing:.2f} V")
     return cache[band]
@@ -88,8 +188,15 @@ def choose_band(corner, preset, cache=None):
     return min(candidates, key=lambda band: abs(band_frequency(corner, band, preset, cache) - lock.TARGET))
 
 
-def level_frequency(corner, name, band, tune, supply, stop=14e-9):
-    """Frequency of a fresh run at one tune voltage and core supply, with its table."""
+def level_frequency(corner, name, band, tune, supply, stop=None):
+    """Frequency of a fresh run at one tune voltage and core supply, with its table.
+
+    A DC tune drive goes through tank_run. Any other drive, or a given stop, runs from the kick
+    for stop, 14 ns unless given, and is measured from 8 to 14 ns."""
+    if stop is None and tune_path(tune):
+        frequency, _, data = tank_run(corner, name, band, tune, supply, ("v(tank_p)", "v(tank_n)", "i(vtune_drive)"))
+        return frequency, data
+    stop = 14e-9 if stop is None else stop
     netlist_supply = "vcore_supply vdd_vco 0 {vdd}"
     text = oscillator.netlist(band, tune)
     if netlist_supply not in text:

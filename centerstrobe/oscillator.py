@@ -8,6 +8,12 @@ BANDS = 16
 BAND_SOURCE_OHMS = 1000
 TUNE_SOURCE_OHMS = 100
 
+# slow nodes of the bench, started from a settled run
+CORE_NODES = ("xcore.tail", "xcore.tail_gate", "xcore.replica_bias", "xcore.gate_p", "xcore.gate_n",
+              "xbuffer.in_p", "xbuffer.in_n")
+PLATE_NODES = tuple(f"xbank.plate_{side}{bit}" for bit in range(4) for side in "pn")
+KICK_SHARE = 0.1
+
 
 class OscillatorError(ValueError):
     """A band code, tune input or tank waveform from which no oscillation can be read."""
@@ -18,12 +24,13 @@ def tune_source(volts):
     return f"vtune_source vtune_drive 0 dc {float(volts):.6g}\nrtune_source vtune_drive vtune {TUNE_SOURCE_OHMS}"
 
 
-def netlist(band, tune, kick=True):
+def netlist(band, tune, kick=True, start=None):
     """Oscillator bench body: bias, core, bank, coil and buffer with their real loads.
 
     tune is the text of the elements that drive node vtune (tune_source gives a DC one).
     Supplies come from {vdd}: vcore_supply feeds vdd_vco, vbuffer_supply feeds the buffer and
-    vsupply the rest. The tanks are tank_p and tank_n, and the divider's outputs are div_q and div_qb."""
+    vsupply the rest. The tanks are tank_p and tank_n, and the divider's outputs are div_q and div_qb.
+    start, where given, holds node voltages (a Start's values) that replace the start-up kick."""
     if not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
         raise OscillatorError(f"band must be an integer code from 0 to {BANDS - 1}, not {band!r}")
     if not tune.strip():
@@ -53,7 +60,9 @@ def netlist(band, tune, kick=True):
         level = "{vdd}" if band >> bit & 1 else "0"
         lines += [f"vband{bit} band_drive{bit} 0 {level}", f"rband{bit} band_drive{bit} band{bit} {BAND_SOURCE_OHMS}"]
     lines += ["", "* tune input", tune.strip()]
-    if kick:
+    if start:
+        lines += ["", "* settled start", ".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in start.items())]
+    elif kick:
         lines += ["", "* start-up kick", ".ic v(tank_p)=0.55 v(tank_n)=0.45"]
     return "\n".join(lines) + "\n"
 
@@ -143,3 +152,64 @@ def input_capacitance(time, current, step, window, settle, volts):
         slope, offset = np.polyfit(time[inside] - step, charge[inside], 1)
         levels.append(offset)
     return (levels[1] - levels[0]) / volts
+
+
+def start_saves(tune_node=True):
+    """Vectors that a run must save for sample_start."""
+    nodes = ("tank_p", "tank_n", *CORE_NODES, *PLATE_NODES) + (("vtune",) if tune_node else ())
+    return tuple(f"v({node})" for node in nodes)
+
+
+def sample_start(time, columns, band, start, stop):
+    """Node voltages of a settled run at the phase that the start-up kick forces.
+
+    At the operating point the coil is a short, so a tank difference of KICK_SHARE of the
+    differential peak starts the coil near its peak current. Every node is read where the falling
+    tank difference passes that level, averaged over the crossings from start to stop, so the
+    coupling capacitors to the tank start with the charge that they hold at that phase."""
+    time = np.asarray(time, dtype=float)
+    missing = [name for name in start_saves(False) if name not in columns]
+    if missing:
+        raise OscillatorError("the run saved no " + ", ".join(missing))
+    if time.ndim != 1 or time.size < 2 or not time[0] <= start < stop <= time[-1]:
+        raise OscillatorError(f"window {start:g} to {stop:g} s is empty or lies outside the run")
+    plus = np.asarray(columns["v(tank_p)"], dtype=float)
+    difference = plus - np.asarray(columns["v(tank_n)"], dtype=float)
+    inside = (time >= start) & (time <= stop)
+    peak = np.ptp(difference[inside]) / 2
+    try:
+        moments = waves.crossings(time, difference, KICK_SHARE * peak, "fall")
+    except waves.WaveformError as error:
+        raise OscillatorError(f"no tank swing from {start:g} to {stop:g} s: {error}") from None
+    moments = moments[(moments >= start) & (moments <= stop)]
+    if moments.size < 3 or peak < 0.05:
+        raise OscillatorError(f"fewer than three cycles of a settled swing from {start:g} to {stop:g} s")
+    values = {}
+    for name in start_saves():
+        if name in columns:
+            column = np.asarray(columns[name], dtype=float)
+            if column.shape != time.shape or not np.all(np.isfinite(column)):
+                raise OscillatorError(f"{name} is garbled")
+            values[name[2:-1]] = float(np.mean(np.interp(moments, time, column)))
+    return Start(band, values)
+
+
+class Start:
+    """Settled node voltages of one band at the kick's phase, and the estimate for another band.
+
+    A plate of the bank keeps its value only where the other band switches its bit the same way,
+    since an off plate sits near vdd and an on plate near ground."""
+
+    def __init__(self, band, values):
+        self.band = int(band)
+        self.values = dict(values)
+
+    def for_band(self, band, tune_node=True):
+        keep = {}
+        for node, volts in self.values.items():
+            if node in PLATE_NODES and (band >> int(node[-1]) & 1) != (self.band >> int(node[-1]) & 1):
+                continue
+            if node == "vtune" and not tune_node:
+                continue
+            keep[node] = volts
+        return keep

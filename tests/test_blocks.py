@@ -3,7 +3,9 @@
 import subprocess
 import sys
 
-from centerstrobe import blocks
+import pytest
+
+from centerstrobe import blocks, oscillator
 
 
 def test_stopwatch_counts_the_cpu_of_finished_runs():
@@ -24,3 +26,39 @@ def test_filter_drive_holds_vctl_behind_the_filter():
     print("blocks: tune drive through the loop filter")
     lines = blocks.filter_drive(0.5761234).splitlines()
     assert lines == ["vtune_drive vctl 0 0.576123", "xfilter vctl vtune 0 loop_filter"]
+
+
+def test_tune_path_reads_dc_drives_only():
+    print("blocks: tune paths of a settled start")
+    assert blocks.tune_path(blocks.filter_drive(0.5761234)) == ("filter", 0.576123)
+    assert blocks.tune_path("vtune_drive vtune 0 0.610000") == ("pin", 0.61)
+    assert blocks.tune_path("vtune_drive vtune 0 pwl(0 0.5 1n 0.52)") is None
+    assert blocks.tune_path("vtune_drive vctl 0 0.5") is None
+
+
+def starts(levels):
+    known = blocks.Starts()
+    for level, value in levels:
+        known.record("key", level, oscillator.Start(8, {"xcore.tail": value, "xbank.plate_p0": 1.2}))
+    return known
+
+
+def test_starts_interpolate_between_levels():
+    print("blocks: settled starts between and beyond known levels")
+    for order in ([(0.4, 1.0), (0.6, 2.0)], [(0.6, 2.0), (0.4, 1.0)]):
+        known = starts(order)
+        assert known.estimate("key", 0.5, 8)["xcore.tail"] == pytest.approx(1.5)
+        assert known.estimate("key", 0.45, 8)["xcore.tail"] == pytest.approx(1.25)
+        assert known.estimate("key", 0.4, 8)["xcore.tail"] == pytest.approx(1.0)
+        assert known.estimate("key", 0.65, 8)["xcore.tail"] == pytest.approx(2.25)
+        assert known.estimate("key", 0.35, 8)["xcore.tail"] == pytest.approx(0.75)
+        assert "xbank.plate_p0" not in known.estimate("key", 0.5, 9)
+
+
+def test_starts_refuse_far_levels_and_other_keys():
+    print("blocks: no settled start from too little")
+    known = starts([(0.4, 1.0), (0.6, 2.0)])
+    assert known.estimate("key", 0.7, 8) is None
+    assert known.estimate("key", 0.3, 8) is None
+    assert known.estimate("other", 0.5, 8) is None
+    assert starts([(0.4, 1.0)]).estimate("key", 0.45, 8) is None

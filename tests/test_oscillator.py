@@ -113,3 +113,56 @@ def test_input_capacitance_fails_on_bad_step_or_window():
         oscillator.input_capacitance(time, current, 10e-9, 3e-9, 9e-9, 0.1)
     with pytest.raises(oscillator.OscillatorError):
         oscillator.input_capacitance(time, current[:-1], 10e-9, 3e-9, 5e-9, 0.1)
+
+
+def test_netlist_starts_from_given_voltages():
+    print("oscillator: settled start in place of the kick")
+    text = oscillator.netlist(8, oscillator.tune_source(0.5), start={"tank_p": 0.572, "xcore.tail": 1.0475})
+    assert ".ic v(tank_p)=0.57200 v(xcore.tail)=1.04750" in text
+    assert "0.55" not in text
+
+
+def kicked_tank(stop=10e-9, samples=80001):
+    """Tank of 1 V differential peak at 6.4 GHz, and two nodes that follow it in quadrature."""
+    time = np.linspace(0, stop, samples)
+    phase = 2 * np.pi * 6.4e9 * time + 0.3
+    columns = {"v(tank_p)": 0.5 + 0.5 * np.sin(phase), "v(tank_n)": 0.5 - 0.5 * np.sin(phase),
+               "v(xcore.gate_p)": 1.0 + 0.2 * np.cos(phase), "v(xcore.gate_n)": 1.0 + 0.2 * np.sin(phase)}
+    for name in oscillator.start_saves(False):
+        columns.setdefault(name, np.full(time.size, 0.6))
+    return time, columns
+
+
+def test_sample_start_reads_the_falling_kick_level():
+    print("oscillator: node voltages at the kick's phase")
+    time, columns = kicked_tank()
+    found = oscillator.sample_start(time, columns, 8, 4e-9, 10e-9)
+    assert found.band == 8
+    assert found.values["tank_p"] == pytest.approx(0.55, abs=1e-4)
+    assert found.values["tank_n"] == pytest.approx(0.45, abs=1e-4)
+    # falling through 0.1 of the peak, so the quadrature node lies below its mean, not above
+    assert found.values["xcore.gate_p"] == pytest.approx(1.0 - 0.2 * np.sqrt(0.99), abs=1e-4)
+    assert found.values["xcore.gate_n"] == pytest.approx(1.02, abs=1e-4)
+
+
+def test_sample_start_fails_on_missing_or_garbled_runs():
+    print("oscillator: a run that gives no settled start")
+    time, columns = kicked_tank()
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.sample_start(time, {"v(tank_p)": columns["v(tank_p)"]}, 8, 4e-9, 10e-9)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.sample_start(time, columns, 8, 4e-9, 12e-9)
+    flat = dict(columns, **{"v(tank_p)": np.full(time.size, 0.5), "v(tank_n)": np.full(time.size, 0.5)})
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.sample_start(time, flat, 8, 4e-9, 10e-9)
+    garbled = dict(columns, **{"v(xcore.gate_p)": np.where(time > 5e-9, np.nan, 1.0)})
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.sample_start(time, garbled, 8, 4e-9, 10e-9)
+
+
+def test_start_keeps_plates_of_equal_bits_only():
+    print("oscillator: bank plates across bands")
+    start = oscillator.Start(8, {"tank_p": 0.57, "xbank.plate_p0": 1.22, "xbank.plate_n3": 0.008, "vtune": 0.5})
+    assert start.for_band(9) == {"tank_p": 0.57, "xbank.plate_n3": 0.008, "vtune": 0.5}
+    assert start.for_band(12, tune_node=False) == {"tank_p": 0.57, "xbank.plate_p0": 1.22, "xbank.plate_n3": 0.008}
+    assert "xbank.plate_n3" not in start.for_band(7)
