@@ -3,9 +3,10 @@
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
-from centerstrobe import blocks, oscillator
+from centerstrobe import blocks, oscillator, spice
 
 
 def test_stopwatch_counts_the_cpu_of_finished_runs():
@@ -62,3 +63,52 @@ def test_starts_refuse_far_levels_and_other_keys():
     assert known.estimate("key", 0.3, 8) is None
     assert known.estimate("other", 0.5, 8) is None
     assert starts([(0.4, 1.0)]).estimate("key", 0.45, 8) is None
+
+
+class FakeCorner:
+    name, vdd, temp, folder = "typical", 1.2, 27.0, "nowhere"
+
+
+def fake_runs(monkeypatch, short_hz, full_hz):
+    """tank_run with its simulator runs replaced: frequency by whether the run starts settled."""
+    made = []
+
+    def settled_run(corner, name, band, tune, supply, saves, found, start):
+        made.append((name, start is not None))
+        data = {"time": np.array([0.0, 6e-9])}
+        return (short_hz if start else full_hz), 1.0, data
+
+    monkeypatch.setattr(blocks, "settled_run", settled_run)
+    monkeypatch.setattr(oscillator, "sample_start", lambda time, data, band, start, stop: oscillator.Start(
+        band, {"xcore.tail": 1.05, "vtune": 0.5}))
+    monkeypatch.setattr(blocks, "STARTS", blocks.Starts())
+    return made
+
+
+def test_tank_run_checks_its_first_settled_run_once(monkeypatch):
+    print("blocks: one check of a settled start against a run from the kick")
+    made = fake_runs(monkeypatch, 6.4001e9, 6.4e9)
+    corner = FakeCorner()
+    for band in (8, 4, 6):
+        blocks.tank_run(corner, f"band{band}", band, blocks.filter_drive(0.576), corner.vdd)
+    assert made == [("band8", False), ("band4", True), ("band4_full", False), ("band6", True)]
+
+
+def test_tank_run_stops_on_a_settled_run_off_the_kicked_run(monkeypatch):
+    print("blocks: a settled start off by 0.6 MHz, either way")
+    corner = FakeCorner()
+    for short_hz in (6.4006e9, 6.3994e9):
+        fake_runs(monkeypatch, short_hz, 6.4e9)
+        blocks.tank_run(corner, "band8", 8, blocks.filter_drive(0.576), corner.vdd)
+        with pytest.raises(spice.SimulationError):
+            blocks.tank_run(corner, "band4", 4, blocks.filter_drive(0.576), corner.vdd)
+
+
+def test_tank_run_starts_other_drives_from_the_kick(monkeypatch):
+    print("blocks: a stepped or pin-driven tune keeps its own starts")
+    made = fake_runs(monkeypatch, 6.4e9, 6.4e9)
+    corner = FakeCorner()
+    blocks.tank_run(corner, "band8", 8, blocks.filter_drive(0.576), corner.vdd)
+    blocks.tank_run(corner, "direct", 8, "vtune_drive vtune 0 0.576000", corner.vdd)
+    blocks.tank_run(corner, "supply", 8, blocks.filter_drive(0.576), corner.vdd + 0.03)
+    assert [settled for _, settled in made] == [False, False, False]
