@@ -63,7 +63,9 @@ def netlist(band, tune, kick=True, start=None):
     if start:
         lines += ["", "* settled start", ".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in start.items())]
     elif kick:
-        lines += ["", "* start-up kick", ".ic v(tank_p)=0.55 v(tank_n)=0.45"]
+        # Seed the varactor bias replica, because the operating point at some tune and supply
+        # levels otherwise passes through a singular matrix at that node.
+        lines += ["", "* start-up kick", ".ic v(tank_p)=0.55 v(tank_n)=0.45", ".nodeset v(xcore.replica_bias)=1.1"]
     return "\n".join(lines) + "\n"
 
 

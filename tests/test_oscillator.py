@@ -21,7 +21,9 @@ def test_netlist_sets_each_band_bit():
     assert "vband3 band_drive3 0 0" in text
     assert "vtune_source vtune_drive 0 dc 0.48" in text
     assert ".ic v(tank_p)" in text
+    assert ".nodeset v(xcore.replica_bias)=1.1" in text
     assert ".ic" not in oscillator.netlist(10, oscillator.tune_source(0.3), kick=False)
+    assert ".nodeset" not in oscillator.netlist(10, oscillator.tune_source(0.3), kick=False)
 
 
 def test_netlist_rejects_bad_band_and_missing_tune():
