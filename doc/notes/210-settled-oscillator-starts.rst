@@ -172,7 +172,10 @@ runs from the kick left out.
 
 The ripple bench chose the same band at every corner. Its lock voltage moved by -5 uV at typical,
 +0.2 mV at slow and -2.4 mV at fast, where the upper lock run (0.665 V) now starts from settled
-values and read 1.0 MHz higher. Every figure that follows from the lock voltage moved with it.
+values and read 1.0 MHz higher (6.412423 GHz). A long run of that deck read 6.412127 GHz from 34 to
+40 ns, still rising, against 6.411463 GHz from 8 to 14 ns, so the settled start lies 0.30 MHz
+above the long run where the run from the kick lay 0.66 MHz under it. Every figure that follows
+from the lock voltage moved with it.
 
 ==========================  ==========  ==========  ==========
 Figure                      typical     slow        fast
