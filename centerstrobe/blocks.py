@@ -16,7 +16,6 @@ SUPPLY_STEP = 0.03
 FULL_RUN = (8e-9, 14e-9)
 SHORT_RUN = (2e-9, 6e-9)
 SAMPLE_SPAN = 4e-9
-REACH_V = 0.07
 CHECK_HZ = 0.5e6
 
 
@@ -63,8 +62,10 @@ def oscillator_run(corner, name, band, tune, stop, step, extra="", saves=("v(tan
 class Starts:
     """Settled starts of this bench's own runs, by corner, supply, tune path and tune level.
 
-    A run at a level that was run before, at a level between two others, or at most REACH_V beyond
-    the nearest two, starts from their settled node voltages, and the others start from the kick.
+    A run at a level that an earlier run of any band had, at the same corner, supply and tune
+    path, starts from that run's settled node voltages, and the others start from the kick. A run
+    at a level between two others is not started from their interpolation, because its frequency
+    would then come out more settled than its neighbours' and bend the slopes read from them.
     Nothing is kept beyond the bench's own process."""
 
     def __init__(self):
@@ -76,27 +77,12 @@ class Starts:
         return (str(corner.folder), corner.name, round(corner.vdd, 6), round(corner.temp, 6), round(supply, 6), path)
 
     def record(self, key, level, start):
-        self.samples.setdefault(key, {})[round(level, 6)] = start
+        self.samples.setdefault(key, {}).setdefault(round(level, 6), start)
 
     def estimate(self, key, level, band, tune_node=True):
-        """Node voltages for a start at level, or None where the runs so far don't pin them down."""
-        known = self.samples.get(key, {})
-        level = round(level, 6)
-        if level in known:
-            return known[level].for_band(band, tune_node)
-        below = sorted(volts for volts in known if volts < level)
-        above = sorted(volts for volts in known if volts > level)
-        if below and above:
-            pair = (below[-1], above[0])
-        elif len(below) >= 2 and level - below[-1] <= REACH_V:
-            pair = (below[-2], below[-1])
-        elif len(above) >= 2 and above[0] - level <= REACH_V:
-            pair = (above[0], above[1])
-        else:
-            return None
-        first, second = (known[volts].for_band(band, tune_node) for volts in pair)
-        share = (level - pair[0]) / (pair[1] - pair[0])
-        return {node: first[node] + share * (second[node] - first[node]) for node in first if node in second}
+        """Node voltages for a start at level, or None where no earlier run had that level."""
+        start = self.samples.get(key, {}).get(round(level, 6))
+        return start.for_band(band, tune_node) if start else None
 
 
 STARTS = Starts()

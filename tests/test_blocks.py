@@ -44,25 +44,23 @@ def starts(levels):
     return known
 
 
-def test_starts_interpolate_between_levels():
-    print("blocks: settled starts between and beyond known levels")
+def test_starts_reuse_a_level_only():
+    print("blocks: settled starts at a level run before, for any band")
     for order in ([(0.4, 1.0), (0.6, 2.0)], [(0.6, 2.0), (0.4, 1.0)]):
         known = starts(order)
-        assert known.estimate("key", 0.5, 8)["xcore.tail"] == pytest.approx(1.5)
-        assert known.estimate("key", 0.45, 8)["xcore.tail"] == pytest.approx(1.25)
         assert known.estimate("key", 0.4, 8)["xcore.tail"] == pytest.approx(1.0)
-        assert known.estimate("key", 0.65, 8)["xcore.tail"] == pytest.approx(2.25)
-        assert known.estimate("key", 0.35, 8)["xcore.tail"] == pytest.approx(0.75)
-        assert "xbank.plate_p0" not in known.estimate("key", 0.5, 9)
+        assert known.estimate("key", 0.6, 12)["xcore.tail"] == pytest.approx(2.0)
+        assert known.estimate("key", 0.5, 8) is None
+        assert known.estimate("key", 0.65, 8) is None
+        assert "xbank.plate_p0" not in known.estimate("key", 0.4, 9)
 
 
-def test_starts_refuse_far_levels_and_other_keys():
-    print("blocks: no settled start from too little")
-    known = starts([(0.4, 1.0), (0.6, 2.0)])
-    assert known.estimate("key", 0.7, 8) is None
-    assert known.estimate("key", 0.3, 8) is None
-    assert known.estimate("other", 0.5, 8) is None
-    assert starts([(0.4, 1.0)]).estimate("key", 0.45, 8) is None
+def test_starts_keep_the_first_run_and_refuse_other_keys():
+    print("blocks: the first settled run of a level stands")
+    known = starts([(0.4, 1.0), (0.4, 3.0)])
+    assert known.estimate("key", 0.4, 8)["xcore.tail"] == pytest.approx(1.0)
+    assert known.estimate("other", 0.4, 8) is None
+    assert blocks.Starts().estimate("key", 0.4, 8) is None
 
 
 class FakeCorner:
