@@ -2,12 +2,14 @@ Oscillator runs from a settled start
 ====================================
 
 Every oscillator run of the band search, the tuning points, the model's window, the hold and the
-ripple bench's lock runs used to start from the start-up kick of the tank and last 14 ns, and the
-frequency was read from 8 to 14 ns. The first 8 ns let the tank and the core's bias settle. A run
-at a tune level that the bench has already run, or that lies between two such levels, now starts
-from the settled node voltages of those runs, lasts 6 ns and is read from 2 to 6 ns. The vco
-bench's staircase starts each band after the first from the settled first level of the band
-before, so its first level lasts 5 ns in place of 14 ns.
+ripple bench's lock runs starts from the start-up kick of the tank and lasts 14 ns, and the
+frequency is read from 8 to 14 ns. The first 8 ns let the tank and the core's bias settle. A run
+at a tune level that an earlier run of the same bench had, in any band, now starts from the
+settled node voltages of that earlier run, lasts 6 ns and is read from 2 to 6 ns. In the band
+search this applies to every band after the first, and in the hold to every band that its walk
+tries after the first at each supply and temperature. The vco bench's staircase starts each band
+after the first from the settled first level of the band before, so its first level lasts 5 ns in
+place of 14 ns.
 
 Slow nodes
 ----------
@@ -48,17 +50,11 @@ mean and not at the kick's phase, and the frequency started 5 MHz high. The sett
 a tenth of its peak, averaged over the crossings of the last 4 ns of a run. The bank's plates are
 kept only for bits that the new band switches the same way.
 
-``blocks.tank_run`` keeps the settled starts of the bench's own runs by corner, core supply, tune
-path (behind the filter, or driven at the pin) and tune level. A run at a level that was run
-before, between two levels, or up to 70 mV beyond the nearest two starts from them, interpolated
-node by node. Every other run starts from the kick and lasts 14 ns as before. Nothing is kept
+``blocks.tank_run`` keeps the settled start of the first run at each tune level, by corner, core
+supply and tune path (behind the filter, or driven at the pin). A later run at that level starts
+from it, and every other run starts from the kick and lasts 14 ns as before. Nothing is kept
 beyond the bench's process. Runs with a stepped tune, the input-capacitance step, the divider
-chain and the pushing runs at the other supplies start from the kick as before.
-
-A level reached from another level needs the interpolation. A scratch run of band 8 at typical
-that started at 0.696 V from the settled values of 0.576 V, with only vtune moved by the step,
-read 0.34 MHz high from 3 to 9 ns. At the kick's phase vtune differs by 0.097 V between the two
-levels, not by the 0.120 V of the step, because its ripple grows with the level.
+chain and the kick set start from the kick as before.
 
 Check against a run from the kick
 ---------------------------------
@@ -67,8 +63,19 @@ The first run from a settled start in a bench is run once more from the kick for
 bench prints the difference and stops if it exceeds 0.5 MHz. The ripple bench printed -0.022 MHz
 at typical (band 4), -0.069 MHz at slow (band 4) and +0.048 MHz at fast (band 12).
 
-Long runs of band 7 at typical behind the filter (scratch, 40 ns) show that a settled start reads
-at least as close to the settled frequency as the run from the kick.
+Starts between levels
+---------------------
+
+Runs at a level between two earlier levels, or up to 70 mV beyond the nearest two, were first
+started from node voltages interpolated between those levels (commits 6fa1ac6 to 141ae0c), which
+also cut the tuning points and the model's window. Interpolation is needed, because a start moved
+to another level settles slowly. A scratch run of band 8 at typical that started at 0.696 V from
+the settled values of 0.576 V, with only vtune moved by the step, read 0.34 MHz high from 3 to
+9 ns. At the kick's phase vtune differs by 0.097 V between the two levels, not by the 0.120 V of
+the step, because its ripple grows with the level.
+
+Each interpolated run on its own read at least as close to the settled frequency as a run from the
+kick (band 7 at typical behind the filter, scratch runs, long runs of 30 to 40 ns).
 
 ==========  ==============  ==============  ================
 Level (V)   from kick,      settled start,  long run,
@@ -81,9 +88,16 @@ Level (V)   from kick,      settled start,  long run,
 
 \* read over 2 to 6 ns of the scratch runs that lasted 9 ns.
 
-At slow the frequency of a run from the kick peaks near 10 ns and falls by 0.2 MHz over the next
-30 ns (band 4 at 0.52 V, held at the pin), so there the settled starts read lower than the runs
-from the kick, again toward the long run.
+\* read over 2 to 6 ns of the scratch runs that lasted 9 ns.
+
+The slopes between such a run and its neighbours from the kick did not keep that accuracy. The
+model bench at typical on 141ae0c read window_gain_min_mhz_per_v 124.5 against 120.6 on 464ca6a.
+The same pchip over the long runs' frequencies from 14 to 20 ns at 0.300, 0.379, 0.456 and
+0.516 V gives 121.7, so the settled start at 0.379 V between two runs from the kick bent the slope
+at the window's end by three times the old error. At fast the ripple bench's upper lock run
+(0.665 V) read 1.0 MHz higher than from the kick and moved the lock voltage by -2.4 mV.
+Interpolated starts were therefore taken out, and the tuning points, the window, the lock runs and
+the hold's lock-voltage runs start from the kick as before.
 
 CPU time
 --------
@@ -100,38 +114,45 @@ slow       295         206        30%
 fast       290         231        20%
 =========  ==========  =========  =====
 
-The block steps, timed as CPU in a scratch driver that calls ``choose_band``, ``tuning_points``
-and ``level_frequency`` at four window levels (0.30, 0.379, 0.80 and 0.85 V) with each tree's
-code. The band search after includes the one check run.
+The block steps of the model bench at typical, as the bench printed them (wall time of each
+step, ``signoff sim signoff/pll.toml model --corner typical``, before on 464ca6a and after on
+28ebf49, both run at once with other work on the machine):
 
-=========  =================  ==================  ===============
-Corner     band search (s)    four tuning         four window
-                              points (s)          levels (s)
-=========  =================  ==================  ===============
-typical    36 to 35           36 to 25            40 to 28
-slow       33 to 28           32 to 19            34 to 24
-fast       38 to 31           40 to 24            53 to 30
-=========  =================  ==================  ===============
+==========================================  ==========  ==========
+Step                                        before (s)  after (s)
+==========================================  ==========  ==========
+band search, 3 of 4 runs short after        45          30
+tuning points                               65          47
+divider latency and pump current            79          58
+gain over the window                        42          35
+PPV of vtune, vdd_vco and the tank          322         289
+calibration hold, 22 oscillator runs        241         161
+whole bench (CPU)                           886         806
+==========================================  ==========  ==========
 
-The check run costs one run of 14 ns (about 10 s) once a bench, so the band search alone gains
-little in a bench that makes no other settled run. Without it the search takes about 25 s at
-typical.
+The steps that did not change ran 10 to 27% faster in the later run, because the machine was less
+loaded, so the table overstates the saving. The simulated time of the oscillator runs is the
+fairer measure. The band search took 46 ns in place of 56 ns (three runs of 6 ns and the check
+run of 14 ns), and the hold 236 ns in place of 308 ns over its 22 runs. Over all the oscillator
+runs of the bench that is 1159 ns in place of 1240 ns, or 7%.
 
 In the ripple bench (``signoff sim signoff/pll.toml ripple --corner C``, before on 464ca6a, after
-on 6fa1ac6 at typical and fast and on 141ae0c at slow) the band search, lock and direct runs took
-the wall times below, read from the times of their files. The kick set and the three ripple
-transients, none of which changed, take most of that bench, and the kick set alone read 247 and
-223 s of CPU for the same runs at typical, which shows the load's spread. The whole bench's CPU
-therefore did not fall measurably.
+on 28ebf49) the band search, lock and direct runs took the wall times below, read from the times
+of their files. The kick set and the three ripple transients, none of which changed, take most of
+that bench, and the kick set alone read 247 and 223 s of CPU for the same runs at typical, which
+shows the load's spread. The whole bench's CPU therefore did not fall measurably.
 
 =========  ====================  ======================
 Corner     search, lock and      whole bench, CPU (s)
            direct, wall (s)
 =========  ====================  ======================
-typical    73 to 61              459 to 436
-slow       73 to 61              421 to 454
-fast       87 to 55              486 to 495
+typical    73 to 71              459 to 440
+slow       73 to 56              421 to 458
+fast       87 to 58              486 to 485
 =========  ====================  ======================
+
+The check run costs one run of 14 ns once a bench, about as much as the three short runs of the
+band search save, so the ripple bench gains nothing and the model bench gains in the hold.
 
 Figures
 -------
@@ -164,32 +185,26 @@ buffer current over successive 1.5 ns windows alternates between 4.65 and 4.73 m
 than its move. A long held run of band 8 at 0.30 V at fast settled at 6.35492 GHz. The old first
 level read 6.3544 GHz and the new one 6.3552 GHz.
 
-The block runs of the scratch driver moved by at most +0.29 MHz at typical (0.85 V), -0.27 MHz at
-slow (0.607 V) and +0.71 MHz at fast (0.725 V), and every search chose the same band. A long run
-of band 8 at 0.725 V at fast read 6.420733 GHz from 8 to 14 ns and 6.421297 GHz from 24 to 30 ns,
-still rising, against 6.421416 GHz from a settled start, so the move at fast is the creep that the
-runs from the kick left out.
+The ripple bench printed the same figures as before at typical and fast, to the last printed
+digit but for three that moved by at most 1e-4 at fast (the seed of note 211), and every figure at slow came out the same. The
+loop bench was not run. The model
+bench at typical moved as follows, because the tuning point at the preset is the band search's
+run of the lock band, which now starts settled when it is not the first band of the search.
 
-The ripple bench chose the same band at every corner. Its lock voltage moved by -5 uV at typical,
-+0.2 mV at slow and -2.4 mV at fast, where the upper lock run (0.665 V) now starts from settled
-values and read 1.0 MHz higher (6.412423 GHz). A long run of that deck read 6.412127 GHz from 34 to
-40 ns, still rising, against 6.411463 GHz from 8 to 14 ns, so the settled start lies 0.30 MHz
-above the long run where the run from the kick lay 0.66 MHz under it. Every figure that follows
-from the lock voltage moved with it.
+==============================  ==========  ==========
+Figure                          before      after
+==============================  ==========  ==========
+lock_voltage_v                  0.4979      0.4980
+lock_point_gain_mhz_per_v       181.9       181.6
+calibration_residue_mhz         20.46       20.45
+jitter_rms_ps                   3.056       3.064
+supply_spur_model_dbc           -26.74      -26.68
+calibration_hold_c              123.7       123.7
+==============================  ==========  ==========
 
-==========================  ==========  ==========  ==========
-Figure                      typical     slow        fast
-==========================  ==========  ==========  ==========
-spur_measured_dbc           +0.0002     +0.002      +0.004
-spur_predicted_dbc          +0.007      +0.011      -0.019
-prediction_error_db         +0.007      +0.009      -0.023
-pushing_whole_mhz_per_v     +0.013      +0.10       +0.26
-ppv_supply_mean_mhz_per_v   -0.39       -0.39       +1.3
-ppv_tune_mean_mhz_per_v     -0.11       +0.17       +8.0
-ppv_supply_residual_pct     +0.51       -0.06       +1.8
-ppv_tune_residual_pct       -0.29       -0.05       -9.7
-lock_voltage_v              -0.000005   +0.0002     -0.0024
-==========================  ==========  ==========  ==========
+Every other figure of the model bench came out the same. The jitter and the supply spur follow
+the kick set at a lock voltage 0.1 mV away, and the kick set moves by more than that for such a
+step (see below).
 
 Left as it was
 --------------
@@ -201,19 +216,19 @@ also move far more than a shorter wait could be judged by: in the ripple bench a
 5 uV away moved the supply PPV's residual by 0.5 point at typical, and one 2.4 mV away moved the
 tune PPV's mean by 5% and its residual from 18.3 to 8.6% at fast.
 
-The divider chain (26 ns), the input-capacitance step (19 ns), the pushing runs at the other
-supplies and the first run at each new supply or tune path still start from the kick. In the vco
-bench the four short dwells and the last one (8 ns) follow the creep after each step of vtune and
-were kept, as was the separate run of the lock band. The vco bench therefore gains 20 to 31%, not
-the 40% aimed at.
+The divider chain (26 ns), the input-capacitance step (19 ns), the tuning points, the pushing runs
+and the model's window still start from the kick. In the vco bench the four short dwells and the
+last one (8 ns) follow the creep after each step of vtune and were kept, as was the separate run
+of the lock band. The vco bench therefore gains 20 to 31%, not the 40% aimed at, and the block runs
+gain in the band search and the hold only.
 
 Other callers
 -------------
 
-The model bench's window runs and the hold's runs go through ``level_frequency`` and
-``band_frequency``, so they start from settled values without a change. The ripple bench's three
-transients of 115 ns build their own decks with ``oscillator.netlist`` and settle for 15 ns. They
-could pass ``start=blocks.STARTS.estimate(blocks.Starts.key(corner, corner.vdd, "filter"), volts,
-band)`` after the lock runs and settle for less, but the ripple's own start at its peak then needs
-a comparison of its own. The noise runs of the tail current add a current source to the deck and
-the loop bench's transistor runs use the analog top, so neither can take these starts as they are.
+The model bench's hold goes through ``band_frequency`` and gains without a change. The ripple
+bench's three transients of 115 ns build their own decks with ``oscillator.netlist`` and settle
+for 15 ns. They could pass ``start=blocks.STARTS.estimate(blocks.Starts.key(corner, corner.vdd,
+"filter"), volts, band)`` where a lock run had the same level, but their levels are the lock
+voltage, which no earlier run has. The noise runs of the tail current add a current source to the
+deck and the loop bench's transistor runs use the analog top, so neither can take these starts as
+they are.
