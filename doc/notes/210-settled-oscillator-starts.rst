@@ -185,11 +185,11 @@ buffer current over successive 1.5 ns windows alternates between 4.65 and 4.73 m
 than its move. A long held run of band 8 at 0.30 V at fast settled at 6.35492 GHz. The old first
 level read 6.3544 GHz and the new one 6.3552 GHz.
 
-The ripple bench printed the same figures as before at typical and fast, to the last printed
-digit but for three that moved by at most 1e-4 at fast (the seed of note 211), and every figure at slow came out the same. The
-loop bench was not run. The model
-bench at typical moved as follows, because the tuning point at the preset is the band search's
-run of the lock band, which now starts settled when it is not the first band of the search.
+The ripple bench printed the same figures as before at typical and fast, to the last printed digit
+but for three that moved by at most 1e-4 at fast (the seed of note 211), and every figure at slow
+came out the same. The loop bench was not run. The model bench at typical moved as follows, because
+the tuning point at the preset is the band search's run of the lock band, which now starts settled
+when it is not the first band of the search.
 
 ==============================  ==========  ==========
 Figure                          before      after
