@@ -22,3 +22,7 @@ the loop model for the phase noise).
      - model/noise.py, phase noise of each source and the total, estimated from .noise and the
        kick sensitivities (model)
      - model bench at typical
+   * - settling_overlap.png
+     - benches/loop_full.py (make loop-full-plot), phase error of the settling run with the PPV
+       macromodel and of the whole loop on transistors at the same reference edges
+     - make loop-full at typical on 464ca6a (schematic), 2026-12-23
