@@ -23,6 +23,8 @@ AFTER = 10
 DRIFT_LIMIT = 0.2e-12
 ALIGN_LATEST = 9e-9
 SEARCH_STEP = 0.01
+SETTLING_TRTOL = 1
+SETTLING_MAX_STEP = 100e-12
 
 
 def macromodel_line(name, nodes, corner, fit, extra=""):
@@ -108,8 +110,14 @@ def settling(corner, fit, start, stop=SETTLING):
         "cw_fb fb 0 3f  ; wire load estimate",
         "",
         f".ic v(vctl)={start:.6f} v(vtune)={start:.6f} v(xfilter.zero)={start:.6f} v(xoscillator.excess)=0",
+        "",
+        "* step by the truncation error, not by the maximum step",
+        "* With the default trtol of 7 the logic edges were crossed at the 20 ps maximum step, and the",
+        "* offset depended on that step. trtol=1 makes the solver resolve each edge, so the quiet",
+        "* stretches between them can take 100 ps steps.",
+        f".option trtol={SETTLING_TRTOL}",
         f".save {' '.join(saves)}",
-        spice.control(f"tran 5p {stop:.6e} 0 20p", f"wrdata {table} {' '.join(saves)}"),
+        spice.control(f"tran 5p {stop:.6e} 0 {SETTLING_MAX_STEP:.0e}", f"wrdata {table} {' '.join(saves)}"),
     ])
     spice.run(corner, "settling", body, includes=[MACROMODEL])
     return started_at(spice.table(table, ["time", *saves]), start)
