@@ -67,8 +67,8 @@ offsets of the trtol=1 runs scatter by up to 0.8 ps from edge to edge, because t
 of the macromodel (500 Ohm into the fb load) is crossed at steps that now change from edge to
 edge.
 
-The whole 1.6 us decks of the loop bench at typical and slow were then run with a 10 ps maximum
-step and read in the bench's way (crossings at vdd/2). The slow decks are those of the run after
+The whole 1.6 us decks of the loop bench at every corner were then run with a 10 ps maximum
+step and read in the bench's way (crossings at vdd/2). The slow and fast decks are those of the run after
 the cut, whose block runs are unchanged, run again by hand with the old 20 ps step and with 10 ps.
 
 =======================================  ===================  ==============  ===============
@@ -80,6 +80,9 @@ typical, trtol=1, 100 ps (bench after)   3.787                -2.361          1.
 slow, 20 ps (deck rerun)                 3.700                2.748           1.345
 slow, 10 ps                              4.509                3.638           1.335
 slow, trtol=1, 100 ps (bench after)      5.992                3.204           1.335
+fast, 20 ps (deck rerun)                 0.2827               0.199           1.135
+fast, 10 ps                              1.488                -1.254          1.165
+fast, trtol=1, 100 ps (bench after)      1.603                -0.474          1.245
 =======================================  ===================  ==============  ===============
 
 At typical the 20 ps step put the settled offset 1.9 ps from the 10 ps run, and trtol=1 with
@@ -88,7 +91,9 @@ At typical the 20 ps step put the settled offset 1.9 ps from the 10 ps run, and 
 the 10 ps run (0.81 ps below with 20 ps), because the worst of the last 20
 edges is the last one, which lies 1.5 ps above the smooth trend of the others. A cubic crossing
 in place of the linear one does not remove that edge, so it is an error of the solution at that
-edge and not of the reading. The earlier finding that a 50 ps step moves the offset by about 5 ps
+edge and not of the reading. At fast the new setting leaves the offset 0.78 ps above the 10 ps
+run (1.45 ps with 20 ps) and lock_phase_error_ps 0.12 ps above it (1.21 ps below with 20 ps), but
+its settle_time_us is 0.08 us later than the 10 ps run, where 20 ps gave 0.03 us earlier. The earlier finding that a 50 ps step moves the offset by about 5 ps
 against 20 ps (note 114) has the same cause, since neither step resolved the edges.
 
 The cut
