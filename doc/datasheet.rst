@@ -88,11 +88,20 @@ Results
 The figures of every row at every corner are in the results page (doc/results.rst), which
 doc/tables.py generates from the values of the last whole sign-off run and which names that run.
 The rows that are not met stand in signoff/pending with their reasons. In the run of .ci/run on
-2026-12-22 (commit 3492750, schematic) the output range, band overlap, divider recovery, start-up
+2026-12-23 (commit f28651c, schematic) the output range, band overlap, divider recovery, start-up
 time, reference spur, static phase error, phase margin, lock time, power, the loop's settling,
 count, correction and step agreement, and the logic's bench were met at every corner they name.
-The step agreement at slow (18.0% against 20%) has the least margin. The supply spur rows and the
+The step agreement at slow (17.6% against 20%) has the least margin. The supply spur rows and the
 jitter row are not met, and the flow of the logic is not built.
+
+The settling run now steps by the truncation error of every edge, with a tolerance of 1 and a
+maximum step of 100 ps, where it took 20 ps steps before (doc/notes/200-settling-run-time-step.rst).
+Its lock error at typical reads 3.6 ps against 1.5 ps with the old step, and a run with a 10 ps
+step reads 3.7 ps, so the new figure is the better converged one. The whole loop on transistors
+gives 4.1 ps (doc/loop_full.rst). The step agreement at typical reads 6.1% against 0.5% before.
+About half of it comes from the trend of the five cycles before the step, which flatten out, being
+carried over the ten cycles after it: against the mean of the last three cycles before the step the
+same run reads 3.4%.
 
 Oscillator
 ----------
