@@ -255,3 +255,13 @@ finding yet, the last column says so, and the item stands on the pending list (s
      - The drawn and extracted capbank settles it, with both range rows at least 20 MHz clear on
        the extracted netlist.
      - Not yet covered: pending item range-high-clearance, until capbank is drawn.
+   * - T4
+     - CI took 69 minutes on 8 cores and 239 CPU minutes, so on two cores it would take about 120
+       minutes before the layout and the flow add their runs. The fault loop_filter_one_plate reruns
+       the whole model bench at three corners, and the loop bench took up to 31 minutes a corner.
+     - Critical
+     - .ci/run prints each bench run's CPU and the whole run's CPU minutes against 170. The settling
+       run steps by truncation error, oscillator runs start from settled states, and the model and
+       ripple benches drop runs whose results were unused (doc/notes/200, 210, 220, 230). The run
+       on f28651c took 219.6 CPU minutes and its longest bench 1473 s (doc/notes/240).
+     - CI's printed times. Not met: pending item budget-bench-cpu.
