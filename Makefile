@@ -55,7 +55,7 @@ pump: setup
 pump-fast: setup
 	signoff sim signoff/pll.toml pump --corner fast --samples 0
 
-# whole closed loop on transistors, about an hour
+# whole closed loop on transistors, about 100 CPU minutes
 loop-full: setup
 	mkdir -p build
 	/usr/bin/time -f "loop-full: %e s wall, %U s user" signoff sim signoff/pll.toml loop_full --corner typical 2>&1 | tee build/loop_full.log

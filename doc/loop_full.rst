@@ -7,7 +7,7 @@ vtune_preset holds it at, the band is the one that the band search picks, hold f
 the first reference edge, and fb starts 500 ps behind the reference. The reference then runs for
 1.6 us, long enough for the phase error to settle, and is delayed by 20 ps for ten more cycles.
 
-The run takes about an hour of one core, which is too long for CI, so CI runs the loop bench's two
+The run takes about 100 minutes of one core, which is too long for CI, so CI runs the loop bench's two
 shorter runs in its place at every corner. You start it with
 
 .. code-block:: sh

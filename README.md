@@ -100,7 +100,7 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 `make loop CORNER=slow` runs another corner. `make vco`, `make divider`, `make startup`,
 `make ripple`, `make refspur`, `make model` and `make logic` run one bench at typical (or at
 `CORNER`), `make pump` runs the 20 mismatch samples at slow and `make pump-fast` the dead-zone
-sweep at fast. `make loop-full` runs the whole closed loop on transistors (about an hour), and
+sweep at fast. `make loop-full` runs the whole closed loop on transistors (about 100 CPU minutes, doc/loop_full.rst) and `make loop-full-plot` draws its settling over the macromodel's, and
 `make crossings` runs the shortest benches at the crossings of the supply, temperature and
 process ranges ([doc/crossings.rst](doc/crossings.rst)). After a whole sign-off run,
 `make tables` refreshes the results tables and `make plots` the plots in doc/plots/.
