@@ -97,6 +97,9 @@ make loop    # main job: the locked loop at typical, prints its figures, writes 
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
+`make loop` takes about 25 minutes of one core, and `make test` about 220 CPU minutes, which
+signoff spreads over the cores (59 minutes on 8 cores in the run of .ci/run on f28651c).
+
 `make loop CORNER=slow` runs another corner. `make vco`, `make divider`, `make startup`,
 `make ripple`, `make refspur`, `make model` and `make logic` run one bench at typical (or at
 `CORNER`), `make pump` runs the 20 mismatch samples at slow and `make pump-fast` the dead-zone
