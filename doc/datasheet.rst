@@ -101,7 +101,8 @@ step reads 3.7 ps, so the new figure is the better converged one. The whole loop
 gives 4.1 ps (doc/loop_full.rst). The step agreement at typical reads 6.1% against 0.5% before.
 About half of it comes from the trend of the five cycles before the step, which flatten out, being
 carried over the ten cycles after it: against the mean of the last three cycles before the step the
-same run reads 3.4%.
+same run reads 3.4%. Starts of C1 0.3 mV either side give 2.9 and 4.2%, so the figure at typical
+moves by about 3 points with the start alone (doc/notes/201-lock-search-and-retune.rst).
 
 Oscillator
 ----------
