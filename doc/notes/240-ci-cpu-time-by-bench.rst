@@ -35,8 +35,8 @@ whole make test                        239 CPU min         219.6 CPU min
 =====================================  ==================  ====================
 
 The loop bench (32% of the whole) and the model bench, run twice (38%), are the largest items,
-and the kick set that the loop, model and ripple benches each run (254 to 312 s, nine times in
-all) is about 43 CPU minutes on its own.
+and the kick set that the loop, model and ripple benches each run (254 to 321 s, twelve times in
+all with the fault's reruns of the model bench) is about 57 CPU minutes on its own.
 
 Loop bench
 ----------
@@ -99,7 +99,11 @@ of the band before it, which saves 20 to 31% (note 210).
 What is left
 ------------
 
-The next cuts are the kick set, which is the largest single step of three benches (note 212 has
-its cost and its convergence), the lock search and the retune of the loop bench (note 201), and
-the model bench, which is run six times. No bench was made to print less, and no row's corners
+The next cuts are the kick set, which is the largest single step of three benches, the lock search
+and the retune of the loop bench, and the model bench, which is run six times. Note 212 found that
+the kick set's cost follows the cycles it simulates (99 ms a cycle at 2 ps steps), that a 3 ps step
+fails the extraction, and that a vdd_vco gap of 32 cycles in place of 64 would save 46 to 62 s a
+set once it is checked at fast and in the two-pin sets. Note 201 found that held runs which sink
+the pump's current after the detector's release would save the retune (about 145 s a corner at
+typical and slow), once a run inside the bench can supply that current. No bench was made to print less, and no row's corners
 were changed.
