@@ -123,13 +123,17 @@ def tank_run(corner, name, band, tune, supply, saves=("v(tank_p)", "v(tank_n)"))
     return frequency, swing, data
 
 
-def settled_run(corner, name, band, tune, supply, saves, found, start):
-    window = SHORT_RUN if start else FULL_RUN
-    text = oscillator.netlist(band, tune, start=start)
+def core_supply(text, supply):
+    """Oscillator bench text with vdd_vco held at supply."""
     netlist_supply = "vcore_supply vdd_vco 0 {vdd}"
     if netlist_supply not in text:
         raise spice.SimulationError("the oscillator bench no longer feeds vdd_vco from vcore_supply")
-    text = text.replace(netlist_supply, f"vcore_supply vdd_vco 0 {supply:.6f}")
+    return text.replace(netlist_supply, f"vcore_supply vdd_vco 0 {supply:.6f}")
+
+
+def settled_run(corner, name, band, tune, supply, saves, found, start):
+    window = SHORT_RUN if start else FULL_RUN
+    text = core_supply(oscillator.netlist(band, tune, start=start), supply)
     wanted = tuple(dict.fromkeys(saves + (oscillator.start_saves(found[0] == "filter") if found else ())))
     table = corner.folder / f"{name}.txt"
     text += f"\n.save {' '.join(wanted)}\n" + spice.control(f"tran 2p {window[1]:.6e}",
@@ -183,11 +187,7 @@ def level_frequency(corner, name, band, tune, supply, stop=None):
         frequency, _, data = tank_run(corner, name, band, tune, supply, ("v(tank_p)", "v(tank_n)", "i(vtune_drive)"))
         return frequency, data
     stop = 14e-9 if stop is None else stop
-    netlist_supply = "vcore_supply vdd_vco 0 {vdd}"
-    text = oscillator.netlist(band, tune)
-    if netlist_supply not in text:
-        raise spice.SimulationError("the oscillator bench no longer feeds vdd_vco from vcore_supply")
-    text = text.replace(netlist_supply, f"vcore_supply vdd_vco 0 {supply:.6f}")
+    text = core_supply(oscillator.netlist(band, tune), supply)
     table = corner.folder / f"{name}.txt"
     saves = ("v(tank_p)", "v(tank_n)", "i(vtune_drive)")
     text += f"\n.save {' '.join(saves)}\n" + spice.control(f"tran 2p {stop:.6e}", f"wrdata {table} {' '.join(saves)}")
