@@ -170,22 +170,25 @@ def main():
     print(f"divider: {result['stuck']} of the phase and fb outputs stay high with en low")
     print(f"clear_stuck_outputs = {result['stuck']}")
 
-    # sweep the toggle rate
-    frequencies, passed = [], []
-    for ghz in SWEEP_GHZ:
-        buffered, divided = toggles(corner, ghz * 1e9)
-        frequencies.append(ghz * 1e9)
-        passed.append(buffered and divided)
-        print(f"divider: at {ghz:.2f} GHz the buffer {'follows' if buffered else 'fails'} "
+    # search the toggle rate
+    outcomes = {}
+
+    def check(frequency):
+        buffered, divided = toggles(corner, frequency)
+        outcomes[frequency] = buffered
+        print(f"divider: at {frequency / 1e9:.2f} GHz the buffer {'follows' if buffered else 'fails'} "
               f"and the TSPC stages {'divide' if divided else 'fail'}")
-        if not buffered:
-            print("divider: the buffer stops first, so the toggle figure is a lower bound for the TSPC stages")
-        if not (buffered and divided):
-            break
+        return buffered and divided
+
+    tried = toggle.search([ghz * 1e9 for ghz in SWEEP_GHZ], check)
+    frequencies, passed = (list(column) for column in zip(*tried))
     highest = toggle.highest_passing(frequencies, passed)
     if highest is None:
         raise spice.SimulationError(f"the TSPC stages fail at {SWEEP_GHZ[0]} GHz, the bottom of the sweep")
-    if all(passed) and len(passed) == len(SWEEP_GHZ):
+    failures = [frequency for frequency, ok in tried if not ok]
+    if failures and not outcomes[min(failures)]:
+        print("divider: the buffer stops first, so the toggle figure is a lower bound for the TSPC stages")
+    if not failures and highest == SWEEP_GHZ[-1] * 1e9:
         print("divider: every point of the sweep divides, so the toggle figure is a lower bound")
     print(f"max_toggle_ghz = {highest / 1e9:.2f}")
     print(f"divider: done in {time.monotonic() - began:.0f} s")

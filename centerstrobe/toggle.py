@@ -68,3 +68,36 @@ def full_swing_edges(time, value, vdd, edge, low=0.2, high=0.8):
                 edges.append(middle)
             level = "low"
     return np.asarray(edges, dtype=float)
+
+
+def search(frequencies, check, runs=None):
+    """(frequency, passed) of each frequency that check was called with, in the order tried.
+
+    The lowest frequency is tried first, then the edge between passing and failing is found by
+    bisection of the sorted grid, so the result holds the lowest failure above the highest pass.
+    This takes a pass to mean that every lower frequency passes too. runs caps the calls, and a
+    search that needs more raises."""
+    grid = np.sort(np.asarray(frequencies, dtype=float))
+    if grid.ndim != 1 or grid.size < 1 or not np.all(np.isfinite(grid)) or np.unique(grid).size != grid.size:
+        raise WaveformError("a toggle search needs a list of finite, distinct frequencies")
+    runs = grid.size if runs is None else runs
+    tried = []
+
+    def run(index):
+        if len(tried) == runs:
+            raise WaveformError(f"the toggle search needs more than {runs} runs")
+        passed = bool(check(float(grid[index])))
+        tried.append((float(grid[index]), passed))
+        return passed
+
+    # bottom of the grid, then halve the gap to the lowest failure
+    if not run(0):
+        return tried
+    low, high = 0, grid.size
+    while high - low > 1:
+        middle = (low + high) // 2
+        if run(middle):
+            low = middle
+        else:
+            high = middle
+    return tried

@@ -73,3 +73,33 @@ def test_full_swing_edges_reject_bad_input():
         toggle.full_swing_edges(time, np.full(11, np.nan), 1.2, "rise")
     with pytest.raises(WaveformError):
         toggle.full_swing_edges(time, time, 1.2, "rise", low=0.6)
+
+
+def test_search_finds_the_edge_in_few_runs():
+    grid = [6.4e9, 7.0e9, 7.4e9, 7.8e9, 8.2e9, 8.6e9, 9.0e9, 9.5e9, 10.0e9, 11.0e9, 12.0e9, 13.0e9]
+    for edge, runs in ((11.0e9, 4), (7.8e9, 4), (13.0e9, 5), (6.4e9, 4)):
+        tried = toggle.search(grid, lambda frequency: frequency <= edge)
+        print(f"edge {edge / 1e9:.1f} GHz found in {len(tried)} runs: {tried}")
+        assert len(tried) == runs
+        assert toggle.highest_passing(*zip(*tried)) == edge
+        failures = [frequency for frequency, ok in tried if not ok]
+        if edge < grid[-1]:
+            assert min(failures) == grid[grid.index(edge) + 1]
+
+
+def test_search_stops_at_a_failing_bottom_in_either_order():
+    grid = [9e9, 6e9, 8e9, 7e9]
+    tried = toggle.search(grid, lambda frequency: False)
+    assert tried == [(6e9, False)]
+    assert toggle.highest_passing(*zip(*tried)) is None
+    tried = toggle.search(grid[::-1], lambda frequency: frequency < 7.5e9)
+    assert tried[0] == (6e9, True)
+    assert toggle.highest_passing(*zip(*tried)) == 7e9
+
+
+def test_search_rejects_garbled_grids_and_a_spent_cap():
+    for grid in ([], [6e9, 6e9], [6e9, np.inf]):
+        with pytest.raises(WaveformError):
+            toggle.search(grid, lambda frequency: True)
+    with pytest.raises(WaveformError):
+        toggle.search([6e9, 7e9, 8e9, 9e9], lambda frequency: True, runs=2)
