@@ -11,7 +11,7 @@ from centerstrobe import envelope, spice, startup, waves  # noqa: E402
 def main():
     corner = spice.Corner()
     try:
-        figures = startup.start(corner)
+        figures = startup.start(corner, check=startup.BENCH_CHECK_CYCLES)
     except (spice.SimulationError, startup.StartError, envelope.EnvelopeError, waves.WaveformError) as failure:
         print(f"startup: failed at the {corner.name} corner: {failure}", file=sys.stderr, flush=True)
         return 1

@@ -144,3 +144,20 @@ def test_the_checked_run_pauses_at_the_check(monkeypatch, tmp_path):
     assert f"{ENABLE + 1152 / 6.4e9:.6e}" in seen["analysis"]
     assert ".control" not in seen["body"]
     assert seen["settled"] is False and seen["creeping"] is True
+
+
+def test_the_bench_check_ends_a_settled_start_before_the_first_run_length(monkeypatch):
+    print("startup: the bench's own check lies after the model's and ends a settled start there")
+    assert startup.CHECK_CYCLES < startup.BENCH_CHECK_CYCLES < startup.RUN_CYCLES[0]
+    calls = []
+
+    def simulate(corner, cycles, check=None):
+        calls.append((cycles, check))
+        return waves(check if check and startup.settled(corner, waves(check)) else cycles)
+
+    monkeypatch.setattr(startup, "simulate", simulate)
+    full = startup.measure(CORNER, waves(1152))
+    figures = startup.start(CORNER, check=startup.BENCH_CHECK_CYCLES)
+    assert calls == [(1152, startup.BENCH_CHECK_CYCLES)]
+    assert figures["run_cycles"] == startup.BENCH_CHECK_CYCLES
+    assert figures["start_us"] == pytest.approx(full["start_us"], abs=0.3e-3)
