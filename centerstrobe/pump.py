@@ -345,7 +345,9 @@ class Session:
         return text
 
     def run(self, runs, offsets=None, name=None):
-        """Transients at each (level, volts, varactor), with fb moved to offsets if given, as tables by level, and the draws."""
+        """Transients at each (level, volts, varactor), as tables by level, and the draws.
+
+        With offsets, fb's source first moves its edges to them."""
         lines = []
         if offsets is not None:
             if len(offsets) != self.offsets:
@@ -355,8 +357,8 @@ class Session:
         tables = {}
         for level, volts, varactor in runs:
             tables[level] = self.corner.folder / f"{name or self.name}_{level}.txt"
-            lines += [f"alter vlevel dc={volts:.6f}", f"alter cvaractor = {varactor:.4e}", f"tran {STEP} {self.stop:.6e}",
-                      f"wrdata {tables[level]} {' '.join(self.saves[1:])}"]
+            lines += [f"alter vlevel dc={volts:.6f}", f"alter cvaractor = {varactor:.4e}",
+                      f"tran {STEP} {self.stop:.6e}", f"wrdata {tables[level]} {' '.join(self.saves[1:])}"]
         text = self.command(*lines, *draw_lines())
         return {level: spice.table(table, list(self.saves)) for level, table in tables.items()}, draws(text)
 

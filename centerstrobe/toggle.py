@@ -90,7 +90,7 @@ def search(frequencies, check, runs=None):
         tried.append((float(grid[index]), passed))
         return passed
 
-    # bottom of the grid, then halve the gap to the lowest failure
+    # try the bottom of the grid, then halve the gap to the lowest failure
     if not run(0):
         return tried
     low, high = 0, grid.size
