@@ -31,6 +31,7 @@ NODE_HZ = 10e6
 RIPPLE_V = 0.01
 RIPPLE_HZ = 50e6
 DETECTOR_LEAD = 1e-9
+KICK_RUN = "kicks"
 
 
 def tuning(corner, band, preset, searched):
@@ -149,7 +150,8 @@ def node_capacitance(corner, volts):
 def detector_delay(corner, volts):
     """Delay from ref at the detector to half the pump's up current, with both inputs from refbuf copies."""
     table = corner.folder / "detector.txt"
-    first = 3e-9
+    first = 1e-9
+    stop = first + 2 * DETECTOR_LEAD
     period = 1 / lock.REFERENCE
     edge = 100e-12
 
@@ -176,7 +178,7 @@ def detector_delay(corner, volts):
         "xcp up upb dn dnb ibias_cp vctl vdd 0 cp",
         f"vvctl vctl 0 {volts:.6f}",
         f".save {' '.join(saves)}",
-        spice.control(f"tran 2p {first + period:.6e}", f"wrdata {table} {' '.join(saves)}"),
+        spice.control(f"tran 2p {stop:.6e}", f"wrdata {table} {' '.join(saves)}"),
     ])
     spice.run(corner, "detector", body)
     data = spice.table(table, ["time", *saves])
@@ -186,7 +188,7 @@ def detector_delay(corner, volts):
     peak = current[(t > reference[0]) & (t < reference[0] + DETECTOR_LEAD)].max()
     onset = waves.crossings(t, current, peak / 2, "rise")
     onset = onset[onset > reference[0]]
-    if reference.size < 1 or onset.size < 1 or peak <= 0:
+    if reference.size < 1 or onset.size < 1 or peak <= 0 or t[-1] < reference[0] + DETECTOR_LEAD:
         raise spice.SimulationError("the detector run shows no up current after ref")
     return float(onset[0] - reference[0])
 
@@ -196,7 +198,8 @@ def kick_set(corner, fit):
 
     The kicks are spaced by the static runs of vtune that the kick run makes first, so the target
     stands in for the frequency that the pin-driven gain runs would give."""
-    return kicks.extract_set(corner, fit["band"], fit["vlock"], lock.TARGET, pins=("vtune", "vdd_vco", "tank"))
+    return kicks.extract_set(corner, fit["band"], fit["vlock"], lock.TARGET, pins=("vtune", "vdd_vco", "tank"),
+                             name=KICK_RUN)
 
 
 def calibration_hold(corner, fit):
@@ -266,7 +269,10 @@ def main():
     # add the noise and the supply spur
     found = kick_set(corner, fit)
     clock.lap("model: PPV of vtune, vdd_vco and the tank")
-    sources = noise.sources(corner, fit, found)
+
+    # take the tank's cycle from the kick run before its first kick
+    cycle = noise.quiet_stretch(corner.folder / f"{KICK_RUN}.txt", kicks.FIRST_KICK - kicks.KICK_WIDTH)
+    sources = noise.sources(corner, fit, found, cycle)
     total, shares = noise_model.jitter(model, sources)
     figure("jitter_rms_ps", total)
     for source, share in shares.items():

@@ -91,6 +91,13 @@ def cycle_levels(time, plus, minus, points, cycles=8):
     return phases, levels / cycles
 
 
+def quiet_stretch(path, before):
+    """Time, tank_p and tank_n from a transient's table, up to before."""
+    data = spice.table(path, ["time", "v(tank_p)", "v(tank_n)"])
+    kept = data["time"] < before
+    return data["time"][kept], data["v(tank_p)"][kept], data["v(tank_n)"][kept]
+
+
 def device_names(display):
     """Device-level output noise vectors listed by display, without their generators' components."""
     names = set(re.findall(r"^\s*onoise_([a-z]\.[\w.]+):", display, re.MULTILINE | re.IGNORECASE))
@@ -340,8 +347,12 @@ def overlap(corner, volts, rise):
     ]) + "\n"
     table = corner.folder / "noise_overlap.txt"
     saves = ("v(up)", "v(dn)")
-    spice.run(corner, "noise_overlap", body + f".save {' '.join(saves)}\n" + spice.control(
-        f"tran 1p {edges[-1] + period / 2:.6e}", f"wrdata {table} {' '.join(saves)}"))
+
+    # step by the truncation error of the logic edges
+    # A fixed 1 ps step spent nearly all of its points between the edges, and the overlap read
+    # with trtol=1 and a 100 ps maximum lies within 0.3 ps of the 1 ps and 0.5 ps runs.
+    spice.run(corner, "noise_overlap", body + ".option trtol=1\n" + f".save {' '.join(saves)}\n" + spice.control(
+        f"tran 1p {edges[-1] + period / 2:.6e} 0 100p", f"wrdata {table} {' '.join(saves)}"))
     data = spice.table(table, ["time", *saves])
     half = corner.vdd / 2
     both = np.minimum(data["v(up)"], data["v(dn)"])
@@ -367,11 +378,13 @@ def split(devices, by_device):
     return by_device[~bias].sum(axis=0), by_device[bias].sum(axis=0)
 
 
-def sources(corner, fit, kickset, band=None):
+def sources(corner, fit, kickset, cycle, band=None):
     """Noise of every source at the corner, from .noise runs of the blocks at the lock point.
 
     fit is the block runs' dict (vlock, gain at the lock point, rise of fb), band the band in lock
-    where fit holds none, and kickset the kick run whose tank entry gives the phase sensitivity."""
+    where fit holds none, and kickset the kick run whose tank entry gives the phase sensitivity.
+    cycle holds time, tank_p and tank_n of a free-running stretch at the lock point's tune level,
+    from which the tank's levels over a cycle are read."""
     start = processor_seconds()
     band = fit.get("band", band)
     missing = [name for name in ("vlock", "gain", "rise") if name not in fit] + (["band"] if band is None else [])
@@ -385,8 +398,7 @@ def sources(corner, fit, kickset, band=None):
     gain = float(fit["gain"])
 
     # sample the tank over the cycle
-    data = blocks.oscillator_run(corner, "noise_cycle", band, f"vtune_drive vtune 0 {volts:.6f}", 14e-9, "1p")
-    phases, levels = cycle_levels(data["time"], data["v(tank_p)"], data["v(tank_n)"], POINTS)
+    phases, levels = cycle_levels(*cycle, POINTS)
     blocks.progress(f"noise: tank from {levels.min():.3f} to {levels.max():.3f} V over {POINTS} points")
 
     # take slow common-mode current through the static sensitivity, which the kicks' mean misses

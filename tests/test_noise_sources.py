@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from centerstrobe import noise
+from centerstrobe import noise, spice
 
 PERIOD = 156.25e-12
 
@@ -30,6 +30,36 @@ def test_levels_need_enough_cycles():
     time, plus, minus = sine_tank(cycles=2)
     with pytest.raises(noise.NoiseError):
         noise.cycle_levels(time, plus, minus, 8)
+
+
+def write_table(path, time, plus, minus):
+    rows = "\n".join(f"{t:.6e} {p:.6f} {m:.6f}" for t, p, m in zip(time, plus, minus))
+    path.write_text("time v(tank_p) v(tank_n)\n" + rows + "\n")
+
+
+def test_quiet_stretch_ends_before_the_first_kick(tmp_path):
+    print("noise sources: tank levels from a run's stretch before a kick")
+    time, plus, minus = sine_tank(cycles=24)
+    before = 12 * PERIOD
+    shift = np.where(time > before, 0.3, 0.0)
+    plus, minus = plus + shift, minus + shift
+    write_table(tmp_path / "kicks.txt", time, plus, minus)
+    stretch = noise.quiet_stretch(tmp_path / "kicks.txt", before)
+    assert stretch[0][-1] < before
+    _, levels = noise.cycle_levels(*stretch, 8)
+    assert levels[0, 2] == pytest.approx(1.1, abs=2e-3)
+    assert levels[0, 6] == pytest.approx(0.1, abs=2e-3)
+    _, late = noise.cycle_levels(time, plus, minus, 8)
+    assert late[0, 2] == pytest.approx(1.4, abs=2e-3)
+
+
+def test_quiet_stretch_needs_its_table_and_enough_cycles(tmp_path):
+    print("noise sources: a missing table, and a kick after two cycles")
+    with pytest.raises(spice.SimulationError):
+        noise.quiet_stretch(tmp_path / "kicks.txt", 1e-9)
+    write_table(tmp_path / "kicks.txt", *sine_tank())
+    with pytest.raises(noise.NoiseError):
+        noise.cycle_levels(*noise.quiet_stretch(tmp_path / "kicks.txt", 2 * PERIOD), 8)
 
 
 def test_device_names_drop_generator_components():
@@ -185,10 +215,11 @@ def test_sources_refuse_block_runs_without_what_they_need():
         ppv = {"vtune": None}
         frequency = 6.4e9
 
+    cycle = sine_tank()
     with pytest.raises(noise.NoiseError, match="rise"):
-        noise.sources(None, dict(band=8, vlock=0.6, gain=170e6), Kicks)
+        noise.sources(None, dict(band=8, vlock=0.6, gain=170e6), Kicks, cycle)
     with pytest.raises(noise.NoiseError, match="tank"):
-        noise.sources(None, dict(band=8, vlock=0.6, gain=170e6, rise=30e-12), Kicks)
+        noise.sources(None, dict(band=8, vlock=0.6, gain=170e6, rise=30e-12), Kicks, cycle)
 
 
 def test_the_log_interpolation_reads_a_power_law_and_refuses_a_short_sweep():
