@@ -250,6 +250,11 @@ def core_noise(corner, band, volts, phases, levels, isf, carrier, static):
     that point. Its baseband sweeps end at the highest offset, where the pump's must go on, because
     the pump's noise folds down from harmonics of the reference."""
     body = frozen_core(band, volts, levels[:, 0])
+
+    # reach each operating point by source stepping
+    # Newton's first run fails at every held point, and the default dynamic gmin stepping then takes
+    # about 900 iterations each time, three times the cost of the noise sweeps of all 73 analyses.
+    body += ".option gminsteps=0\n"
     jobs = []
     for index in range(phases.size):
         setup = [f"alter vhold_p dc={levels[0, index]:.6f}", f"alter vhold_n dc={levels[1, index]:.6f}"]
