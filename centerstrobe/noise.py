@@ -354,8 +354,8 @@ def overlap(corner, volts, rise):
     saves = ("v(up)", "v(dn)")
 
     # step by the truncation error of the logic edges
-    # A fixed 1 ps step spent nearly all of its points between the edges, and the overlap read
-    # with trtol=1 and a 100 ps maximum lies within 0.3 ps of the 1 ps and 0.5 ps runs.
+    # A fixed 1 ps step spent nearly all of its points between the edges. With trtol=1 and a 100 ps
+    # maximum the overlap lies within 0.5 ps of the 1 ps run at every corner.
     spice.run(corner, "noise_overlap", body + ".option trtol=1\n" + f".save {' '.join(saves)}\n" + spice.control(
         f"tran 1p {edges[-1] + period / 2:.6e} 0 100p", f"wrdata {table} {' '.join(saves)}"))
     data = spice.table(table, ["time", *saves])
