@@ -18,10 +18,10 @@ and run there with ngspice 45, one thread, at most two runs at a time, on the sh
 load average of about 5. The CPU times in the first table are user and system time of ngspice.
 The figures were read with the bench's own arithmetic (``waves.crossings``, ``noise.cycle_levels``).
 
-Afterwards the whole bench was run as ``signoff sim signoff/pll.toml model --corner typical`` and
-``--corner fast`` on commit e13e07b (schematic), both at once. The fast run was made from an
-unchanged copy of e13e07b, because ``signoff sim`` empties the bench's build folder at the start
-of every run.
+Afterwards the whole bench was run as ``signoff sim signoff/pll.toml model --corner CORNER`` on
+commit e13e07b (schematic), at typical and fast at once and then at slow. The fast run was made
+from an unchanged copy of e13e07b, because ``signoff sim`` empties the bench's build folder at the
+start of every run.
 
 The cuts
 --------
@@ -71,58 +71,60 @@ in place of 31.3, 22.8 and 24.5 s at typical, slow and fast.
 Bench runs
 ----------
 
-The steps are wall times that the bench printed. The CI run had every core busy, so its steps
-are up to about 20% longer than the same step in the runs after the cuts (the unchanged kick set
-took 304 and 283 s at typical).
+The steps are wall times that the bench printed, before in the CI run of f28651c and after in the
+runs on e13e07b. The CI run had every core busy, so its steps are up to about 20% longer than the
+same step in the runs after the cuts (the unchanged kick set took 304 and 283 s at typical).
 
-=================================  ==========  ==========  ==========  ==========
-Step (s)                           typical,    typical,    fast,       fast,
-                                   f28651c CI  e13e07b     f28651c CI  e13e07b
-=================================  ==========  ==========  ==========  ==========
-band search                        33          30          35          32
-tuning                             60          48          59          48
-divider latency and pump current   67          61          68          61
-gain over the window               43          35          50          46
-neighbouring bands                 0           0           5           4
-filter, vctl node and detector     20          5           14          5
-start-up run                       58          52          59          58
-PPV of vtune, vdd_vco and the tank 304         283         312         299
-noise and supply spur              115         36          101         36
-calibration hold                   148         144         136         134
-whole bench, CPU (user + system)   851.0       694.6       840.0       722.2
-=================================  ==========  ==========  ==========  ==========
+==================================  ========  ========  ========  ========  ========  ========
+Step (s)                            typical             slow                fast
+----------------------------------  ------------------  ------------------  ------------------
+\                                   before    after     before    after     before    after
+==================================  ========  ========  ========  ========  ========  ========
+band search                         33        30        31        33        35        32
+tuning                              60        48        53        45        59        48
+divider latency and pump current    67        61        71        59        68        61
+gain over the window                43        35        58        44        50        46
+neighbouring bands                  0         0         4         4         5         4
+filter, vctl node and detector      20        5         14        6         14        5
+start-up run                        58        52        53        49        59        58
+PPV of vtune, vdd_vco and the tank  304       283       289       287       312       299
+noise and supply spur               115       36        96        33        101       36
+calibration hold                    148       144       169       163       136       134
+whole bench, CPU (user + system)    851.0     694.6     839.3     725.4     840.0     722.2
+==================================  ========  ========  ========  ========  ========  ========
 
 The bench's own runs, by the times of their logs:
 
-=====================  ==========  ==========  ==========  ==========
-Run (s)                typical,    typical,    fast,       fast,
-                       before      after       before      after
-=====================  ==========  ==========  ==========  ==========
-detector               19.2        4.5         13.1        4.3
-noise_cycle            17.6        none        18.6        none
-noise_tail, both       20.0        17.7        24.4        17.5
-noise_core             38.7        13.3        29.1        14.4
-noise_overlap          35.6        2.3         27.0        1.8
-=====================  ==========  ==========  ==========  ==========
+================  ========  ========  ========  ========  ========  ========
+Run (s)           typical             slow                fast
+----------------  ------------------  ------------------  ------------------
+\                 before    after     before    after     before    after
+================  ========  ========  ========  ========  ========  ========
+detector          19.2      4.5       12.8      5.1       13.1      4.3
+noise_cycle       17.6      none      17.8      none      18.6      none
+noise_tail, both  20.0      17.7      17.9      17.5      24.4      17.5
+noise_core        38.7      13.3      28.6      11.5      29.1      14.4
+noise_overlap     35.6      2.3       29.8      1.8       27.0      1.8
+================  ========  ========  ========  ========  ========  ========
 
-Every figure that the bench printed at typical and at fast is the same as in the CI run, except
-for these:
+Every figure that the bench printed is the same as in the CI run, except for these:
 
-=========================  ==========  ==========  ==========  ==========
-Figure                     typical,    typical,    fast,       fast,
-                           before      after       before      after
-=========================  ==========  ==========  ==========  ==========
-jitter_rms_ps              3.064       3.063       3.742       3.742
-jitter_oscillator_ps       0.09137     0.0914      0.08064     0.08065
-jitter_pump_ps             0.1261      0.1262      0.1003      0.1004
-jitter_bias_ps             3.058       3.057       3.739       3.739
-loop_delay_ns              3.536       3.536       3.357       3.358
-=========================  ==========  ==========  ==========  ==========
+====================  ========  ========  ========  ========  ========  ========
+Figure                typical             slow                fast
+--------------------  ------------------  ------------------  ------------------
+\                     before    after     before    after     before    after
+====================  ========  ========  ========  ========  ========  ========
+jitter_rms_ps         3.064     3.063     1.239     1.238     3.742     3.742
+jitter_oscillator_ps  0.09137   0.0914    0.09919   0.09921   0.08064   0.08065
+jitter_pump_ps        0.1261    0.1262    0.172     0.1721    0.1003    0.1004
+jitter_bias_ps        3.058     3.057     1.216     1.215     3.739     3.739
+loop_delay_ns         3.536     3.536     3.779     3.779     3.357     3.358
+====================  ========  ========  ========  ========  ========  ========
 
 The pump's share follows the overlap, which sets its duty (0.18% longer at typical). The other
 noise shares move by less than 0.1%, as the core deck's totals do. The loop delay at fast moves
-by the 0.27 ps of the detector run. The progress lines (overlap 152 and 114 ps, -80.9 and
--79.9 dBc/Hz at 1 MHz, the tank's range, the tail's -85.7 and -89.0 MHz/mA) are unchanged.
+by the 0.27 ps of the detector run. Of the progress lines, only the overlap at slow (208 to 209 ps)
+and the tank's range at slow (0.098 to 0.883 V, now 0.099 to 0.882 V) changed in their last digit.
 
 In a quiet machine the cuts save about 70 s of CPU a bench run (85 s of the four decks at typical
 against 17 s), or about 7 CPU minutes over the six runs of the bench in CI.
