@@ -148,11 +148,14 @@ def node_capacitance(corner, volts):
 
 
 def detector_delay(corner, volts):
-    """Delay from ref at the detector to half the pump's up current, with both inputs from refbuf copies."""
+    """Delay from ref at the detector to half the pump's up current, with both inputs from refbuf copies.
+
+    The delay is read at the second ref edge, because the operating point leaves the pfd in a state
+    that no reset gives, and at typical and fast that state drifts within a few nanoseconds."""
     table = corner.folder / "detector.txt"
     first = 1e-9
-    stop = first + 2 * DETECTOR_LEAD
     period = 1 / lock.REFERENCE
+    stop = first + period + 2 * DETECTOR_LEAD
     edge = 100e-12
 
     def pulse(start):
@@ -184,13 +187,15 @@ def detector_delay(corner, volts):
     data = spice.table(table, ["time", *saves])
     t = data["time"]
     reference = waves.crossings(t, data["v(ref)"], corner.vdd / 2, "rise")
+    if reference.size < 2 or t[-1] < reference[1] + DETECTOR_LEAD:
+        raise spice.SimulationError("the detector run holds no second ref edge with its pump pulse")
     current = -data["i(vvctl)"]
-    peak = current[(t > reference[0]) & (t < reference[0] + DETECTOR_LEAD)].max()
+    peak = current[(t > reference[1]) & (t < reference[1] + DETECTOR_LEAD)].max()
     onset = waves.crossings(t, current, peak / 2, "rise")
-    onset = onset[onset > reference[0]]
-    if reference.size < 1 or onset.size < 1 or peak <= 0 or t[-1] < reference[0] + DETECTOR_LEAD:
-        raise spice.SimulationError("the detector run shows no up current after ref")
-    return float(onset[0] - reference[0])
+    onset = onset[onset > reference[1]]
+    if onset.size < 1 or peak <= 0:
+        raise spice.SimulationError("the detector run shows no up current after the second ref edge")
+    return float(onset[0] - reference[1])
 
 
 def kick_set(corner, fit):

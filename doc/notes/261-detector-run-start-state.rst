@@ -37,9 +37,8 @@ typical and fast that state drifts within a few nanoseconds. The delay read from
 at typical and 36 ps short at fast against the delay after a reset, and the fast corner's CI
 figure was read while the drift had already begun.
 
-The fix is to read the delay at the second ref edge, after one edge pair has reset the pfd. That
-adds 5 ns at 2 ps steps (about 6 s of CPU a corner) and raises loop_delay_ns by about 0.045 ns at
-typical and 0.036 ns at fast, which by estimate lowers the phase margin by 0.03 deg at the 1.85 MHz
-crossover of typical. The fix is not made in the bench yet, because it moves a printed
-figure. Since the cuts of note 260 the first edge comes at 1 ns, earlier than any drift seen in
-these runs.
+The model bench now reads the delay at the second ref edge, after one edge pair has reset the pfd.
+That adds 5 ns at 2 ps steps (about 6 s of CPU a corner) and raises loop_delay_ns by about
+0.045 ns at typical and 0.036 ns at fast, which by estimate lowers the phase margin by 0.03 deg at
+the 1.85 MHz crossover of typical. The bench's figures with the fix are those of the whole CI run
+that follows it.
