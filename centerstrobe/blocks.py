@@ -132,16 +132,21 @@ def core_supply(text, supply):
 
 
 def settled_run(corner, name, band, tune, supply, saves, found, start):
+    """Tank run at the coarser step.
+
+    The frequency is referred from the run's own steps to the kick set's step, so that it matches
+    the kick set's static runs."""
     window = SHORT_RUN if start else FULL_RUN
     text = core_supply(oscillator.netlist(band, tune, start=start), supply)
     wanted = tuple(dict.fromkeys(saves + (oscillator.start_saves(found[0] == "filter") if found else ())))
     table = corner.folder / f"{name}.txt"
-    text += f"\n.save {' '.join(wanted)}\n" + spice.control(f"tran 2p {window[1]:.6e}",
+    step = f"{oscillator.TANK_STEP * 1e12:g}p"
+    text += f"\n.save {' '.join(wanted)}\n" + spice.control(f"tran {step} {window[1]:.6e}",
                                                              f"wrdata {table} {' '.join(wanted)}")
     spice.run(corner, name, text)
     data = spice.table(table, ["time", *wanted])
     frequency, swing = oscillator.oscillation(data["time"], data["v(tank_p)"], data["v(tank_n)"], *window)
-    return frequency, swing, data
+    return oscillator.referred(frequency, oscillator.effective_step(data["time"], *window)), swing, data
 
 
 def filter_drive(volts):

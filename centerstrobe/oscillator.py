@@ -14,6 +14,11 @@ CORE_NODES = ("xcore.tail", "xcore.tail_gate", "xcore.replica_bias", "xcore.gate
 PLATE_NODES = tuple(f"xbank.plate_{side}{bit}" for bit in range(4) for side in "pn")
 KICK_SHARE = 0.1
 
+# tank runs step coarser than the kick set and are referred to its grid
+# A 3 ps step is shortened by the solver at fast and then refers up to 0.2 MHz off (note 250).
+KICK_STEP = 2e-12
+TANK_STEP = 2.5e-12
+
 
 class OscillatorError(ValueError):
     """A band code, tune input or tank waveform from which no oscillation can be read."""
@@ -22,6 +27,28 @@ class OscillatorError(ValueError):
 def tune_source(volts):
     """Lines that hold vtune at a DC voltage through a small source resistance."""
     return f"vtune_source vtune_drive 0 dc {float(volts):.6g}\nrtune_source vtune_drive vtune {TUNE_SOURCE_OHMS}"
+
+
+def referred(frequency, step, grid=KICK_STEP):
+    """Frequency of a run at step, referred to one at grid.
+
+    The trapezoidal rule lowers an LC oscillator's frequency by (w h)^2 / 12 at step h."""
+    if not (step > 0 and grid > 0):
+        raise OscillatorError(f"steps must be positive, not {step!r} and {grid!r}")
+    return frequency * (1 + (2 * np.pi * frequency) ** 2 * (step ** 2 - grid ** 2) / 12)
+
+
+def effective_step(time, start, stop):
+    """Step (s) whose square is the time-weighted mean square of the run's steps from start to stop.
+
+    The solver shortens some steps below the maximum where the truncation error calls for it, and the
+    frequency error follows the square of each step for the time it lasts."""
+    time = np.asarray(time, dtype=float)
+    steps = np.diff(time)
+    inside = (time[:-1] >= start) & (time[1:] <= stop)
+    if np.count_nonzero(inside) < 2 or np.any(steps[inside] <= 0):
+        raise OscillatorError(f"no rising time steps from {start:g} to {stop:g} s")
+    return float(np.sqrt(np.sum(steps[inside] ** 3) / np.sum(steps[inside])))
 
 
 def netlist(band, tune, kick=True, start=None):

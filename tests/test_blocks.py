@@ -110,3 +110,25 @@ def test_tank_run_starts_other_drives_from_the_kick(monkeypatch):
     blocks.tank_run(corner, "direct", 8, "vtune_drive vtune 0 0.576000", corner.vdd)
     blocks.tank_run(corner, "supply", 8, blocks.filter_drive(0.576), corner.vdd + 0.03)
     assert [settled for _, settled in made] == [False, False, False]
+
+
+def test_settled_run_steps_coarse_and_refers_to_the_kick_step(monkeypatch, tmp_path):
+    print("blocks: a tank run at the coarse step, referred to the kick step")
+    decks = []
+
+    class Corner(FakeCorner):
+        process, folder = "tt", tmp_path
+
+    def table(path, names):
+        time = np.linspace(0, 14e-9, round(14e-9 / oscillator.TANK_STEP) + 1)
+        wave = np.sin(2 * np.pi * 6.4e9 * time)
+        return {"time": time, "v(tank_p)": 0.6 + 0.25 * wave, "v(tank_n)": 0.6 - 0.25 * wave}
+
+    monkeypatch.setattr(spice, "run", lambda corner, name, text: decks.append(text))
+    monkeypatch.setattr(spice, "table", table)
+    frequency, swing, _ = blocks.settled_run(Corner(), "band8", 8, blocks.filter_drive(0.576), 1.2,
+                                             ("v(tank_p)", "v(tank_n)"), None, None)
+    assert f"tran {oscillator.TANK_STEP * 1e12:g}p 1.4" in decks[0]
+    assert frequency == pytest.approx(oscillator.referred(6.4e9, oscillator.TANK_STEP), rel=1e-6)
+    assert frequency > 6.4e9
+    assert swing == pytest.approx(0.5, rel=1e-3)

@@ -168,3 +168,28 @@ def test_start_keeps_plates_of_equal_bits_only():
     assert start.for_band(9) == {"tank_p": 0.57, "xbank.plate_n3": 0.008, "vtune": 0.5}
     assert start.for_band(12, tune_node=False) == {"tank_p": 0.57, "xbank.plate_p0": 1.22, "xbank.plate_n3": 0.008}
     assert "xbank.plate_n3" not in start.for_band(7)
+
+
+def test_referred_frequency_follows_the_trapezoidal_shift():
+    print("oscillator: 6.4 GHz at 3 ps referred to 2 ps, and back")
+    shift = 6.4e9 * (2 * np.pi * 6.4e9) ** 2 * 5e-24 / 12
+    assert oscillator.referred(6.4e9, 3e-12, 2e-12) - 6.4e9 == pytest.approx(shift, rel=1e-9)
+    assert 4.2e6 < shift < 4.4e6
+    assert oscillator.referred(6.4e9, 2e-12, 3e-12) < 6.4e9
+    assert oscillator.referred(6.4e9, 2e-12, 2e-12) == 6.4e9
+    for step in (0.0, -3e-12):
+        with pytest.raises(oscillator.OscillatorError):
+            oscillator.referred(6.4e9, step)
+
+
+def test_effective_step_weighs_each_step_by_its_time():
+    print("oscillator: effective step of even, mixed and garbled time points")
+    even = np.arange(0, 101) * 3e-12
+    assert oscillator.effective_step(even, 0, 300e-12) == pytest.approx(3e-12)
+    mixed = np.concatenate([np.arange(0, 51) * 4e-12, 200e-12 + np.arange(1, 101) * 2e-12])
+    assert oscillator.effective_step(mixed, 0, 400e-12) == pytest.approx(np.sqrt(12e-24))
+    assert oscillator.effective_step(mixed, 0, 200e-12) == pytest.approx(4e-12)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.effective_step(even[::-1], 0, 300e-12)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.effective_step(even, 400e-12, 500e-12)
