@@ -132,12 +132,12 @@ def core_supply(text, supply):
 
 
 def settled_run(corner, name, band, tune, supply, saves, found, start):
-    """Tank run at the coarser step.
+    """Tank run at the coarser step, with the divider's load in place of the divider.
 
     The frequency is referred from the run's own steps to the kick set's step, so that it matches
     the kick set's static runs."""
     window = SHORT_RUN if start else FULL_RUN
-    text = core_supply(oscillator.netlist(band, tune, start=start), supply)
+    text = core_supply(oscillator.netlist(band, tune, start=start, load=oscillator.divider_load(corner)), supply)
     wanted = tuple(dict.fromkeys(saves + (oscillator.start_saves(found[0] == "filter") if found else ())))
     table = corner.folder / f"{name}.txt"
     step = f"{oscillator.TANK_STEP * 1e12:g}p"

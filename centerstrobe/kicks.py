@@ -110,7 +110,7 @@ def kick_netlist(corner, band, volts, times, names, signs):
 
     tune = (f"vtune_drive vtune 0 {train('vtune', volts, KICK_HEIGHT)}" if "vtune" in names
             else f"vtune_drive vtune 0 {volts:.6f}")
-    body = oscillator.netlist(band, tune)
+    body = oscillator.netlist(band, tune, load=oscillator.divider_load(corner))
     if "vdd_vco" in names:
         if SUPPLY_LINE not in body:
             raise spice.SimulationError("the oscillator bench no longer feeds vdd_vco from vcore_supply")
@@ -135,11 +135,12 @@ def static_sensitivity(corner, band, volts, pin, name, window=STATIC_WINDOW):
     driven STATIC_STEP either side and measured over window, with the frequencies of both runs over
     STATIC_WINDOW as well."""
     frequencies, early = [], []
+    load = oscillator.divider_load(corner)
     for sign in (-1, 1):
         if pin == "vtune":
-            body = oscillator.netlist(band, f"vtune_drive vtune 0 {volts + sign * STATIC_STEP:.6f}")
+            body = oscillator.netlist(band, f"vtune_drive vtune 0 {volts + sign * STATIC_STEP:.6f}", load=load)
         else:
-            body = oscillator.netlist(band, f"vtune_drive vtune 0 {volts:.6f}")
+            body = oscillator.netlist(band, f"vtune_drive vtune 0 {volts:.6f}", load=load)
             if SUPPLY_LINE not in body:
                 raise spice.SimulationError("the oscillator bench no longer feeds vdd_vco from vcore_supply")
             body = body.replace(SUPPLY_LINE, f"vcore_supply vdd_vco 0 {corner.vdd + sign * STATIC_STEP:.6f}")

@@ -19,6 +19,12 @@ KICK_SHARE = 0.1
 KICK_STEP = 2e-12
 TANK_STEP = 2.5e-12
 
+# clk input of tspc_div2 by process, in place of the divider where only the tank is read
+# Each value is the current at the fundamental over the voltage, from a 4 ns run of tspc_div2 alone
+# driven by the clk_div of the vco bench's band 7 at the corner (note 250). The hold's supply and
+# temperature ends take the value of their process.
+DIVIDER_LOADS = {"tt": 5.6e-15, "ss": 5.2e-15, "ff": 6.0e-15}
+
 
 class OscillatorError(ValueError):
     """A band code, tune input or tank waveform from which no oscillation can be read."""
@@ -27,6 +33,11 @@ class OscillatorError(ValueError):
 def tune_source(volts):
     """Lines that hold vtune at a DC voltage through a small source resistance."""
     return f"vtune_source vtune_drive 0 dc {float(volts):.6g}\nrtune_source vtune_drive vtune {TUNE_SOURCE_OHMS}"
+
+
+def divider_load(corner):
+    """Capacitance that stands for the divider in runs that read only the tank, or None to keep it."""
+    return DIVIDER_LOADS.get(getattr(corner, "process", ""))
 
 
 def referred(frequency, step, grid=KICK_STEP):
@@ -51,13 +62,14 @@ def effective_step(time, start, stop):
     return float(np.sqrt(np.sum(steps[inside] ** 3) / np.sum(steps[inside])))
 
 
-def netlist(band, tune, kick=True, start=None):
+def netlist(band, tune, kick=True, start=None, load=None):
     """Oscillator bench body: bias, core, bank, coil and buffer with their real loads.
 
     tune is the text of the elements that drive node vtune (tune_source gives a DC one).
     Supplies come from {vdd}: vcore_supply feeds vdd_vco, vbuffer_supply feeds the buffer and
     vsupply the rest. The tanks are tank_p and tank_n, and the divider's outputs are div_q and div_qb.
-    start, where given, holds node voltages (a Start's values) that replace the start-up kick."""
+    start, where given, holds node voltages (a Start's values) that replace the start-up kick.
+    load, where given, replaces the divider by a capacitance on clk_div, for runs that read only the tank."""
     if not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
         raise OscillatorError(f"band must be an integer code from 0 to {BANDS - 1}, not {band!r}")
     if not tune.strip():
@@ -79,7 +91,7 @@ def netlist(band, tune, kick=True, start=None):
         "xcoil tank_p tank_n 0 coil",
         "xbuffer tank_p tank_n clk_out clk_div vdd_buffer 0 vco_buffer",
         "cclock_tree clk_out 0 100f  ; clock tree, wire load estimate",
-        "xdivider clk_div div_q div_qb vdd 0 tspc_div2",
+        divider_line(load),
         "",
         "* band code",
     ]
@@ -94,6 +106,15 @@ def netlist(band, tune, kick=True, start=None):
         # levels otherwise passes through a singular matrix at that node.
         lines += ["", "* start-up kick", ".ic v(tank_p)=0.55 v(tank_n)=0.45", ".nodeset v(xcore.replica_bias)=1.1"]
     return "\n".join(lines) + "\n"
+
+
+def divider_line(load):
+    if load is None:
+        return "xdivider clk_div div_q div_qb vdd 0 tspc_div2"
+    if not 0 < load < 1e-13:
+        raise OscillatorError(f"a divider load of {load!r} F lies outside 0 to 100 fF")
+    return (f"cdivider_load clk_div 0 {load * 1e15:.2f}f  ; clk input of tspc_div2 at the fundamental, "
+            "in place of the divider, whose outputs this run does not read")
 
 
 def oscillation(time, plus, minus, start, stop):

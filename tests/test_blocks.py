@@ -113,7 +113,7 @@ def test_tank_run_starts_other_drives_from_the_kick(monkeypatch):
 
 
 def test_settled_run_steps_coarse_and_refers_to_the_kick_step(monkeypatch, tmp_path):
-    print("blocks: a tank run at the coarse step, referred to the kick step")
+    print("blocks: a tank run at the coarse step, referred, with the divider's load")
     decks = []
 
     class Corner(FakeCorner):
@@ -129,6 +129,7 @@ def test_settled_run_steps_coarse_and_refers_to_the_kick_step(monkeypatch, tmp_p
     frequency, swing, _ = blocks.settled_run(Corner(), "band8", 8, blocks.filter_drive(0.576), 1.2,
                                              ("v(tank_p)", "v(tank_n)"), None, None)
     assert f"tran {oscillator.TANK_STEP * 1e12:g}p 1.4" in decks[0]
+    assert "cdivider_load clk_div 0 5.60f" in decks[0]
     assert frequency == pytest.approx(oscillator.referred(6.4e9, oscillator.TANK_STEP), rel=1e-6)
     assert frequency > 6.4e9
     assert swing == pytest.approx(0.5, rel=1e-3)

@@ -182,6 +182,33 @@ def test_referred_frequency_follows_the_trapezoidal_shift():
             oscillator.referred(6.4e9, step)
 
 
+def test_divider_load_stands_in_for_the_divider():
+    print("oscillator: divider or its load on clk_div")
+    text = oscillator.netlist(7, oscillator.tune_source(0.48))
+    assert "xdivider clk_div div_q div_qb vdd 0 tspc_div2" in text
+    assert "cdivider_load" not in text
+    loaded = oscillator.netlist(7, oscillator.tune_source(0.48), load=5.6e-15)
+    assert "tspc_div2" not in loaded.split(";")[0]
+    assert "cdivider_load clk_div 0 5.60f" in loaded
+    assert "xdivider" not in loaded
+    for load in (0.0, -5e-15, 1e-12):
+        with pytest.raises(oscillator.OscillatorError):
+            oscillator.netlist(7, oscillator.tune_source(0.48), load=load)
+
+
+def test_divider_load_is_known_by_process():
+    print("oscillator: divider load by process, none for another")
+
+    class Corner:
+        process = "ss"
+
+    assert oscillator.divider_load(Corner()) == pytest.approx(5.2e-15)
+    Corner.process = "ff"
+    assert oscillator.divider_load(Corner()) == pytest.approx(6.0e-15)
+    Corner.process = "nokit"
+    assert oscillator.divider_load(Corner()) is None
+
+
 def test_effective_step_weighs_each_step_by_its_time():
     print("oscillator: effective step of even, mixed and garbled time points")
     even = np.arange(0, 101) * 3e-12
