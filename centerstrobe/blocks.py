@@ -286,7 +286,10 @@ def divider_chain(corner, band, volts):
         ".ic v(phase0)=0 v(phase1)=0 v(phase2)=0 v(phase3)=0",
     ])
     saves = ("v(tank_p)", "v(tank_n)", "v(clk_div)", "v(div_q)", "v(quarter)", "v(fb)", "v(ref_in)", "v(ref)")
-    data = oscillator_run(corner, "dividers", band, filter_drive(volts), 26e-9, "2p", extra, saves)
+    # The latency is read at the last fb edge, and that edge's phase to the reference moves it by up
+    # to 0.5 ps. A stop of 21 ns ends a whole number of reference periods before 26 ns, which keeps
+    # the phase that a 26 ns run ends with.
+    data = oscillator_run(corner, "dividers", band, filter_drive(volts), 21e-9, "2p", extra, saves)
     t = data["time"]
     half = corner.vdd / 2
 
