@@ -132,16 +132,21 @@ def core_supply(text, supply):
 
 
 def settled_run(corner, name, band, tune, supply, saves, found, start):
+    """Tank run at the coarser step, with the divider's load in place of the divider.
+
+    The frequency is referred from the run's own steps to the kick set's step, so that it matches
+    the kick set's static runs."""
     window = SHORT_RUN if start else FULL_RUN
-    text = core_supply(oscillator.netlist(band, tune, start=start), supply)
+    text = core_supply(oscillator.netlist(band, tune, start=start, load=oscillator.divider_load(corner)), supply)
     wanted = tuple(dict.fromkeys(saves + (oscillator.start_saves(found[0] == "filter") if found else ())))
     table = corner.folder / f"{name}.txt"
-    text += f"\n.save {' '.join(wanted)}\n" + spice.control(f"tran 2p {window[1]:.6e}",
+    step = f"{oscillator.TANK_STEP * 1e12:g}p"
+    text += f"\n.save {' '.join(wanted)}\n" + spice.control(f"tran {step} {window[1]:.6e}",
                                                              f"wrdata {table} {' '.join(wanted)}")
     spice.run(corner, name, text)
     data = spice.table(table, ["time", *wanted])
     frequency, swing = oscillator.oscillation(data["time"], data["v(tank_p)"], data["v(tank_n)"], *window)
-    return frequency, swing, data
+    return oscillator.referred(frequency, oscillator.effective_step(data["time"], *window)), swing, data
 
 
 def filter_drive(volts):
@@ -281,7 +286,10 @@ def divider_chain(corner, band, volts):
         ".ic v(phase0)=0 v(phase1)=0 v(phase2)=0 v(phase3)=0",
     ])
     saves = ("v(tank_p)", "v(tank_n)", "v(clk_div)", "v(div_q)", "v(quarter)", "v(fb)", "v(ref_in)", "v(ref)")
-    data = oscillator_run(corner, "dividers", band, filter_drive(volts), 26e-9, "2p", extra, saves)
+    # The latency is read at the last fb edge, and that edge's phase to the reference moves it by up
+    # to 0.5 ps. A stop of 21 ns ends a whole number of reference periods before 26 ns, which keeps
+    # the phase that a 26 ns run ends with.
+    data = oscillator_run(corner, "dividers", band, filter_drive(volts), 21e-9, "2p", extra, saves)
     t = data["time"]
     half = corner.vdd / 2
 

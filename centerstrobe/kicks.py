@@ -25,7 +25,7 @@ FIRST_KICK = 36e-9
 FIT_FROM = 12e-9
 KNOTS = (12e-9, 128e-9)
 TAUS = (1e-9, 3e-9, 10e-9)
-STEP = "2p"
+STEP = f"{oscillator.KICK_STEP * 1e12:g}p"
 STATIC_STEP = 0.03
 STATIC_WINDOW = (8e-9, 14e-9)
 PLACING_WINDOW = (16e-9, 26e-9)
@@ -110,7 +110,7 @@ def kick_netlist(corner, band, volts, times, names, signs):
 
     tune = (f"vtune_drive vtune 0 {train('vtune', volts, KICK_HEIGHT)}" if "vtune" in names
             else f"vtune_drive vtune 0 {volts:.6f}")
-    body = oscillator.netlist(band, tune)
+    body = oscillator.netlist(band, tune, load=oscillator.divider_load(corner))
     if "vdd_vco" in names:
         if SUPPLY_LINE not in body:
             raise spice.SimulationError("the oscillator bench no longer feeds vdd_vco from vcore_supply")
@@ -135,11 +135,12 @@ def static_sensitivity(corner, band, volts, pin, name, window=STATIC_WINDOW):
     driven STATIC_STEP either side and measured over window, with the frequencies of both runs over
     STATIC_WINDOW as well."""
     frequencies, early = [], []
+    load = oscillator.divider_load(corner)
     for sign in (-1, 1):
         if pin == "vtune":
-            body = oscillator.netlist(band, f"vtune_drive vtune 0 {volts + sign * STATIC_STEP:.6f}")
+            body = oscillator.netlist(band, f"vtune_drive vtune 0 {volts + sign * STATIC_STEP:.6f}", load=load)
         else:
-            body = oscillator.netlist(band, f"vtune_drive vtune 0 {volts:.6f}")
+            body = oscillator.netlist(band, f"vtune_drive vtune 0 {volts:.6f}", load=load)
             if SUPPLY_LINE not in body:
                 raise spice.SimulationError("the oscillator bench no longer feeds vdd_vco from vcore_supply")
             body = body.replace(SUPPLY_LINE, f"vcore_supply vdd_vco 0 {corner.vdd + sign * STATIC_STEP:.6f}")
