@@ -22,7 +22,6 @@ BEFORE = 6
 AFTER = 10
 DRIFT_LIMIT = 0.2e-12
 ALIGN_LATEST = 9e-9
-SEARCH_STEP = 0.01
 SETTLING_TRTOL = 1
 SETTLING_MAX_STEP = 100e-12
 
@@ -214,14 +213,15 @@ def held_run(corner, fit, band, name, volts, lag):
     first, last = window(align)
     frequency = waves.frequency(tank, first, last)
     mean = waves.average(t, data["v(vctl)"], first, last)
-    rise = lag + waves.average(t, data["v(vctl)"] - data["v(xfilter.zero)"], align - 1.5e-9, align - 0.5e-9)
+    rise = lock.lift(t, data["v(vctl)"], data["v(xfilter.zero)"], lag, align)
     progress(f"loop: C1 at {volts:.4f} V and vctl {lag * 1e3:.1f} mV below it run the whole deck at "
              f"{frequency / 1e9:.6f} GHz with vctl at {mean:.4f} V, fb in order from {align * 1e9:.3f} ns")
     return dict(align=align, frequency=frequency, mean=mean, rise=rise, tank=tank)
 
 
 def alignment_run(corner, fit, band, name, volts, lag):
-    """First regular fb edge and the step room there, from a short held run with the ten cycles' start.
+    """First regular fb edge, the step room there and the tank's lift of vctl, from a short held run with
+    the ten cycles' start.
 
     The run ends soon after the latest allowed alignment. Its only reference edge lies past that,
     so up to the detector's release the ten cycles see the same deck and the same time grid."""
@@ -234,7 +234,8 @@ def alignment_run(corner, fit, band, name, volts, lag):
     tank = waves.differential_crossings(t, data["v(tank_p)"], data["v(tank_n)"])
     progress(f"loop: C1 at {volts:.4f} V and vctl {lag * 1e3:.1f} mV below it put fb in order from "
              f"{align * 1e9:.3f} ns")
-    return dict(align=align, room=lock.step_room(tank, align))
+    rise = lock.lift(t, data["v(vctl)"], data["v(xfilter.zero)"], lag, align)
+    return dict(align=align, room=lock.step_room(tank, align), rise=rise)
 
 
 def lock_search(corner, fit, band):
@@ -242,20 +243,25 @@ def lock_search(corner, fit, band):
 
     The tank's start lifts vctl by about 10 mV above C1 within 2 ns, and vctl then falls back
     through R1 over tens of nanoseconds, which would sweep the frequency across the cycles before
-    the step. The first held run measures that lift, and the later runs start vctl that far below
-    C1. Each held run lasts as long as those cycles, and the frequency is read against the mean of
-    vctl over them, so that the slow settling of the core's bias is the same as in the ten cycles."""
-    first = held_run(corner, fit, band, "held_first", fit["vlock"], 0.0)
-    move = float(np.clip((lock.TARGET - first["frequency"]) / fit["direct"], -0.1, 0.1))
-    move = move if abs(move) >= SEARCH_STEP else np.copysign(SEARCH_STEP, move)
-    second = held_run(corner, fit, band, "held_second", first["mean"] + move, first["rise"])
-    volts, slope = lock.crossing_voltage([first["mean"], second["mean"]], [first["frequency"], second["frequency"]])
+    the step. The held run measures that lift at the block runs' lock point, a short run at the
+    stepped C1 measures it again with vctl started that far below C1, and the cycles start vctl
+    below C1 by the second lift. The held run lasts as long as those cycles, and its frequency is
+    read against the mean of vctl over them, so that the slow settling of the core's bias is the
+    same as in the ten cycles."""
+    held = held_run(corner, fit, band, "held_first", fit["vlock"], 0.0)
+
+    # step with the pin-driven gain
+    # A second held run gave the deck's own gain within 2.5% of it, and the step it refined is
+    # smaller than the error left by the pump's draw after release, which the retune corrects.
+    volts = lock.secant_voltage(held["mean"], held["frequency"], fit["direct"], 0.1)
+    lifted = alignment_run(corner, fit, band, "lift_lock", volts, held["rise"])
 
     # repeat the start that the ten cycles will have
     # A change of a few mV in the initial tune voltage can change the count of the dividers' runt
     # cycles and move fb by whole counter cycles, so fb is found with the very start of the ten cycles.
-    final = alignment_run(corner, fit, band, "align_lock", volts, second["rise"])
-    return dict(volts=volts, slope=slope, lag=second["rise"], offset=first["frequency"] - lock.TARGET, **final)
+    final = alignment_run(corner, fit, band, "align_lock", volts, lifted["rise"])
+    return dict(volts=volts, slope=fit["direct"], lag=lifted["rise"], offset=held["frequency"] - lock.TARGET,
+                **final)
 
 
 def edge_offsets(data, edges, half, lock_offset):
@@ -418,7 +424,7 @@ def main():
     search = lock_search(corner, fit, band)
     clock.lap(f"loop: the whole deck locks at {search['volts']:.4f} V")
     figure("deck_offset_at_block_lock_mhz", search["offset"] / 1e6)
-    figure("deck_gain_mhz_per_v", search["slope"] / 1e6)
+    progress(f"loop: the lock search stepped with the pin-driven gain of {search['slope'] / 1e6:.1f} MHz/V")
 
     # run the cycles on transistors, stopping before the step if a retune must follow
     result = ten_cycles(corner, fit, band, search, settled, judge=True)
@@ -427,10 +433,9 @@ def main():
     clock.lap(f"loop: reference cycles on transistors, drift {trend * 1e12:+.3f} ps a cycle{ended}")
 
     # retune once by the drift and run the cycles again
-    # A drift of d a reference cycle is a frequency error of -TARGET * d * REFERENCE, which the
-    # deck's own gain turns into a tune voltage. The held run finds fb again at that voltage.
+    # The alignment run finds fb again at the new voltage.
     if abs(trend) >= DRIFT_LIMIT:
-        volts = search["volts"] + lock.TARGET * trend * lock.REFERENCE / search["slope"]
+        volts = lock.retune_voltage(search["volts"], trend, search["slope"])
         progress(f"loop: retuning the deck from {search['volts']:.4f} V to {volts:.4f} V")
         search = dict(search, volts=volts, **alignment_run(corner, fit, band, "align_retune", volts, search["lag"]))
         result = ten_cycles(corner, fit, band, search, settled)

@@ -205,6 +205,30 @@ def step_agreement(before, after, predicted, step):
     return float(100 * np.max(np.abs(change - predicted)) / abs(step))
 
 
+def secant_voltage(volts, frequency, gain, reach, target=TARGET):
+    """Tune voltage at which a line of slope gain through (volts, frequency) meets target, moved reach at most."""
+    if not all(np.isfinite([volts, frequency, gain, reach])) or gain <= 0 or reach <= 0:
+        raise LockError("a secant step needs a finite point, a positive gain and a positive reach")
+    return float(volts + np.clip((target - frequency) / gain, -reach, reach))
+
+
+def retune_voltage(volts, drift, gain, target=TARGET, reference=REFERENCE):
+    """Tune voltage that cancels a drift of fb against ref (seconds a reference cycle, positive when fb lags).
+
+    fb lags more each cycle when the oscillator runs slow, by -(f - target) / (target x reference)."""
+    if not all(np.isfinite([volts, drift, gain])) or gain <= 0:
+        raise LockError("a retune needs a finite voltage and drift and a positive gain")
+    return float(volts + target * drift * reference / gain)
+
+
+def lift(time, vctl, zero, lag, edge, early=1.5e-9, late=0.5e-9):
+    """How far the tank's start lifts vctl above C1: lag plus the mean of vctl - C1 just before edge."""
+    if not np.isfinite(lag):
+        raise LockError("the lift needs a finite lag")
+    difference = np.asarray(vctl, dtype=float) - np.asarray(zero, dtype=float)
+    return float(lag + waves.average(time, difference, edge - early, edge - late))
+
+
 def crossing_voltage(volts, frequencies, target=TARGET):
     """Tune voltage at which the straight line through two (volts, frequency) points meets target."""
     volts = finite(volts, 2, "the tune voltages")

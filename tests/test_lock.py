@@ -296,3 +296,49 @@ def test_settle_time_refuses_an_unsettled_run():
         lock.settle_time(times, np.where(np.arange(40) == 3, np.nan, late), 5e-12, 20)
     with pytest.raises(lock.LockError):
         lock.settle_time(times[:20], late[:20], 5e-12, 20)
+
+
+def test_secant_voltage_steps_toward_the_target():
+    print("lock: secant step from a slow and a fast point, and its reach")
+    slow = lock.secant_voltage(0.50, lock.TARGET - 3.5e6, 175e6, 0.1)
+    assert slow == pytest.approx(0.52, abs=1e-12)
+    fast = lock.secant_voltage(0.50, lock.TARGET + 3.5e6, 175e6, 0.1)
+    assert fast == pytest.approx(0.48, abs=1e-12)
+    assert lock.secant_voltage(0.50, lock.TARGET - 3.5e6, 175e6, 0.01) == pytest.approx(0.51, abs=1e-12)
+    assert lock.secant_voltage(0.50, lock.TARGET - 3.5e6, 350e6, 0.1) == pytest.approx(0.51, abs=1e-12)
+
+
+def test_secant_voltage_refuses_a_bad_gain_or_point():
+    print("lock: secant step with a zero or negative gain, or a missing frequency")
+    for gain, frequency in [(0.0, lock.TARGET), (-175e6, lock.TARGET), (175e6, np.nan)]:
+        with pytest.raises(lock.LockError):
+            lock.secant_voltage(0.5, frequency, gain, 0.1)
+
+
+def test_retune_voltage_raises_c1_when_fb_lags():
+    print("lock: retune of a drift of +0.35 and -0.35 ps a cycle")
+    up = lock.retune_voltage(0.52, 0.35e-12, 175e6)
+    assert up == pytest.approx(0.52 + 0.35e-12 * 1.28e18 / 175e6, abs=1e-12)
+    assert up - 0.52 == pytest.approx(2.56e-3, rel=1e-9)
+    assert lock.retune_voltage(0.52, -0.35e-12, 175e6) == pytest.approx(0.52 - 2.56e-3, abs=1e-12)
+    assert lock.retune_voltage(0.52, 0.35e-12, 350e6) - 0.52 == pytest.approx(1.28e-3, rel=1e-9)
+    with pytest.raises(lock.LockError):
+        lock.retune_voltage(0.52, 0.35e-12, 0.0)
+    with pytest.raises(lock.LockError):
+        lock.retune_voltage(0.52, np.nan, 175e6)
+
+
+def test_lift_reads_vctl_over_c1_before_the_edge():
+    print("lock: lift of a vctl that sits 4 mV over C1 before the edge and 9 mV after it")
+    time = np.linspace(0, 6e-9, 6001)
+    zero = np.full(time.size, 0.52)
+    vctl = zero + np.where(time < 4e-9, 4e-3, 9e-3)
+    assert lock.lift(time, vctl, zero, 0.0117, 4.5e-9) == pytest.approx(0.0157, abs=1e-5)
+    assert lock.lift(time, zero, vctl, 0.0117, 4.5e-9) == pytest.approx(0.0077, abs=1e-5)
+    assert lock.lift(time, vctl, zero, 0.0, 5e-9) == pytest.approx(0.0065, abs=1e-5)
+    with pytest.raises(waves.WaveformError):
+        lock.lift(time, vctl, zero, 0.0, 1e-9)
+    with pytest.raises(waves.WaveformError):
+        lock.lift(time, vctl[:-1], zero[:-1], 0.0, 7e-9)
+    with pytest.raises(lock.LockError):
+        lock.lift(time, vctl, zero, np.nan, 4.5e-9)
