@@ -22,6 +22,7 @@ BEFORE = 6
 AFTER = 10
 DRIFT_LIMIT = 0.2e-12
 ALIGN_LATEST = 9e-9
+HELD_PAUSE = 6e-9
 SETTLING_TRTOL = 1
 SETTLING_MAX_STEP = 100e-12
 
@@ -196,15 +197,23 @@ def window(align):
     return align + period, align + (BEFORE - 1) * period
 
 
+def in_order_for(corner, after):
+    """Pause test of a held run: go on unless fb already runs in order and the data reach after seconds past it."""
+    return lambda data: not lock.in_order_past(data["time"], data["v(fb)"], corner.vdd / 2, after)
+
+
 def held_run(corner, fit, band, name, volts, lag):
     """Frequency and mean vctl over the drift window, with the detector held and vctl floating.
 
     The run has no reference edge before its end, because the count of the dividers' first runt
     cycles depends on the time grid, and any breakpoint before fb runs in order can move fb by
-    whole counter cycles against the ten-cycle run."""
+    whole counter cycles against the ten-cycle run. For the same reason the run keeps its stop time
+    and only pauses, and it ends at the pause if fb ran in order early enough to fill the window."""
     period = 1 / lock.REFERENCE
     stop = ALIGN_LATEST + (BEFORE - 1) * period + 0.5e-9
-    data = transistor_run(corner, fit, band, name, 2 * stop, [stop - 0.2e-9], stop, volts, lag)
+    data = transistor_run(corner, fit, band, name, 2 * stop, [stop - 0.2e-9], stop, volts, lag,
+                          pause=HELD_PAUSE + (BEFORE - 1) * period,
+                          finish=in_order_for(corner, (BEFORE - 1) * period + 0.2e-9))
     t = data["time"]
     align = lock.first_regular_edge(t, data["v(fb)"], corner.vdd / 2)
     if align > ALIGN_LATEST:
@@ -224,9 +233,11 @@ def alignment_run(corner, fit, band, name, volts, lag):
     the ten cycles' start.
 
     The run ends soon after the latest allowed alignment. Its only reference edge lies past that,
-    so up to the detector's release the ten cycles see the same deck and the same time grid."""
+    so up to the detector's release the ten cycles see the same deck and the same time grid. The
+    run ends at a pause if fb already runs in order there."""
     stop = ALIGN_LATEST + 0.5e-9
-    data = transistor_run(corner, fit, band, name, 2 * stop, [stop - 0.2e-9], stop, volts, lag)
+    data = transistor_run(corner, fit, band, name, 2 * stop, [stop - 0.2e-9], stop, volts, lag,
+                          pause=HELD_PAUSE + 1e-9, finish=in_order_for(corner, 0.3e-9))
     t = data["time"]
     align = lock.first_regular_edge(t, data["v(fb)"], corner.vdd / 2)
     if align > ALIGN_LATEST:

@@ -132,6 +132,15 @@ def first_regular_edge(time, fb, level):
     raise LockError("fb has no low phase of half a reference period")
 
 
+def in_order_past(time, fb, level, after):
+    """Whether fb has run in order (see first_regular_edge) and time reaches after seconds past that edge."""
+    try:
+        edge = first_regular_edge(time, fb, level)
+    except LockError:
+        return False
+    return bool(time[-1] >= edge + after)
+
+
 def chain_latency(stages, settle, least=0.25):
     """Sum of each stage's delay from the rising clock edge before its output edge, at the last output edge.
 

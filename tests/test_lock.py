@@ -342,3 +342,17 @@ def test_lift_reads_vctl_over_c1_before_the_edge():
         lock.lift(time, vctl[:-1], zero[:-1], 0.0, 7e-9)
     with pytest.raises(lock.LockError):
         lock.lift(time, vctl, zero, np.nan, 4.5e-9)
+
+
+def test_in_order_past_needs_the_regular_edge_and_the_time_after_it():
+    print("lock: a held run may end once fb has run in order long enough")
+    time = np.linspace(0, 20e-9, 200001)
+    fb = np.zeros(time.size)
+    for start, stop in [(0.3e-9, 1.0e-9), (3.0e-9, 6.1e-9), (8.6e-9, 11.1e-9), (13.6e-9, 16.1e-9)]:
+        fb[(time >= start) & (time < stop)] = 1.2
+    assert lock.in_order_past(time, fb, 0.6, 5e-9)
+    assert lock.in_order_past(time, fb, 0.6, 11.3e-9)
+    assert not lock.in_order_past(time, fb, 0.6, 11.5e-9)
+    early = time < 8e-9
+    assert not lock.in_order_past(time[early], fb[early], 0.6, 0.0)
+    assert not lock.in_order_past(time, np.zeros(time.size), 0.6, 0.0)
