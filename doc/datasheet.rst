@@ -88,21 +88,20 @@ Results
 The figures of every row at every corner are in the results page (doc/results.rst), which
 doc/tables.py generates from the values of the last whole sign-off run and which names that run.
 The rows that are not met stand in signoff/pending with their reasons. In the run of .ci/run on
-2026-12-23 (commit f28651c, schematic) the output range, band overlap, divider recovery, start-up
+2026-12-23 (commit 087f6c1, schematic) the output range, band overlap, divider recovery, start-up
 time, reference spur, static phase error, phase margin, lock time, power, the loop's settling,
 count, correction and step agreement, and the logic's bench were met at every corner they name.
-The step agreement at slow (17.6% against 20%) has the least margin. The supply spur rows and the
+The step agreement at slow (17.2% against 20%) has the least margin. The supply spur rows and the
 jitter row are not met, and the flow of the logic is not built.
 
 The settling run now steps by the truncation error of every edge, with a tolerance of 1 and a
 maximum step of 100 ps, where it took 20 ps steps before (doc/notes/200-settling-run-time-step.rst).
-Its lock error at typical reads 3.6 ps against 1.5 ps with the old step, and a run with a 10 ps
+Its lock error at typical reads 3.8 ps against 1.5 ps with the old step, and a run with a 10 ps
 step reads 3.7 ps, so the new figure is the better converged one. The whole loop on transistors
-gives 4.1 ps (doc/loop_full.rst). The step agreement at typical reads 6.1% against 0.5% before.
-About half of it comes from the trend of the five cycles before the step, which flatten out, being
-carried over the ten cycles after it: against the mean of the last three cycles before the step the
-same run reads 3.4%. Starts of C1 0.3 mV either side give 2.9 and 4.2%, so the figure at typical
-moves by about 3 points with the start alone (doc/notes/201-lock-search-and-retune.rst).
+gives 4.1 ps (doc/loop_full.rst). The step agreement at typical reads 3.2% in the run on 087f6c1
+and read 6.1% in the run on f28651c, whose ten cycles began from another start. Starts of C1
+0.3 mV either side give 2.9 and 4.2%, so the figure at typical moves by about 3 points with the
+start alone (doc/notes/201-lock-search-and-retune.rst).
 
 Oscillator
 ----------

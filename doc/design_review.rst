@@ -262,6 +262,10 @@ finding yet, the last column says so, and the item stands on the pending list (s
      - Critical
      - .ci/run prints each bench run's CPU and the whole run's CPU minutes against 170. The settling
        run steps by truncation error, oscillator runs start from settled states, and the model and
-       ripple benches drop runs whose results were unused (doc/notes/200, 210, 220, 230). The run
-       on f28651c took 219.6 CPU minutes and its longest bench 1473 s (doc/notes/240).
-     - CI's printed times. Not met: pending item budget-bench-cpu.
+       ripple benches drop runs whose results were unused (doc/notes/200, 210, 220, 230). Tank
+       runs step at 2.5 ps with the divider's load, the model bench's own runs step by the
+       truncation error, and the loop's lock search uses one held run (doc/notes/250, 260, 270,
+       280). The run on 087f6c1 took 157.5 CPU minutes and 43.1 minutes on 8 cores, and its
+       longest bench, the loop bench at typical, 1110 s (doc/notes/300).
+     - CI's printed times. The whole run is met. The longest bench is not: pending item
+       budget-bench-cpu.

@@ -37,29 +37,29 @@ every corner and the rows that are not met, is [doc/results.rst](doc/results.rst
 [signoff/pending](signoff/pending) lists every open item with its reason.
 
 <!-- results begin -->
-Figures from `signoff run signoff/pll.toml`, finished 2026-12-23 04:35 UTC on commit f28651c3b15a with the verdict SIGNOFF OPEN.
+Figures from `signoff run signoff/pll.toml`, finished 2026-12-23 10:29 UTC on commit 087f6c153387 with the verdict SIGNOFF OPEN.
 
 | Row | Limit | typical | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
 | range_low | at most 6.24 GHz | 6.174 | 6.067 | 6.213 | met | schematic |
 | range_high | at least 6.56 GHz | 6.64 | 6.586 | 6.629 | met | schematic |
 | band_overlap | at least 20% | 63.81 | 63.41 | 65.36 | met | schematic |
-| supply_spur_bench | at most -40 dBc | -25.92 | -27.2 | -24.86 | missed | schematic |
-| supply_spur_model | at most -40 dBc | -26.72 | -30.68 | -24.61 | missed | PPV model |
-| supply_spur_agreement | -3 to 3 dB | -0.7951 | -3.48 | 0.2479 | missed | PPV model against schematic |
+| supply_spur_bench | at most -40 dBc | -25.92 | -27.19 | -24.86 | missed | schematic |
+| supply_spur_model | at most -40 dBc | -26.7 | -30.66 | -24.64 | missed | PPV model |
+| supply_spur_agreement | -3 to 3 dB | -0.7762 | -3.463 | 0.2234 | missed | PPV model against schematic |
 | divider_recovery | at most 8 | 5 | 5 | 5 | met | schematic |
-| reference_spur | at most -40 dBc | -99.3 | -84.12 | -93.1 | met | schematic |
+| reference_spur | at most -40 dBc | -99.33 | -84.11 | -93.07 | met | schematic |
 | static_phase_error | -40 to 40 ps | not required | 26.76 (worst of 20 samples) | not required | met | schematic |
-| phase_margin | at least 55 deg | 67.49 | 65.33 | 63.78 | met | model |
-| jitter | at most 1.5 ps | 3.064 | 1.239 | 3.742 | missed | model |
-| jitter_stretch | at most 1.2 ps | 3.064 | 1.239 | 3.742 | missed (stretch) | model |
+| phase_margin | at least 55 deg | 67.48 | 65.28 | 63.86 | met | model |
+| jitter | at most 1.5 ps | 3.065 | 1.239 | 3.777 | missed | model |
+| jitter_stretch | at most 1.2 ps | 3.065 | 1.239 | 3.777 | missed (stretch) | model |
 | lock_time | at most 15 us | 10 | 10 | 10 | met | model |
-| calibration_hold | at least 165 C | 123.7 | 87.87 | 165 | missed (stretch) | model |
-| lock_typical | at most 50 ps | 3.636 | not required | not required | met | PPV macromodel around transistors |
-| lock_every_corner | at most 50 ps | 3.636 | 4.45 | 1.518 | met | PPV macromodel around transistors |
+| calibration_hold | at least 165 C | 123.8 | 87.78 | 165 | missed (stretch) | model |
+| lock_typical | at most 50 ps | 3.783 | not required | not required | met | PPV macromodel around transistors |
+| lock_every_corner | at most 50 ps | 3.783 | 4.042 | 1.599 | met | PPV macromodel around transistors |
 | lock_count | exactly 32 | 32 | 32 | 32 | met | schematic |
-| lock_correction | 0.5 to 2 | 0.8741 | 0.9037 | 0.8888 | met | schematic |
-| model_agreement | at most 20% | 6.068 | 17.57 | 1.218 | met | model against schematic |
+| lock_correction | 0.5 to 2 | 0.8651 | 0.9 | 0.8931 | met | schematic |
+| model_agreement | at most 20% | 3.203 | 17.21 | 3.268 | met | model against schematic |
 | power | at most 35 mW | 12.41 | not required | not required | met | schematic |
 | logic_bench | at most 0 | 0 | not required | not required | met | RTL in Icarus |
 | logic_cases | at least 4 | 24 | not required | not required | met | RTL in Icarus |
@@ -97,8 +97,8 @@ make loop    # main job: the locked loop at typical, prints its figures, writes 
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make loop` takes about 25 minutes of one core, and `make test` about 220 CPU minutes, which
-signoff spreads over the cores (59 minutes on 8 cores in the run of .ci/run on f28651c).
+`make loop` takes about 19 minutes of one core, and `make test` about 160 CPU minutes, which
+signoff spreads over the cores (43 minutes on 8 cores in the run of .ci/run on 087f6c1).
 
 `make loop CORNER=slow` runs another corner. `make vco`, `make divider`, `make startup`,
 `make ripple`, `make refspur`, `make model` and `make logic` run one bench at typical (or at
