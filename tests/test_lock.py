@@ -144,12 +144,18 @@ def test_taylor_terms_of_a_cubic():
     assert third == pytest.approx(2.0)
 
 
-def test_first_regular_edge_skips_a_short_start():
-    print("lock: first regular fb edge after a short first cycle")
+def runt_start_fb():
+    """fb with a runt pulse and a long one before it runs in order from 8.6 ns."""
     time = np.linspace(0, 20e-9, 200001)
     fb = np.zeros(time.size)
     for start, stop in [(0.3e-9, 1.0e-9), (3.0e-9, 6.1e-9), (8.6e-9, 11.1e-9), (13.6e-9, 16.1e-9)]:
         fb[(time >= start) & (time < stop)] = 1.2
+    return time, fb
+
+
+def test_first_regular_edge_skips_a_short_start():
+    print("lock: first regular fb edge after a short first cycle")
+    time, fb = runt_start_fb()
     assert lock.first_regular_edge(time, fb, 0.6) == pytest.approx(8.6e-9, abs=1e-12)
     fb[(time >= 6.1e-9) & (time < 6.2e-9)] = 1.2
     assert lock.first_regular_edge(time, fb, 0.6) == pytest.approx(8.6e-9, abs=1e-12)
@@ -346,10 +352,7 @@ def test_lift_reads_vctl_over_c1_before_the_edge():
 
 def test_in_order_past_needs_the_regular_edge_and_the_time_after_it():
     print("lock: a held run may end once fb has run in order long enough")
-    time = np.linspace(0, 20e-9, 200001)
-    fb = np.zeros(time.size)
-    for start, stop in [(0.3e-9, 1.0e-9), (3.0e-9, 6.1e-9), (8.6e-9, 11.1e-9), (13.6e-9, 16.1e-9)]:
-        fb[(time >= start) & (time < stop)] = 1.2
+    time, fb = runt_start_fb()
     assert lock.in_order_past(time, fb, 0.6, 5e-9)
     assert lock.in_order_past(time, fb, 0.6, 11.3e-9)
     assert not lock.in_order_past(time, fb, 0.6, 11.5e-9)

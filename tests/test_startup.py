@@ -98,8 +98,9 @@ def test_the_check_knows_a_settled_start_from_an_unsettled_one():
     assert not startup.settled(CORNER, waves(640, delay=80e-9))
 
 
-def test_a_start_settled_at_the_check_ends_there(monkeypatch):
-    print("startup: the first run stops at the check once settled")
+@pytest.mark.parametrize("check", [startup.CHECK_CYCLES, startup.BENCH_CHECK_CYCLES])
+def test_a_start_settled_at_the_check_ends_there(monkeypatch, check):
+    print(f"startup: the first run stops at a check of {check} cycles once settled")
     calls = []
 
     def simulate(corner, cycles, check=None):
@@ -108,9 +109,9 @@ def test_a_start_settled_at_the_check_ends_there(monkeypatch):
 
     monkeypatch.setattr(startup, "simulate", simulate)
     full = startup.measure(CORNER, waves(1152))
-    figures = startup.start(CORNER, check=startup.CHECK_CYCLES)
-    assert calls == [(1152, startup.CHECK_CYCLES)]
-    assert figures["run_cycles"] == startup.CHECK_CYCLES
+    figures = startup.start(CORNER, check=check)
+    assert calls == [(1152, check)]
+    assert figures["run_cycles"] == check
     assert figures["start_us"] == pytest.approx(full["start_us"], abs=0.3e-3)
 
 
@@ -146,18 +147,6 @@ def test_the_checked_run_pauses_at_the_check(monkeypatch, tmp_path):
     assert seen["settled"] is False and seen["creeping"] is True
 
 
-def test_the_bench_check_ends_a_settled_start_before_the_first_run_length(monkeypatch):
-    print("startup: the bench's own check lies after the model's and ends a settled start there")
+def test_the_bench_check_lies_after_the_model_check_and_before_the_first_run_length():
+    print("startup: the bench's own check lies after the model's, inside the first run")
     assert startup.CHECK_CYCLES < startup.BENCH_CHECK_CYCLES < startup.RUN_CYCLES[0]
-    calls = []
-
-    def simulate(corner, cycles, check=None):
-        calls.append((cycles, check))
-        return waves(check if check and startup.settled(corner, waves(check)) else cycles)
-
-    monkeypatch.setattr(startup, "simulate", simulate)
-    full = startup.measure(CORNER, waves(1152))
-    figures = startup.start(CORNER, check=startup.BENCH_CHECK_CYCLES)
-    assert calls == [(1152, startup.BENCH_CHECK_CYCLES)]
-    assert figures["run_cycles"] == startup.BENCH_CHECK_CYCLES
-    assert figures["start_us"] == pytest.approx(full["start_us"], abs=0.3e-3)
