@@ -31,16 +31,16 @@ def main():
     for level, volts in levels.items():
         progress(f"pump: varactor input {points[level]['input'] * 1e15:.1f} fF at {volts:.3f} V")
 
-    # run the first pair at every level, then find zero charge at each level in the same session
+    # run the first pair at every level
     runs = [(level, volts, points[level]["input"]) for level, volts in levels.items()]
+    tables, again = pump.periodic(corner, "pump", pump.pair(*PAIR), runs)
+    pump.same_sample(first, again)
+
+    # find zero charge at each level
     zeros, gains, overlaps = {}, {}, {}
-    with pump.Session(corner, "pump", pump.pair(*PAIR)) as session:
-        tables, again = session.run(runs)
-        pump.same_sample(first, again)
-        for level, volts, varactor in runs:
-            zeros[level], gains[level], overlaps[level] = pump.zero_search(
-                corner, "pump", level, volts, varactor, tables[level], pump.rest_current(points[level]), first,
-                session=session)
+    for level, volts, varactor in runs:
+        zeros[level], gains[level], overlaps[level] = pump.zero_search(
+            corner, "pump", level, volts, varactor, tables[level], pump.rest_current(points[level]), first)
     for level in levels:
         figure(f"zero_offset_{level}_ps", zeros[level] * 1e12)
     figure("varactor_input_ff", points["lock"]["input"] * 1e15)

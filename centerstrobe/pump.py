@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 
 import numpy as np
 
@@ -156,12 +155,6 @@ def phase_peaks(gain_hz_per_v, amplitudes_v, reference_hz):
     return abs(gain_hz_per_v) * amplitudes / (orders * reference_hz)
 
 
-def feedback_points(vdd, offsets):
-    """PWL points of fb, whose rising edge in each cycle lies offset from the reference edge."""
-    references = FIRST_EDGE + PERIOD * np.arange(len(offsets))
-    return lock.reference_pwl(references + np.asarray(offsets), vdd, EDGE, PERIOD / 2 - EDGE)
-
-
 def deck(corner, offsets, band=None, varactor=0.0):
     """Bench around refbuf, pfd, cp, loop_filter and vtune_preset, with fb offset from ref in each cycle.
 
@@ -171,6 +164,8 @@ def deck(corner, offsets, band=None, varactor=0.0):
     Returns the text and the time by which the last cycle's charge window closes."""
     vdd = corner.vdd
     references = FIRST_EDGE + PERIOD * np.arange(len(offsets))
+    feedbacks = references + np.asarray(offsets)
+    width = PERIOD / 2 - EDGE
     lines = [
         "* supplies and enable",
         "vsupply vdd 0 {vdd}",
@@ -182,9 +177,9 @@ def deck(corner, offsets, band=None, varactor=0.0):
         "",
         "* reference and feedback through 50 Ohm",
         "* fb passes through a second refbuf, whose last two stages are those of the fb output of div8.",
-        f"vreference reference_source 0 {lock.pwl_text(lock.reference_pwl(references, vdd, EDGE, PERIOD / 2 - EDGE))}",
+        f"vreference reference_source 0 {lock.pwl_text(lock.reference_pwl(references, vdd, EDGE, width))}",
         "rreference reference_source ref_in 50",
-        f"vfeedback feedback_source 0 {lock.pwl_text(feedback_points(vdd, offsets))}",
+        f"vfeedback feedback_source 0 {lock.pwl_text(lock.reference_pwl(feedbacks, vdd, EDGE, width))}",
         "rfeedback feedback_source fb_in 50",
         "xrefbuf ref_in ref clk_logic vdd 0 refbuf",
         "xfbbuf fb_in fb fb_logic vdd 0 refbuf",
@@ -284,85 +279,6 @@ def periodic(corner, name, offsets, runs, saves=COLUMNS):
     return {level: spice.table(table, list(saves)) for level, table in tables.items()}, draws(log)
 
 
-class Session:
-    """One ngspice process on the periodic deck, whose later runs alter fb's source in place of a new deck.
-
-    A run in the session gives the same table as a deck of its own, and saves the parse of the
-    netlist and the kit's models."""
-
-    def __init__(self, corner, name, offsets, saves=COLUMNS):
-        self.corner, self.name, self.saves = corner, name, saves
-        self.offsets = len(offsets)
-        body, self.stop = deck(corner, offsets)
-        self.log = corner.folder / f"{name}.log"
-        self.text = []
-        self.batches = 0
-        path = spice.write_deck(corner, name, body)
-        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=corner.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-
-    def __enter__(self):
-        try:
-            self.command("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
-        except BaseException:
-            self.kill()
-            raise
-        return self
-
-    def __exit__(self, kind, value, trace):
-        if kind is not None:
-            self.kill()
-            return False
-        self.process.stdin.write("quit\n")
-        self.process.stdin.flush()
-        rest, _ = self.process.communicate()
-        self.text.append(rest)
-        self.log.write_text("".join(self.text))
-        spice.check_log("".join(self.text), f"{self.name} at {self.corner.name}", self.process.returncode)
-        return False
-
-    def kill(self):
-        self.process.kill()
-        self.process.wait()
-        self.log.write_text("".join(self.text))
-
-    def command(self, *lines):
-        """Send lines and return what ngspice printed for them. Any error raises."""
-        self.batches += 1
-        mark = f"@@batch{self.batches}"
-        self.process.stdin.write("\n".join([*lines, f"echo {mark}"]) + "\n")
-        self.process.stdin.flush()
-        start = len(self.text)
-        for line in self.process.stdout:
-            self.text.append(line)
-            if line.strip() == mark:
-                break
-        else:
-            self.log.write_text("".join(self.text))
-            raise spice.SimulationError(f"ngspice {self.name} at {self.corner.name} ended before {mark}")
-        text = "".join(self.text[start:])
-        spice.check_log(text, f"{self.name} at {self.corner.name}")
-        return text
-
-    def run(self, runs, offsets=None, name=None):
-        """Transients at each (level, volts, varactor), as tables by level, and the draws.
-
-        With offsets, fb's source first moves its edges to them."""
-        lines = []
-        if offsets is not None:
-            if len(offsets) != self.offsets:
-                raise spice.SimulationError(f"the session's fb source holds {self.offsets} cycles, not {len(offsets)}")
-            values = lock.pwl_text(feedback_points(self.corner.vdd, offsets))[len("pwl("):-1]
-            lines.append(f"alter @vfeedback[pwl] = [ {values} ]")
-        tables = {}
-        for level, volts, varactor in runs:
-            tables[level] = self.corner.folder / f"{name or self.name}_{level}.txt"
-            lines += [f"alter vlevel dc={volts:.6f}", f"alter cvaractor = {varactor:.4e}",
-                      f"tran {STEP} {self.stop:.6e}", f"wrdata {tables[level]} {' '.join(self.saves[1:])}"]
-        text = self.command(*lines, *draw_lines())
-        return {level: spice.table(table, list(self.saves)) for level, table in tables.items()}, draws(text)
-
-
 def rest_current(point):
     """DC current that preset, filter and oscillator push into vctl at a leakage point."""
     return point["total"] + point["pin"]
@@ -386,11 +302,11 @@ def pair(first, second):
     return [first, first, second, second]
 
 
-def zero_search(corner, name, level, volts, varactor, data, rest, first, rounds=3, spread=6e-12, session=None):
+def zero_search(corner, name, level, volts, varactor, data, rest, first, rounds=3, spread=6e-12):
     """Zero-charge offset, gain and overlap at one level from the two measured cycles of a pair run.
 
-    Where the zero lies outside the pair, a new pair of spread either side of it is run, in session
-    if given, up to rounds runs in all, each checked against the draws of the first run."""
+    Where the zero lies outside the pair, a new pair of spread either side of it is run, up to
+    rounds runs in all, each checked against the draws of the first run."""
     for attempt in range(rounds):
         offsets, charges, reference = cycles(corner, data, rest)
         points = offsets[[1, 3]], charges[[1, 3]]
@@ -401,11 +317,8 @@ def zero_search(corner, name, level, volts, varactor, data, rest, first, rounds=
             break
         if attempt == rounds - 1:
             raise PumpError(f"no pair of offsets bracketed zero charge at {volts:.3f} V in {rounds} runs")
-        moved, refine = pair(zero - spread, zero + spread), f"{name}_{level}_refine{attempt + 1}"
-        if session is None:
-            tables, again = periodic(corner, refine, moved, [(level, volts, varactor)])
-        else:
-            tables, again = session.run([(level, volts, varactor)], moved, refine)
+        tables, again = periodic(corner, f"{name}_{level}_refine{attempt + 1}", pair(zero - spread, zero + spread),
+                                 [(level, volts, varactor)])
         same_sample(first, again)
         data = tables[level]
 

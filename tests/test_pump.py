@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from centerstrobe import pump, waves
+from centerstrobe import pump
 
 CURRENT = 100e-6
 PS = 1e-12
@@ -157,22 +157,3 @@ def test_drift_from_the_period_means():
     assert pump.cycle_drift(time, value[::-1], 1e-9, period, 3) < 0
     with pytest.raises(pump.PumpError):
         pump.cycle_drift(time, value, 1e-9, period, 1)
-
-
-def test_feedback_edges_lie_at_their_offsets_from_the_reference():
-    offsets = [-5e-12, -5e-12, 15e-12, 15e-12]
-    points = np.array(pump.feedback_points(1.2, offsets))
-    time = np.linspace(0, 25e-9, 250001)
-    value = np.interp(time, points[:, 0], points[:, 1])
-    rising = waves.crossings(time, value, 0.6, "rise")
-    references = pump.FIRST_EDGE + pump.PERIOD * np.arange(4)
-    print(f"fb edges less reference edges: {(rising - references) * 1e12} ps")
-    assert rising - references == pytest.approx(offsets, abs=0.2e-12)
-    assert len(pump.feedback_points(1.2, offsets[::-1])) == len(points)
-
-
-def test_session_refuses_an_fb_source_of_another_length():
-    session = object.__new__(pump.Session)
-    session.offsets = 4
-    with pytest.raises(pump.spice.SimulationError):
-        session.run([("lock", 0.55, 1.6e-13)], [0.0, 0.0, 1e-12])

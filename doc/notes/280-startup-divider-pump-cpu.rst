@@ -1,11 +1,12 @@
 CPU time of the startup, divider and pump benches
 =================================================
 
-Three cuts take CPU out of the startup, divider and pump benches. The divider's toggle edge is
-found by bisection of its frequency grid, the startup bench ends its run at a check once the
-start has settled, and the pump bench runs its refined pairs in the ngspice process of its first
-pair. start_us, recovery_cycles, max_toggle_ghz and every pump figure came out exactly as in the
-baselines. The startup bench's bias and frequency figures move by under 0.1%, because they are
+Two cuts take CPU out of the startup and divider benches. The divider's toggle edge is found by
+bisection of its frequency grid, and the startup bench ends its run at a check once the start has
+settled. A third, for the pump bench, was tried and taken out. start_us, recovery_cycles and
+max_toggle_ghz came out exactly as in the baselines. The bisection takes a pass at one frequency
+to mean that every lower one passes, where the old sweep ran every point up to the first failure;
+it still runs the bottom of the grid, 6.4 GHz, first. The startup bench's bias and frequency figures move by under 0.1%, because they are
 read over the last 256 cycles of a shorter run.
 
 Divider toggle search
@@ -56,11 +57,13 @@ Pump refinements
 ----------------
 
 Where the first pair of offsets does not bracket zero charge, the bench runs a refined pair at
-that level. Each refined pair was a deck and an ngspice process of its own, and 16 of the 20
-samples of the CI run on f28651c needed 25 of them. The first pair now runs in a ``pump.Session``
-and each refined pair alters the fb source of that session (``alter @vfeedback[pwl]``) and runs
-there, which saves the parse of the netlist and the kit's models. The refined tables are
-identical, byte for byte, to those of a deck of their own.
+that level. Each refined pair is a deck and an ngspice process of its own, and 16 of the 20
+samples of the CI run on f28651c needed 25 of them. A trial ran the first pair in one interactive
+ngspice session and each refined pair there, by altering the fb source (``alter
+@vfeedback[pwl]``), which saved the parse of the netlist and the kit's models. The refined tables
+were identical, byte for byte, to those of a deck of their own, but the saving was 18 s of the
+bench's 366 s, and the session needed a driver of its own beside ``centerstrobe.spice``, so it
+was taken out again. The bench runs its refined pairs as before.
 
 Runs
 ----
@@ -81,11 +84,12 @@ divider, typical                       128 s           99 s            53 s
 divider, slow                          77 s            55 s            51 s
 divider, fast                          136 s           131 s           60 s
 divider with the fault, typical        117 s           not run         53 s
-pump, 20 samples at slow               494 s           366 s           348 s
+pump, 20 samples at slow               494 s           366 s           348 s (trial)
 =====================================  ==============  ==============  =============
 
-The pump runs needed the same 25 refined pairs as the CI run, and the samples that needed any
-took 0.3 to 2.7 s less each (5% of the bench). The startup transient took 73 and 71 s at typical
+The pump runs needed the same 25 refined pairs as the CI run. In the trial with one session the
+samples that needed any took 0.3 to 2.7 s less each (5% of the bench). The bench as committed
+runs the pump as on b150737. The startup transient took 73 and 71 s at typical
 and slow before, and 61 and 55 s after (70 s at fast, with a load average of 6). The divider's recovery run takes 18 to 21 s and each
 toggle run 7 to 9 s, so the search saves 7 runs at typical and fast and 1 at slow.
 

@@ -44,8 +44,10 @@ The cuts
   ref edge, which the operating point had made 36 to 45 ps short at typical and fast (note 261).
 * The loop bench's lock search uses one held run and a short lift run, with the pin-driven gain
   of the block runs, and its held and alignment runs end at a pause (note 270).
-* The startup bench ends at 896 cycles, the divider bench finds its toggle edge by bisection, and
-  the pump bench runs its refined pairs in one ngspice session (note 280).
+* The startup bench ends at 896 cycles and the divider bench finds its toggle edge by bisection
+  (note 280). The run on 087f6c1 also ran the pump bench's refined pairs in one ngspice session,
+  which was taken out after it because it saved about 18 s for a driver of its own (note 280), so
+  the pump bench now takes about 18 s more than in that run.
 
 Tried and not kept: the kick set at 2.5 ps, which ppv.consistent refuses at fast (note 290), and
 the model's kick set without the vdd_vco kicks, whose vtune mean swings by up to 33% with the kick
