@@ -88,7 +88,7 @@ Results
 The figures of every row at every corner are in the results page (doc/results.rst), which
 doc/tables.py generates from the values of the last whole sign-off run and which names that run.
 The rows that are not met stand in signoff/pending with their reasons. In the run of .ci/run on
-2026-12-23 (commit 087f6c1, schematic) the output range, band overlap, divider recovery, start-up
+2026-12-23 (commit a0a07c7, schematic) the output range, band overlap, divider recovery, start-up
 time, reference spur, static phase error, phase margin, lock time, power, the loop's settling,
 count, correction and step agreement, and the logic's bench were met at every corner they name.
 The step agreement at slow (17.2% against 20%) has the least margin. The supply spur rows and the
@@ -98,7 +98,7 @@ The settling run now steps by the truncation error of every edge, with a toleran
 maximum step of 100 ps, where it took 20 ps steps before (doc/notes/200-settling-run-time-step.rst).
 Its lock error at typical reads 3.8 ps against 1.5 ps with the old step, and a run with a 10 ps
 step reads 3.7 ps, so the new figure is the better converged one. The whole loop on transistors
-gives 4.1 ps (doc/loop_full.rst). The step agreement at typical reads 3.2% in the run on 087f6c1
+gives 4.1 ps (doc/loop_full.rst). The step agreement at typical reads 3.2% in the runs on 087f6c1 and a0a07c7
 and read 6.1% in the run on f28651c, whose ten cycles began from another start. Starts of C1
 0.3 mV either side give 2.9 and 4.2%, so the figure at typical moves by about 3 points with the
 start alone (doc/notes/201-lock-search-and-retune.rst).

@@ -265,7 +265,7 @@ finding yet, the last column says so, and the item stands on the pending list (s
        ripple benches drop runs whose results were unused (doc/notes/200, 210, 220, 230). Tank
        runs step at 2.5 ps with the divider's load, the model bench's own runs step by the
        truncation error, and the loop's lock search uses one held run (doc/notes/250, 260, 270,
-       280). The run on 087f6c1 took 157.5 CPU minutes and 43.1 minutes on 8 cores, and its
-       longest bench, the loop bench at typical, 1110 s (doc/notes/300).
+       280). The run on a0a07c7 took 154.7 CPU minutes and 42.2 minutes on 8 cores, and its
+       longest bench, the loop bench at typical, 1102 s (doc/notes/300).
      - CI's printed times. The whole run is met. The longest bench is not: pending item
        budget-bench-cpu.

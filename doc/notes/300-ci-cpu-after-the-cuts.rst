@@ -46,8 +46,13 @@ The cuts
   of the block runs, and its held and alignment runs end at a pause (note 270).
 * The startup bench ends at 896 cycles and the divider bench finds its toggle edge by bisection
   (note 280). The run on 087f6c1 also ran the pump bench's refined pairs in one ngspice session,
-  which was taken out after it because it saved about 18 s for a driver of its own (note 280), so
-  the pump bench now takes about 18 s more than in that run.
+  which was taken out after it because it saved about 18 s for a driver of its own (note 280).
+
+A second run of .ci/run on a clean clone of a0a07c7 (the pump session taken out, and documents,
+tests and the pending list changed; HOME a fresh temporary folder, a copy of ../shared beside it)
+finished green in 2532 s with SIGNOFF OPEN and the same figures for every row. make test took
+42.2 minutes and 154.7 CPU minutes, the loop bench 1102, 1066 and 1044 s, the model bench 551 to
+575 s and 544 to 570 s again for the fault, and the pump bench 344 s for its 20 samples.
 
 Tried and not kept: the kick set at 2.5 ps, which ppv.consistent refuses at fast (note 290), and
 the model's kick set without the vdd_vco kicks, whose vtune mean swings by up to 33% with the kick

@@ -2,7 +2,7 @@ Plots
 =====
 
 The first three plots are copied here by ``make plots`` from a whole sign-off run in build/, and
-come from the run of .ci/run on 2026-12-23 at commit 087f6c1 (schematic, first-cut vco_core, and
+come from the run of .ci/run on 2026-12-23 at commit a0a07c7 (schematic, first-cut vco_core, and
 the loop model for the phase noise). settling_overlap.png is drawn by ``make loop-full-plot`` from
 the last ``make loop-full``.
 

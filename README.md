@@ -37,7 +37,7 @@ every corner and the rows that are not met, is [doc/results.rst](doc/results.rst
 [signoff/pending](signoff/pending) lists every open item with its reason.
 
 <!-- results begin -->
-Figures from `signoff run signoff/pll.toml`, finished 2026-12-23 10:29 UTC on commit 087f6c153387 with the verdict SIGNOFF OPEN.
+Figures from `signoff run signoff/pll.toml`, finished 2026-12-23 11:23 UTC on commit a0a07c71893d with the verdict SIGNOFF OPEN.
 
 | Row | Limit | typical | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make loop` takes about 19 minutes of one core, and `make test` about 160 CPU minutes, which
-signoff spreads over the cores (43 minutes on 8 cores in the run of .ci/run on 087f6c1).
+signoff spreads over the cores (42 minutes on 8 cores in the run of .ci/run on a0a07c7).
 
 `make loop CORNER=slow` runs another corner. `make vco`, `make divider`, `make startup`,
 `make ripple`, `make refspur`, `make model` and `make logic` run one bench at typical (or at
