@@ -10,7 +10,11 @@ export OPENBLAS_NUM_THREADS := 1
 CORNER ?= typical
 RUNS := build/signoff
 
-.PHONY: loop test pytest signoff setup tools vco divider startup ripple refspur model logic pump pump-fast loop-full loop-full-plot crossings tables plots clean
+# the kit's PCells draw under the EDA Python, which has the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: loop test pytest signoff gds pex layout-plot setup tools vco divider startup ripple refspur model logic pump pump-fast loop-full loop-full-plot crossings tables plots clean
 
 # locked loop at one corner, with its lock-transient plot
 loop: setup
@@ -25,7 +29,7 @@ test: pytest signoff
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup pex
 	mkdir -p build
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -33,6 +37,25 @@ signoff: setup
 	done
 
 setup: .venv/ready tools
+
+# capbank's layout from the kit's PCells
+gds: build/gds/capbank.gds
+
+build/gds/capbank.gds: layout/capbank.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/capbank.py
+
+# its extraction with each switch's fingers merged into one instance, as the kit's models expect
+pex: build/pex/capbank.spice
+
+build/pex/capbank.spice: build/gds/capbank.gds layout/extract.tcl layout/merge_fingers.py circuits/capbank.sp
+	rm -rf build/pex
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract.tcl > build/pex.log 2>&1 || { cat build/pex.log; exit 1; }
+	grep -q "exttospice finished" build/pex.log || { cat build/pex.log; exit 1; }
+	python3 layout/merge_fingers.py build/pex/capbank_fingers.spice build/pex/capbank.spice
+
+# layout plot from the GDS
+layout-plot: gds
+	$(PYTHON_EXE) layout/plot.py
 
 # install Icarus for the logic bench, and time for the benches' CPU figures, where they are missing
 tools:
