@@ -72,6 +72,11 @@ class Canvas:
         for metal in STACK[first:last]:
             self.square(VIAS[metal], x, y, 0.19)
 
+    def name(self, layer, text, x, y):
+        """Net name on an inner net, so the extraction keeps the schematic's name."""
+        number, _ = LAYERS[layer]
+        self.top.shapes(self.layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
     def label(self, layer, text, x, y, w=0.4, h=0.4):
         number, _ = LAYERS[layer]
         pin = self.layout.layer(number, 2)
@@ -192,6 +197,7 @@ def bias_resistors(canvas, outputs, plate_bottoms):
         canvas.box("Metal2", -resistor_x(bit) - 0.2, band_y - 0.2, resistor_x(bit) + 0.2, band_y + 0.2)
         canvas.box("Metal3", outputs[bit] - 0.2, band_y - 0.2, outputs[bit] + 0.2, -5.0)
         canvas.square("Via2", outputs[bit], band_y, 0.19)
+        canvas.name("Metal2", f"bandb{bit}", 0.0, band_y)
         for side in (-1, 1):
             x = side * resistor_x(bit)
             base_y = line_y - 15.28
@@ -204,6 +210,7 @@ def bias_resistors(canvas, outputs, plate_bottoms):
             canvas.box("Metal2", min(x, track) - 0.2, line_y - 0.2, max(x, track) + 0.2, line_y + 0.2)
             canvas.box("Metal3", track - 0.2, first - 0.2, track + 0.2, line_y + 0.2)
             canvas.square("Via2", track, line_y, 0.19)
+            canvas.name("Metal3", f"plate_{'p' if side < 0 else 'n'}{bit}", track, line_y)
 
 
 def fixed_caps(canvas, y):

@@ -52,12 +52,15 @@ def merge(text, cell, ports):
     if sorted(extracted_ports) != sorted(ports):
         raise NetlistError(f"ports {extracted_ports} differ from the schematic's {ports}")
 
-    # rename inner nets, whose extracted names hold characters that ngspice reads badly
+    # keep labelled names, rename the rest, whose extracted names hold characters that ngspice reads badly
     names = {port: port for port in ports}
 
     def net(name):
         if name not in names:
-            names[name] = f"n{len(names) - len(ports) + 1}"
+            if re.fullmatch(r"[a-z]\w*", name) and not re.fullmatch(r"net\d+", name):
+                names[name] = name
+            else:
+                names[name] = f"net{len(names)}"
         return names[name]
 
     groups = defaultdict(lambda: {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "ng": 0})
