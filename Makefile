@@ -17,7 +17,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 .PHONY: loop test pytest signoff gds pex layout-plot setup tools vco divider startup ripple refspur model logic pump pump-fast loop-full loop-full-plot crossings tables plots clean
 
 # locked loop at one corner, with its lock-transient plot
-loop: setup
+loop: setup pex
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 	mkdir -p build/plots
 	cp $(RUNS)/pll.sim.loop/spec/loop/$(CORNER)/lock_transient.png build/plots/lock_transient_$(CORNER).png
@@ -68,18 +68,18 @@ tools:
 	touch $@
 
 # single benches at one corner
-vco divider startup ripple refspur model logic: setup
+vco divider startup ripple refspur model logic: setup pex
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # pump bench: 20 mismatch samples at slow, and the dead-zone sweep at fast without mismatch
-pump: setup
+pump: setup pex
 	signoff sim signoff/pll.toml pump --corner slow --samples 20
 
-pump-fast: setup
+pump-fast: setup pex
 	signoff sim signoff/pll.toml pump --corner fast --samples 0
 
 # whole closed loop on transistors, about 100 CPU minutes
-loop-full: setup
+loop-full: setup pex
 	mkdir -p build
 	/usr/bin/time -f "loop-full: %e s wall, %U s user" signoff sim signoff/pll.toml loop_full --corner typical 2>&1 | tee build/loop_full.log
 
@@ -88,7 +88,7 @@ loop-full-plot: setup
 	python3 benches/loop_full.py --replot $(RUNS)/pll.sim.loop_full/spec/loop_full/typical 1.2 doc/plots/settling_overlap.png
 
 # shortest benches at the crossings of the specification's ranges, recorded in doc/crossings.rst
-crossings: setup
+crossings: setup pex
 	python3 benches/crossings.py
 
 # results tables from the last whole sign-off run

@@ -9,8 +9,9 @@ logic pll_ctrl starts the bias and the oscillator, picks the band, releases the 
 the lock. It is described in the control logic page (doc/pll_ctrl.rst).
 
 Every circuit figure on this page comes from the schematic, simulated in ngspice 45 with the kit's
-junction areas and the wire-load estimates marked in each cell. No block is drawn yet, so no
-figure comes from an extracted layout. Figures of the loop model are marked as model figures.
+junction areas and the wire-load estimates marked in each cell, except that capbank, the one drawn
+block, is simulated from its extracted layout wherever a bench uses it. A figure taken before the
+bank was drawn says so. Figures of the loop model are marked as model figures.
 Each table names its bench, run with ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on
 the date given, and a figure called a hand run comes from a scratch deck of the same cells that
 is not part of the project.
@@ -107,8 +108,8 @@ Oscillator
 ----------
 
 The tank is a 1 nH differential coil (a pi model with a Q of 10 at 6.4 GHz, outside any drawn
-block), the core's own capacitance, 0.26 pF of fixed cap_cmim, the binary bank and two MOS
-varactors. The core is an NMOS and PMOS cross-coupled pair under a PMOS tail from vdd_vco, which
+block), the core's own capacitance, the drawn bank (0.23 pF of fixed cap_cmim and four binary bits
+of 20.4 fF units) and two MOS varactors. The core is an NMOS and PMOS cross-coupled pair under a PMOS tail from vdd_vco, which
 a tenfold current stage mirrors from the bias block's 10 uA. The varactors are sg13_lv_nmos
 devices in inversion mode, with source and drain on vtune and their gates fed from the tank
 through 0.49 pF. A replica varactor device sets the gate bias, so the C-V step follows the
@@ -173,6 +174,45 @@ The vco bench gives the tuning curves of all 16 bands at every corner. Its figur
 results page. The gain at the lock point lies within 145 to 225 MHz/V, but near the 0.30 V end of
 the window the local gain falls to 88 to 121 MHz/V (model bench, sign-off run on 3492750), which the phase
 margin of the worst crossing must carry (doc/notes/92-gain-at-the-window-ends.rst).
+
+Capacitor bank layout
+---------------------
+
+capbank is drawn by ``layout/capbank.py`` from the kit's PCells (``make gds``) and is the one drawn
+block. Its 15 unit switches lie on the axis, one per row, with each bit's plate tracks beside them
+and one column of unit caps on each side under a TopMetal1 tank strap, so the two tank sides are
+mirror images. The units of each bit sit in the rows 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, centred on
+the middle row. The fixed share is split into two mirrored plates, so each tank node carries one
+bottom plate, and the plate bias resistors are rhigh, which puts less load on the plates than rppd.
+
+.. image:: plots/capbank_layout.png
+   :width: 40%
+
+``make pex`` extracts the layout with Magic (capacitance only) and merges each switch's fingers
+into one device, the form that the kit's transistor model expects (doc/notes/311). Every bench that
+uses capbank simulates that netlist. signoff/capbank.toml signs the block off on its own: the kit's
+DRC, LVS against circuits/capbank.sp, the extraction, and the row bank_step_linearity at every
+corner. A planted fault starts the tank straps one row late and must fail LVS.
+
+.. list-table:: capbank, drawn and extracted (signoff run signoff/capbank.toml on 913c730)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - 4372 um2 (37.9 by 115.4 um)
+   * - Wiring capacitance, all nets
+     - 350.8 fF
+   * - Wiring of each tank node to vss
+     - 10.1 fF (tank_p), 9.8 fF (tank_n)
+   * - Worst step error (bank_step_linearity, at most 0.5 steps)
+     - 0.353, 0.334 and 0.373 at typical, slow and fast
+
+The first draw, on the schematic's sizes, added 30 fF at code 0 and cut the bank's span by a
+quarter, mostly through the switches' own strip-to-strip capacitance and the plates' wiring. The
+units were enlarged, the fixed share trimmed and the bias resistors changed in the same change
+(doc/notes/310). On the extracted bank range_high is 60 MHz clear at slow and range_low 54 MHz
+clear at fast (vco bench on 913c730).
 
 Dividers
 --------

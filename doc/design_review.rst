@@ -129,7 +129,9 @@ finding yet, the last column says so, and the item stands on the pending list (s
      - Major
      - Once capbank is drawn, its extracted netlist replaces the schematic in the vco, ripple, model
        and loop benches, and those figures are labelled as extracted.
-     - Not yet covered: capbank is not drawn (pending item capbank-layout). See also finding I.
+     - Rows range_low, range_high and band_overlap, whose vco bench simulates the extracted bank
+       (capbank's layout key and its extraction in signoff/pll.toml), as do the ripple, model, loop,
+       pump, refspur and startup benches. See also finding I.
    * - L1
      - The first-cut core pushes by -377 to -556 MHz/V (static, three corners), so 10 mV of 50 MHz
        ripple on vdd_vco gives about -27 dBc against -40 dBc. The loop cannot help at 50 MHz.
@@ -232,7 +234,10 @@ finding yet, the last column says so, and the item stands on the pending list (s
      - Major
      - A wiring budget, the bank's fixed share trimmed by the extracted wiring in the same change,
        and both range rows 20 MHz clear on the extracted netlist.
-     - Not yet covered: capbank is not drawn (pending item capbank-layout).
+     - Rows range_low and range_high on the extracted bank, each at least 20 MHz clear: 6.186 GHz
+       at fast and 6.620 GHz at slow (vco bench on 913c730, doc/notes/310). The first draw cut the
+       span by 18 fF against a budget of about 2.3 fF, and the bank was resized in the same change.
+       Row bank_step_linearity of signoff/capbank.toml checks the drawn bank's steps.
    * - T1
      - README.md's block diagram labelled pll_ctrl "not built yet" while rtl/pll_ctrl.sv and its
        bench ran in CI.
