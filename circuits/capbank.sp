@@ -12,8 +12,8 @@ xinvp3 bandb3 band3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; static, drives onl
 xinvn3 bandb3 band3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; static, drives only bias resistors
 
 * fixed share
-xfixed_p tank_p tank_n cap_cmim w=8.68u l=8.68u  ; half of 0.26 pF across the tank, band 0 tops out near 6.59 GHz at slow
-xfixed_n tank_n tank_p cap_cmim w=8.68u l=8.68u  ; other half mirrored, so each tank node carries one bottom plate
+xfixed_p tank_p tank_n cap_cmim w=8.63u l=8.63u  ; half of 0.26 pF across the tank, band 0 tops out near 6.59 GHz at slow
+xfixed_n tank_n tank_p cap_cmim w=8.63u l=8.63u  ; other half mirrored, so each tank node carries one bottom plate
 
 * bit 0
 * Each bit is a unit of two plates and one switch, repeated by m and ng, so the steps stay binary.
