@@ -12,14 +12,14 @@ xinvp3 bandb3 band3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; static, drives onl
 xinvn3 bandb3 band3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; static, drives only bias resistors
 
 * fixed share
-xfixed_p tank_p tank_n cap_cmim w=8.63u l=8.63u  ; half of 0.26 pF across the tank, band 0 tops out near 6.59 GHz at slow
+xfixed_p tank_p tank_n cap_cmim w=8.63u l=8.63u  ; half of 0.23 pF, trimmed by the drawn bank's wiring, band 0 tops out near 6.64 GHz at slow
 xfixed_n tank_n tank_p cap_cmim w=8.63u l=8.63u  ; other half mirrored, so each tank node carries one bottom plate
 
 * bit 0
 * Each bit is a unit of two plates and one switch, repeated by m and ng, so the steps stay binary.
-xcap_p0 tank_p plate_p0 cap_cmim w=3.62u l=3.62u m=1  ; 17 fF unit, about 25 MHz a code at 6.4 GHz
+xcap_p0 tank_p plate_p0 cap_cmim w=3.62u l=3.62u m=1  ; 20 fF unit, 25 to 32 MHz a code over the corners once the drawn switch and plates load it
 xcap_n0 tank_n plate_n0 cap_cmim w=3.62u l=3.62u m=1  ; as xcap_p0
-xswitch0 plate_p0 band0 plate_n0 vss sg13_lv_nmos w=22u l=0.13u ng=11  ; Q near 50 at slow, above the 40 wanted
+xswitch0 plate_p0 band0 plate_n0 vss sg13_lv_nmos w=22u l=0.13u ng=11  ; the bank's Q with every switch on stays above 130 at slow
 xbias_p0 plate_p0 bandb0 vss rhigh w=0.5u l=15u  ; 39 kOhm, plates at vss when on and at vdd when off, a fifth of rppd's area to substrate
 xbias_n0 plate_n0 bandb0 vss rhigh w=0.5u l=15u  ; as xbias_p0
 

@@ -43,31 +43,36 @@ Fix
 - Unit caps 3.62 um (20.4 fF) in place of 3.3 um, so the step is back above the schematic's.
 - Bias resistors rhigh 0.5 by 15 um (39 kOhm) in place of rppd 0.5 by 77 um, a fifth of the
   area to the substrate.
-- The fixed share trimmed to two halves of 8.68 um (about 0.23 pF across the tank), which also
+- The fixed share trimmed to two halves of 8.63 um (about 0.23 pF across the tank), which also
   takes up the tank straps' 10 fF a node.
 - Rows 5.2 um apart to fit the larger units.
 
-On the extraction that the benches simulate (note 311), the bank bench and the vco bench give:
+A first trim to halves of 8.68 um left range_high 60 MHz clear at slow on the benches' extraction
+but only 9 MHz on the extraction with every finger its own device (note 311), so the halves were
+trimmed to 8.63 um, about 2.9 fF less across the tank. On the extraction that the benches
+simulate, the bank bench and the vco bench give for the layout of commit 1d91ff2:
 
-=========  ========  =========  ========  =====  ====  ==========  ========  =========  =======
-Corner     code 0    code 15    step      DNL    Q on  switched Q  lowest    highest    overlap
-=========  ========  =========  ========  =====  ====  ==========  ========  =========  =======
-typical    307.0 fF  390.5 fF   5.56 fF   0.353  196   50.8        6.150     6.662 GHz  58.2%
-slow       333.6 fF  427.9 fF   6.29 fF   0.334  131   32.7        6.047     6.620 GHz  57.5%
-fast       280.4 fF  353.1 fF   4.84 fF   0.373  257   71.1        6.186     6.640 GHz  60.3%
-=========  ========  =========  ========  =====  ====  ==========  ========  =========  =======
+=========  ========  =========  ========  =====  ====  ==========  =========  =========  =======
+Corner     code 0    code 15    step      DNL    Q on  switched Q  lowest     highest    overlap
+=========  ========  =========  ========  =====  ====  ==========  =========  =========  =======
+typical    304.4 fF  387.8 fF   5.56 fF   0.353  195   50.8        not run    not run    not run
+slow       330.7 fF  425.0 fF   6.29 fF   0.334  130   32.7        6.059 GHz  6.637 GHz  57.4%
+fast       278.1 fF  350.7 fF   4.84 fF   0.373  255   71.1        6.197 GHz  6.653 GHz  60.3%
+=========  ========  =========  ========  =====  ====  ==========  =========  =========  =======
 
-range_high is 60 MHz clear at slow and range_low 54 MHz clear at fast. The switched part's Q at
-slow is 32.7, against 48 on the schematic, because the units are 20% larger on the same switches;
-the bank's Q with every switch on stays at 131 or more. Switches of 2.6 um fingers raised the
-switched Q at slow to 39.4 but cost 9 fF at code 0, about 50 MHz of range_high's margin, so the
-2 um fingers were kept.
+range_high is 77 MHz clear at slow and range_low 43 MHz clear at fast. A code moves the frequency
+by 32 MHz at slow and 25 MHz at fast (bands 0 and 15 at 0.52 V). The switched part's Q at slow is
+32.7, against 48 on the schematic, because the units are 20% larger on the same switches. The
+bank's Q with every switch on stays at 130 or more. Switches of 2.6 um fingers raised the switched
+Q at slow to 39.4 but cost 9 fF at code 0, about 50 MHz of range_high's margin, so the 2 um
+fingers were kept.
 
 Runs
 ----
 
-Bank bench: ``signoff sim`` of the bank bench at each corner on the layout of commit 913c730,
+Bank bench: ``signoff sim`` of the bank bench at each corner on the layout of commit 1d91ff2,
 with ``extracted`` pointing at ``build/pex/capbank.spice`` (merged fingers), and without it for
 the first draw. The switched Q: the vco bench's bank run. Ranges and overlap: ``signoff sim
-signoff/pll.toml vco --corner CORNER`` on 913c730 (extracted bank, merged fingers, the other blocks
-schematic), 213 to 236 s of CPU each against 204 to 224 s in the CI run of a0a07c7.
+signoff/pll.toml vco --corner CORNER`` on 1d91ff2 (extracted bank, merged fingers, the other
+blocks schematic), 207 and 228 s of CPU at slow and fast against 204 and 224 s in the CI run of
+a0a07c7. The first trim's 60 and 54 MHz come from the same bench on 913c730.

@@ -21,7 +21,7 @@ areas as more capacitance than one device of eleven fingers: an off unit switch 
 with the kit's own areas and 17.1 fF as one finger of 22 um. The merged form is the one that agrees
 with the kit's model of the drawn device, so the benches use it. With a switch off, the bank
 differs by 8 to 9 fF at code 0, while code 15 agrees within 0.02 fF (bank bench, layout of commit
-913c730):
+913c730, before the last trim of note 310):
 
 =========  =====================  =====================  =================
 Corner     code 0, merged (fF)    code 0, fingers (fF)   DNL merged/fingers
@@ -32,8 +32,20 @@ fast       280.4                  288.2                  0.373 / 0.325
 =========  =====================  =====================  =================
 
 The merged form gives the larger step error, so bank_step_linearity is judged on the harder of
-the two. For range_high the fingers' form is the harder one. The vco bench at slow on that form
-is recorded below.
+the two. For range_high the fingers' form is the harder one, so the fixed share was trimmed until
+range_high held 20 MHz on both forms. The vco bench at slow (``signoff sim`` of the vco bench with
+and without ``extracted``):
+
+=========  ===================  ===========  ===========  ==========  ===========
+Layout     Form                 lowest       highest      switched Q  CPU
+=========  ===================  ===========  ===========  ==========  ===========
+913c730    merged               6.047 GHz    6.620 GHz    32.7        213 s
+913c730    every finger         6.047 GHz    6.569 GHz    29.1        556 s
+1d91ff2    merged               6.059 GHz    6.637 GHz    32.7        207 s
+1d91ff2    every finger         6.059 GHz    6.585 GHz    29.1        554 s
+=========  ===================  ===========  ===========  ==========  ===========
+
+On 1d91ff2 range_high is 77 MHz clear at slow on the merged form and 25 MHz on the fingers' form.
 
 The vco bench probes the plate nets by their schematic names, so the layout puts text on the
 plate tracks and the bias drivers' outputs (plate_p0 to plate_n3, bandb0 to bandb3), which Magic
