@@ -89,18 +89,19 @@ Results
 The figures of every row at every corner are in the results page (doc/results.rst), which
 doc/tables.py generates from the values of the last whole sign-off run and which names that run.
 The rows that are not met stand in signoff/pending with their reasons. In the run of .ci/run on
-2026-12-23 (commit a0a07c7, schematic) the output range, band overlap, divider recovery, start-up
-time, reference spur, static phase error, phase margin, lock time, power, the loop's settling,
-count, correction and step agreement, and the logic's bench were met at every corner they name.
-The step agreement at slow (17.2% against 20%) has the least margin. The supply spur rows and the
-jitter row are not met, and the flow of the logic is not built.
+2026-12-23 (commit 29227d1, schematic with the extracted bank) the output range, band overlap,
+divider recovery, start-up time, reference spur, static phase error, phase margin, lock time,
+power, the loop's settling, count, correction and step agreement, and the logic's bench were met
+at every corner they name. The settling error at slow reads 14.4 ps against 4.0 ps in the run on
+a0a07c7 (schematic bank), within the 50 ps of its row. The supply spur rows and the jitter row are
+not met, and the flow of the logic is not built. signoff/capbank.toml ends SIGNOFF PASS.
 
 The settling run now steps by the truncation error of every edge, with a tolerance of 1 and a
 maximum step of 100 ps, where it took 20 ps steps before (doc/notes/200-settling-run-time-step.rst).
 Its lock error at typical reads 3.8 ps against 1.5 ps with the old step, and a run with a 10 ps
 step reads 3.7 ps, so the new figure is the better converged one. The whole loop on transistors
-gives 4.1 ps (doc/loop_full.rst). The step agreement at typical reads 3.2% in the runs on 087f6c1 and a0a07c7
-and read 6.1% in the run on f28651c, whose ten cycles began from another start. Starts of C1
+gives 4.1 ps (doc/loop_full.rst). The step agreement at typical reads 3.2% in the runs on 087f6c1 and a0a07c7,
+1.8% on 29227d1 with the extracted bank, and read 6.1% in the run on f28651c, whose ten cycles began from another start. Starts of C1
 0.3 mV either side give 2.9 and 4.2%, so the figure at typical moves by about 3 points with the
 start alone (doc/notes/201-lock-search-and-retune.rst).
 
@@ -194,25 +195,26 @@ uses capbank simulates that netlist. signoff/capbank.toml signs the block off on
 DRC, LVS against circuits/capbank.sp, the extraction, and the row bank_step_linearity at every
 corner. A planted fault starts the tank straps one row late and must fail LVS.
 
-.. list-table:: capbank, drawn and extracted (signoff run signoff/capbank.toml on 913c730)
+.. list-table:: capbank, drawn and extracted (signoff run signoff/capbank.toml in the run of .ci/run on 29227d1)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Area
-     - 4372 um2 (37.9 by 115.4 um)
+     - 4368 um2 (37.9 by 115.3 um)
    * - Wiring capacitance, all nets
-     - 350.8 fF
+     - 350.7 fF
    * - Wiring of each tank node to vss
-     - 10.1 fF (tank_p), 9.8 fF (tank_n)
+     - 10.0 fF (tank_p), 9.8 fF (tank_n)
    * - Worst step error (bank_step_linearity, at most 0.5 steps)
      - 0.353, 0.334 and 0.373 at typical, slow and fast
 
 The first draw, on the schematic's sizes, added 30 fF at code 0 and cut the bank's span by a
 quarter, mostly through the switches' own strip-to-strip capacitance and the plates' wiring. The
 units were enlarged, the fixed share trimmed and the bias resistors changed in the same change
-(doc/notes/310). On the extracted bank range_high is 60 MHz clear at slow and range_low 54 MHz
-clear at fast (vco bench on 913c730).
+(doc/notes/310). On the extracted bank range_high is 77 MHz clear at slow (6.637 GHz) and
+range_low 43 MHz clear at fast (6.197 GHz) in the run of .ci/run on 29227d1. On the extraction
+that keeps every finger its own device, range_high at slow reads 6.585 GHz (doc/notes/311).
 
 Dividers
 --------

@@ -234,10 +234,11 @@ finding yet, the last column says so, and the item stands on the pending list (s
      - Major
      - A wiring budget, the bank's fixed share trimmed by the extracted wiring in the same change,
        and both range rows 20 MHz clear on the extracted netlist.
-     - Rows range_low and range_high on the extracted bank, each at least 20 MHz clear: 6.186 GHz
-       at fast and 6.620 GHz at slow (vco bench on 913c730, doc/notes/310). The first draw cut the
-       span by 18 fF against a budget of about 2.3 fF, and the bank was resized in the same change.
-       Row bank_step_linearity of signoff/capbank.toml checks the drawn bank's steps.
+     - Rows range_low and range_high on the extracted bank, each at least 20 MHz clear: 6.197 GHz
+       at fast and 6.637 GHz at slow (.ci/run on 29227d1). The first draw cut the span by 18 fF
+       against a budget of about 2.3 fF, and the bank was resized in the same change (doc/notes/310,
+       311). Row bank_step_linearity of signoff/capbank.toml checks the drawn bank's steps, and its
+       planted fault capbank_strap_from_second_row must fail LVS.
    * - T1
      - README.md's block diagram labelled pll_ctrl "not built yet" while rtl/pll_ctrl.sv and its
        bench ran in CI.
@@ -259,7 +260,8 @@ finding yet, the last column says so, and the item stands on the pending list (s
      - Major
      - The drawn and extracted capbank settles it, with both range rows at least 20 MHz clear on
        the extracted netlist.
-     - Not yet covered: pending item range-high-clearance, until capbank is drawn.
+     - Rows range_low and range_high on the extracted bank: 43 and 77 MHz clear (.ci/run on
+       29227d1, doc/notes/310).
    * - T4
      - CI took 69 minutes on 8 cores and 239 CPU minutes, so on two cores it would take about 120
        minutes before the layout and the flow add their runs. The fault loop_filter_one_plate reruns
@@ -271,6 +273,8 @@ finding yet, the last column says so, and the item stands on the pending list (s
        runs step at 2.5 ps with the divider's load, the model bench's own runs step by the
        truncation error, and the loop's lock search uses one held run (doc/notes/250, 260, 270,
        280). The run on a0a07c7 took 154.7 CPU minutes and 42.2 minutes on 8 cores, and its
-       longest bench, the loop bench at typical, 1102 s (doc/notes/300).
-     - CI's printed times. The whole run is met. The longest bench is not: pending item
+       longest bench, the loop bench at typical, 1102 s (doc/notes/300). The run on 29227d1, with
+       the drawn bank, took 178.0 CPU minutes and 48.5 minutes, and the loop bench 1278 s
+       (doc/notes/312).
+     - CI's printed times. Neither the whole run nor the longest bench is met: pending item
        budget-bench-cpu.

@@ -40,30 +40,30 @@ every corner and the rows that are not met, is [doc/results.rst](doc/results.rst
 [signoff/pending](signoff/pending) lists every open item with its reason.
 
 <!-- results begin -->
-Figures from `signoff run signoff/pll.toml`, finished 2026-12-23 11:23 UTC on commit a0a07c71893d with the verdict SIGNOFF OPEN.
+Figures from `signoff run signoff/pll.toml`, finished 2026-12-23 14:45 UTC on commit 29227d1c940b with the verdict SIGNOFF OPEN.
 
 | Row | Limit | typical | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
-| range_low | at most 6.24 GHz | 6.174 | 6.067 | 6.213 | met | schematic |
-| range_high | at least 6.56 GHz | 6.64 | 6.586 | 6.629 | met | schematic |
-| band_overlap | at least 20% | 63.81 | 63.41 | 65.36 | met | schematic |
-| supply_spur_bench | at most -40 dBc | -25.92 | -27.19 | -24.86 | missed | schematic |
-| supply_spur_model | at most -40 dBc | -26.7 | -30.66 | -24.64 | missed | PPV model |
-| supply_spur_agreement | -3 to 3 dB | -0.7762 | -3.463 | 0.2234 | missed | PPV model against schematic |
+| range_low | at most 6.24 GHz | 6.162 | 6.059 | 6.197 | met | schematic, capbank extracted |
+| range_high | at least 6.56 GHz | 6.677 | 6.637 | 6.653 | met | schematic, capbank extracted |
+| band_overlap | at least 20% | 58.2 | 57.44 | 60.28 | met | schematic, capbank extracted |
+| supply_spur_bench | at most -40 dBc | -25.84 | -26.53 | -24.66 | missed | schematic, capbank extracted |
+| supply_spur_model | at most -40 dBc | -26.64 | -29.6 | -24.36 | missed | PPV model |
+| supply_spur_agreement | -3 to 3 dB | -0.7948 | -3.069 | 0.3088 | missed | PPV model against schematic |
 | divider_recovery | at most 8 | 5 | 5 | 5 | met | schematic |
-| reference_spur | at most -40 dBc | -99.33 | -84.11 | -93.07 | met | schematic |
-| static_phase_error | -40 to 40 ps | not required | 26.76 (worst of 20 samples) | not required | met | schematic |
-| phase_margin | at least 55 deg | 67.48 | 65.28 | 63.86 | met | model |
-| jitter | at most 1.5 ps | 3.065 | 1.239 | 3.777 | missed | model |
-| jitter_stretch | at most 1.2 ps | 3.065 | 1.239 | 3.777 | missed (stretch) | model |
+| reference_spur | at most -40 dBc | -103.4 | -83.04 | -89.59 | met | schematic, capbank extracted |
+| static_phase_error | -40 to 40 ps | not required | 26.76 (worst of 20 samples) | not required | met | schematic, capbank extracted |
+| phase_margin | at least 55 deg | 67.54 | 65.19 | 63.81 | met | model |
+| jitter | at most 1.5 ps | 3.077 | 1.322 | 3.877 | missed | model |
+| jitter_stretch | at most 1.2 ps | 3.077 | 1.322 | 3.877 | missed (stretch) | model |
 | lock_time | at most 15 us | 10 | 10 | 10 | met | model |
-| calibration_hold | at least 165 C | 123.8 | 87.78 | 165 | missed (stretch) | model |
-| lock_typical | at most 50 ps | 3.783 | not required | not required | met | PPV macromodel around transistors |
-| lock_every_corner | at most 50 ps | 3.783 | 4.042 | 1.599 | met | PPV macromodel around transistors |
-| lock_count | exactly 32 | 32 | 32 | 32 | met | schematic |
-| lock_correction | 0.5 to 2 | 0.8651 | 0.9 | 0.8931 | met | schematic |
-| model_agreement | at most 20% | 3.203 | 17.21 | 3.268 | met | model against schematic |
-| power | at most 35 mW | 12.41 | not required | not required | met | schematic |
+| calibration_hold | at least 165 C | 139.2 | 109.3 | 157.5 | missed (stretch) | model |
+| lock_typical | at most 50 ps | 2.023 | not required | not required | met | PPV macromodel around transistors |
+| lock_every_corner | at most 50 ps | 2.023 | 14.35 | 1.994 | met | PPV macromodel around transistors |
+| lock_count | exactly 32 | 32 | 32 | 32 | met | schematic, capbank extracted |
+| lock_correction | 0.5 to 2 | 0.8712 | 0.9123 | 0.899 | met | schematic, capbank extracted |
+| model_agreement | at most 20% | 1.801 | 0.662 | 3.845 | met | model against schematic |
+| power | at most 35 mW | 12.41 | not required | not required | met | schematic, capbank extracted |
 | logic_bench | at most 0 | 0 | not required | not required | met | RTL in Icarus |
 | logic_cases | at least 4 | 24 | not required | not required | met | RTL in Icarus |
 | logic_reset | at most 0 | 0 | not required | not required | met | RTL in Icarus |
@@ -73,7 +73,7 @@ Figures from `signoff run signoff/pll.toml`, finished 2026-12-23 11:23 UTC on co
 | flow_hold_slow | at least 0 ns | not measured | not required | not required | not measured | routed logic |
 | flow_setup_fast | at least 0 ns | not measured | not required | not required | not measured | routed logic |
 | flow_hold_fast | at least 0 ns | not measured | not required | not required | not measured | routed logic |
-| startup_time (project row) | at most 0.5 us | 0.03502 | 0.04878 | 0.02678 | met | schematic |
+| startup_time (project row) | at most 0.5 us | 0.03473 | 0.04952 | 0.0268 | met | schematic, capbank extracted |
 <!-- results end -->
 
 That run ended SIGNOFF OPEN: every row that it missed stands on the pending list with its reason,
@@ -102,8 +102,8 @@ make loop    # main job: the locked loop at typical, prints its figures, writes 
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make loop` takes about 19 minutes of one core, and `make test` about 160 CPU minutes, which
-signoff spreads over the cores (42 minutes on 8 cores in the run of .ci/run on a0a07c7).
+`make loop` takes about 20 minutes of one core, and `make test` about 180 CPU minutes, which
+signoff spreads over the cores (48.5 minutes on 8 cores in the run of .ci/run on 29227d1).
 
 `make loop CORNER=slow` runs another corner. `make vco`, `make divider`, `make startup`,
 `make ripple`, `make refspur`, `make model` and `make logic` run one bench at typical (or at
