@@ -118,7 +118,7 @@ threshold over temperature.
 
 The core's own capacitance is a large share of the tank. It rises at the fast corner and falls at
 slow, the opposite of cap_cmim, so the pairs and the fixed capacitance were balanced to cancel at
-band 0. The band step is therefore about 25 MHz rather than the 55 MHz of the plan, and the
+band 0. The band step is therefore 25 to 32 MHz rather than the 55 MHz of the plan, and the
 typical lock point sits at band 7 or 8 rather than 6.
 
 The core misses the supply spur. A ripple on vdd_vco reaches the frequency through the tail (its
