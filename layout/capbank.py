@@ -53,9 +53,9 @@ class Canvas:
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def place(self, pcell, params, x, y, mirror=False):
+    def place(self, pcell, params, x, y):
         cell = self.layout.create_cell(pcell, "SG13_dev", params)
-        trans = db.DCplxTrans(1.0, 0.0, mirror, db.DVector(x, y))
+        trans = db.DCplxTrans(db.DVector(x, y))
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell, trans
 
@@ -94,7 +94,7 @@ def switch(canvas, row_y, bit):
     strips = canvas.shapes(cell, trans, "Metal1")
     fingers = canvas.shapes(cell, trans, "GatPoly")
     bottom, top = strips[0].bottom, strips[0].top
-    left, right = strips[0].left - 0.07, strips[-1].right + 0.07
+    right = strips[-1].right + 0.07
 
     # drain comb above the active, source comb below
     for index, strip in enumerate(strips):
@@ -139,7 +139,7 @@ def substrate_ties(canvas, row_y):
 
 
 def unit_caps(canvas, row_y):
-    """One 3.3 um unit cap each side, top plate up to the tank strap."""
+    """One unit cap each side, top plate up to the tank strap."""
     y = row_y + (ROW_PITCH - UNIT) / 2
     canvas.place("cmim", {"w": UNIT * UM, "l": UNIT * UM}, -CAP_INNER - UNIT, y)
     canvas.place("cmim", {"w": UNIT * UM, "l": UNIT * UM}, CAP_INNER, y)

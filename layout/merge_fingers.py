@@ -63,9 +63,10 @@ def merge(text, cell, ports):
                 names[name] = f"net{len(names)}"
         return names[name]
 
+    # Magic writes its elements in no fixed order, so sort them to keep the netlist the same each run
     groups = defaultdict(lambda: {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "ng": 0})
     others, capacitors = [], []
-    for line in lines:
+    for line in sorted(lines, key=lambda line: (line[0].upper() != "X", line.split()[1:3], line)):
         fields = line.split()
         kind = fields[0][0].upper()
         if fields[0].lower() in (".subckt", ".ends"):

@@ -46,11 +46,20 @@ def test_ports_follow_the_schematic_and_caps_keep_their_value():
     print("checking port order, capacitors and the resistor's terminals")
     lines = merged_lines()
     assert lines[1] == ".subckt capbank tank_p tank_n band0 vss"
-    assert "cw0 tank_p vss 1.05e-14" in lines
+    assert any(line.split()[1:] == ["tank_p", "vss", "1.05e-14"] for line in lines if line.startswith("cw"))
     resistor = next(line for line in lines if "rhigh" in line).split()
     assert resistor[3] == "vss" and resistor[4] == "rhigh"
     capacitor = next(line for line in lines if "cap_cmim" in line).split()
     assert capacitor[1] == "tank_p" and capacitor[3] == "cap_cmim"
+
+
+def test_the_element_order_of_the_extraction_does_not_change_the_netlist():
+    print("merging the same netlist with its elements in reverse order")
+    head, body = FINGERS.split(".subckt", 1)
+    header, *elements = body.replace("\n+", " +").split("\n")
+    elements = [line for line in elements if line and line != ".ends"]
+    reversed_text = head + ".subckt" + header + "\n" + "\n".join(reversed(elements)).replace(" +", "\n+") + "\n.ends\n"
+    assert merge_fingers.merge(reversed_text, "capbank", PORTS) == merge_fingers.merge(FINGERS, "capbank", PORTS)
 
 
 def test_a_net_of_capacitors_alone_gets_a_dc_path():
