@@ -214,7 +214,10 @@ quarter, mostly through the switches' own strip-to-strip capacitance and the pla
 units were enlarged, the fixed share trimmed and the bias resistors changed in the same change
 (doc/notes/310). On the extracted bank range_high is 77 MHz clear at slow (6.637 GHz) and
 range_low 43 MHz clear at fast (6.197 GHz) in the run of .ci/run on 29227d1. On the extraction
-that keeps every finger its own device, range_high at slow reads 6.585 GHz (doc/notes/311).
+that keeps every finger its own device, range_high at slow reads 6.585 GHz (doc/notes/311). The
+bank's Q with every switch on is 130 or more at every corner (bank bench), but the Q of its
+switched part alone (every switch on less every switch off) is 32.7 at slow, 50.8 at typical and
+71.1 at fast (the vco bench's bank run), against 48 at slow before the units were enlarged.
 
 Dividers
 --------
