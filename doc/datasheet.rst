@@ -217,7 +217,7 @@ range_low 43 MHz clear at fast (6.197 GHz) in the run of .ci/run on 29227d1. On 
 that keeps every finger its own device, range_high at slow reads 6.585 GHz (doc/notes/311). The
 bank's Q with every switch on is 130 or more at every corner (bank bench), but the Q of its
 switched part alone (every switch on less every switch off) is 32.7 at slow, 50.8 at typical and
-71.1 at fast (the vco bench's bank run), against 48 at slow before the units were enlarged.
+71.1 at fast (the vco bench's bank run in the run of .ci/run on 3c288f7), against 48 at slow before the units were enlarged.
 
 Dividers
 --------

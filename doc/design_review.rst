@@ -274,7 +274,7 @@ finding yet, the last column says so, and the item stands on the pending list (s
        truncation error, and the loop's lock search uses one held run (doc/notes/250, 260, 270,
        280). The run on a0a07c7 took 154.7 CPU minutes and 42.2 minutes on 8 cores, and its
        longest bench, the loop bench at typical, 1102 s (doc/notes/300). The run on 29227d1, with
-       the drawn bank, took 178.0 CPU minutes and 48.5 minutes, and the loop bench 1278 s
-       (doc/notes/312).
+       the drawn bank, took 178.0 CPU minutes and 48.5 minutes, and the loop bench 1278 s, and the
+       run on 3c288f7 with the same figures 214.9 CPU minutes and 58.0 minutes (doc/notes/312).
      - CI's printed times. Neither the whole run nor the longest bench is met: pending item
        budget-bench-cpu.

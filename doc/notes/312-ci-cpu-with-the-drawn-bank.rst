@@ -26,3 +26,10 @@ simulate the bank, also took 5 to 9% longer than on a0a07c7, and the loop bench 
 most of the rise in the CI run is not the bank, and this run alone can't tell how much of it is
 the machine. The whole-run budget is therefore listed as missed in signoff/pending with this run's
 figure, next to the loop bench's 15 minute budget, which it already missed.
+
+A second run of .ci/run on a clean clone of 3c288f7, whose netlist differs from 29227d1's only in
+the order of its capacitors, printed every figure of both configurations as 29227d1 did, but took
+214.9 CPU minutes and 58.0 minutes of wall time, with the machine otherwise idle. Its benches ran
+20 to 35% longer than on 29227d1, the divider bench too (61, 55 and 75 s against 50, 48 and 63 s),
+and the loop bench at typical took 1707 s. The same code thus moved by 21% in CPU between two runs
+of this machine, more than the bank's own cost.

@@ -102,8 +102,9 @@ make loop    # main job: the locked loop at typical, prints its figures, writes 
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make loop` takes about 20 minutes of one core, and `make test` about 180 CPU minutes, which
-signoff spreads over the cores (48.5 minutes on 8 cores in the run of .ci/run on 29227d1).
+`make loop` takes 17 to 28 minutes of one core, and `make test` 178 to 215 CPU minutes, which
+signoff spreads over the cores (48.5 and 58.0 minutes on 8 cores in the runs of .ci/run on 29227d1
+and 3c288f7).
 
 `make loop CORNER=slow` runs another corner. `make vco`, `make divider`, `make startup`,
 `make ripple`, `make refspur`, `make model` and `make logic` run one bench at typical (or at
