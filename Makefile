@@ -14,11 +14,16 @@ RUNS := build/signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: loop test pytest signoff gds pex layout-plot setup tools vco divider startup ripple refspur model logic pump pump-fast loop-full loop-full-plot crossings tables plots clean
+.PHONY: loop test pytest signoff gds pex layout-plot setup tools vco divider startup ripple refspur model margin logic pump pump-fast loop-full loop-full-plot crossings tables plots clean
 
 # locked loop at one corner, with its lock-transient plot
+# The bench's progress goes to its command.log, so that log is shown as it grows.
 loop: setup pex
-	signoff sim signoff/pll.toml loop --corner $(CORNER)
+	@log=$(RUNS)/pll.sim.loop/spec/loop/$(CORNER)/command.log; rm -f $$log; \
+	echo "loop: progress in $$log"; \
+	tail -n +1 -F $$log 2>/dev/null & watcher=$$!; \
+	status=0; signoff sim signoff/pll.toml loop --corner $(CORNER) || status=$$?; \
+	sleep 1; kill $$watcher; exit $$status
 	mkdir -p build/plots
 	cp $(RUNS)/pll.sim.loop/spec/loop/$(CORNER)/lock_transient.png build/plots/lock_transient_$(CORNER).png
 	@echo "plot: build/plots/lock_transient_$(CORNER).png"
@@ -68,7 +73,7 @@ tools:
 	touch $@
 
 # single benches at one corner
-vco divider startup ripple refspur model logic: setup pex
+vco divider startup ripple refspur model margin logic: setup pex
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # pump bench: 20 mismatch samples at slow, and the dead-zone sweep at fast without mismatch
