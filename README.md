@@ -107,8 +107,8 @@ signoff spreads over the cores (48.5 and 58.0 minutes on 8 cores in the runs of 
 and 3c288f7).
 
 `make loop CORNER=slow` runs another corner. `make vco`, `make divider`, `make startup`,
-`make ripple`, `make refspur`, `make model` and `make logic` run one bench at typical (or at
-`CORNER`), `make pump` runs the 20 mismatch samples at slow and `make pump-fast` the dead-zone
+`make ripple`, `make refspur`, `make model`, `make margin` and `make logic` run one bench at
+typical (or at `CORNER`), `make pump` runs the 20 mismatch samples at slow and `make pump-fast` the dead-zone
 sweep at fast. `make loop-full` runs the whole closed loop on transistors (about 100 CPU minutes, doc/loop_full.rst) and `make loop-full-plot` draws its settling over the macromodel's, and
 `make crossings` runs the shortest benches at the crossings of the supply, temperature and
 process ranges ([doc/crossings.rst](doc/crossings.rst)). After a whole sign-off run,
