@@ -14,7 +14,7 @@ RUNS := build/signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: loop test pytest signoff gds pex layout-plot setup tools vco divider startup ripple refspur model logic pump pump-fast loop-full loop-full-plot crossings tables plots clean
+.PHONY: loop test pytest signoff gds pex layout-plot setup tools vco divider startup ripple refspur model logic flow flow-plot pump pump-fast loop-full loop-full-plot crossings tables plots clean
 
 # locked loop at one corner, with its lock-transient plot
 loop: setup pex
@@ -70,6 +70,15 @@ tools:
 # single benches at one corner
 vco divider startup ripple refspur model logic: setup pex
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# pll_ctrl through the stock flow, with the kit's DRC and the timing at slow and fast
+flow: setup
+	signoff sim signoff/pll.toml flow
+
+# picture of the routed pll_ctrl from the last flow run
+flow-plot:
+	klayout -zz -r flow/plot.py -rd gds=build/flow/results/ihp-sg13g2/pll_ctrl/base/6_final.gds \
+	  -rd layers=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd png=doc/plots/pll_ctrl_layout.png
 
 # pump bench: 20 mismatch samples at slow, and the dead-zone sweep at fast without mismatch
 pump: setup pex
