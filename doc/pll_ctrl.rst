@@ -232,6 +232,73 @@ Other addresses read 0x00, and writes to them and to the read-only registers are
 Writing 1 to bit 1 or 2 of STATUS clears that bit. A new OVERRIDE value or override bit takes
 effect at the next start, so writing them does not disturb a lock.
 
+Timing constraints
+------------------
+
+flow/pll_ctrl.sdc holds the constraints. clk is a 10 ns clock and fb a 5 ns clock, and the two
+are asynchronous clock groups, because fb runs apart from clk during the search and the
+synchronizers are the only crossings. Every delay is given against clk, and each corner is
+derated by 0.95 on early and 1.05 on late paths. The uncertainty is 0.2 ns for setup and 0.05 ns
+for hold. The loads count the gates that each output drives in the analog top at 1.5 fF per um of
+0.13 um gate (the input capacitance of sg13g2_inv_1 over its two gate widths), plus 10 fF for the
+route.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Driver or load
+     - Delay against clk
+     - Reason
+   * - clk
+     - sg13g2_dfrbp_2
+     - clock
+     - refbuf divides the reference with that register
+   * - fb
+     - sg13g2_inv_2
+     - clock
+     - div8's fb output stage (1 um and 2 um)
+   * - phase[3:0]
+     - sg13g2_inv_1
+     - 0 to 5.0 ns
+     - div8's phase inverters (0.5 um and 1 um) run on the divided oscillator, asynchronous to clk,
+       so only the wire to the first synchronizer stage is bounded
+   * - tune_low, tune_high
+     - sg13g2_dfrbp_1
+     - 0.1 to 1.0 ns
+     - tune_monitor's registers run on clk_logic behind two sg13g2_inv_1, 0.2 ns at fast and
+       0.6 ns at slow from the Liberty tables
+   * - rst_n
+     - sg13g2_buf_4
+     - 0 to 5.0 ns
+     - asynchronous assertion, released through the reset synchronizers
+   * - reg_addr, reg_wdata, reg_write
+     - sg13g2_buf_4
+     - 0.1 to 4.0 ns
+     - register host on clk
+   * - reg_rdata, lock, cal_fail
+     - 10 fF
+     - 0 to 4.0 ns
+     - register host on clk
+   * - band[0] to band[3]
+     - 45, 80, 145 and 280 fF
+     - 0 to 2.0 ns
+     - capbank's switch gates (22, 44, 88 and 176 um) and plate bias inverters (1.5 um); the bank
+       settles over tens of ns, so the delay is a loose bound
+   * - hold
+     - 25 fF
+     - 0 to 2.0 ns
+     - vtune_preset's switches and inverter (6.5 um) and the PFD's reset gate (3 um)
+   * - en
+     - 50 fF
+     - 0 to 2.0 ns
+     - bias enable inverter and switches (2 um), its 20 um long current sink (3 um2) and div8's
+       clear inverter (0.9 um)
+
+The input delays of tune_low and tune_high count from the clk pin, ahead of the clock tree,
+because tune_monitor's registers take clk_logic there. The flow's own repair after the clock tree
+therefore sees the right budgets, and the SDC is not sourced again after the tree.
+
 Logic bench
 -----------
 
@@ -343,5 +410,131 @@ The planted fault tests/faults/pll_ctrl_exact_count.patch makes the lock test de
 Applied to a copy, it failed the count-201 case, and the bench printed ``failures = 1``.
 
 rtl/pll_ctrl.sv synthesises with Yosys (``read_slang``, then ``synth -top pll_ctrl``) into 170
-flip-flops with asynchronous reset and no latch, and ``check`` reports no problem. Placement,
-routing and timing are left to the flow.
+flip-flops with asynchronous reset and no latch, and ``check`` reports no problem. The physical flow below places, routes and times it.
+
+Physical flow
+-------------
+
+pll_ctrl goes through the stock OpenROAD flow of the kit ($FLOW_HOME, platform ihp-sg13g2) from
+the SystemVerilog to a routed GDS. flow/run.sh runs the flow's Makefile with flow/config.mk in
+build/flow, and the flow bench (benches/flow.py) runs that script, checks the result and prints
+the figures. You run the bench with::
+
+   make flow
+
+which calls ``signoff sim signoff/pll.toml flow``. The bench has no corners, because it times its
+own slow and fast corners. To get only the layout, run flow/run.sh, and ``make flow-plot`` then
+draws doc/plots/pll_ctrl_layout.png from the last run's GDS. The flow runs with an empty HOME and
+uses TMPDIR=/tmp, because Yosys's abc hangs under a long TMPDIR. It uses as many cores as
+``nproc`` gives, so ``taskset`` limits it.
+
+The flow's ``make lvs`` fails as installed, so it is not used, and no LVS is run on pll_ctrl.
+
+Settings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - reads the SystemVerilog package and module as written
+   * - CORNERS
+     - slow fast
+     - the flow repairs setup and hold at both corners (SLOW_LIB_FILES and FAST_LIB_FILES of the
+       platform), not only at the typical one
+   * - HOLD_SLACK_MARGIN
+     - 0.05 ns
+     - hold repair ends with some margin at the fast corner
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 45%, 0.6
+     - 1,360 cells of about 20,000 um2 after synthesis, with the core well over the 100 um that the
+       platform's power ring needs
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - the Liberty fanout limit of 8 binds the clock tree too
+   * - MAKE_TRACKS (flow/make_tracks.tcl)
+     - 0.48 um across and 0.42 um up on Metal1 to Metal5
+     - the platform's tracks miss the cells' grid, which slows detailed routing
+   * - FASTROUTE_TCL (flow/fastroute.tcl)
+     - layer adjustment 0.3
+     - leaves the detailed router room on the new tracks
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - the decap cells break rule M1.b
+   * - USE_FILL
+     - 1
+     - metal fill of the platform
+   * - OR_SEED
+     - 1
+     - the router's seed, the only one in the flow
+
+flow/pll_ctrl.sdc is read in every step, and its budgets are given under Timing constraints. The
+SDC is not sourced again after the clock tree (POST_CTS_TCL), since the budgets already count from
+the clk pin where the analog top launches its data.
+
+Checks of the bench
+~~~~~~~~~~~~~~~~~~~
+
+route_violations is the last violation count of detailed routing in the route log, and must match
+the entries of the router's DRC report. drc_violations counts the markers of the kit's KLayout
+deck (run_drc.py under $PDK_ROOT, with its extra rule set, --mp set to the cores in use) on the
+final GDS. The flow writes its pins on datatype 2, where the deck reads them, and the bench fails
+if any shape lies on datatype 16 instead. The deck's global density rules (AFil.g, GFil.g and M1.j
+to M5.j) are run apart with --density_only and printed as drc_density_violations, which no row
+judges. They measure the density over the whole die, so they belong to the chip, where the block
+is filled with its neighbours. On pll_ctrl's own die the density reads 22.9% for Activ, 14.1% for
+GatPoly and 13.8% to 33.1% on Metal1 to Metal5, against minimums of 35% and 15%.
+
+Each slack comes from an OpenROAD session that loads the final database, one corner's Liberty
+alone (slow 1.08 V and 125 C, or fast 1.32 V and -40 C), the flow's SPEF and flow/pll_ctrl.sdc,
+with propagated clocks. Recovery and removal checks of the asynchronous reset count as setup and
+hold. Fourteen drivers have no parasitics, because they drive nothing: reg_wdata[7:4], which the
+registers do not use, and the clock tree's ten dummy loads. area_um2 and cell_count leave out the
+fill cells. power_mw is OpenSTA's estimate at the typical corner (1.20 V, 25 C) with the flow's
+SPEF and the default activity, 0.1 toggles a clock cycle on every input, with clk at 100 MHz and
+fb at 200 MHz. A missing report or section, or a count that can't be read, fails the bench.
+
+Results
+~~~~~~~
+
+These figures come from the flow bench on bb0a0fa, run on 2026-12-23 with ``signoff sim
+signoff/pll.toml flow`` pinned to two of the machine's eight cores (``taskset -c 0,1``). They come
+from the extracted routed layout. The bench took 423 s and 9.3 CPU minutes, of which the flow took
+about 260 s (205 s of it in detailed routing, on one thread) and the kit's DRC deck about 150 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - route_violations
+     - 0
+   * - drc_violations
+     - 0
+   * - drc_density_violations (not judged)
+     - 7
+   * - setup_slack_slow_ns
+     - 0.416
+   * - hold_slack_slow_ns
+     - 0.141
+   * - setup_slack_fast_ns
+     - 1.233
+   * - hold_slack_fast_ns
+     - 0.058
+   * - area_um2 (cells without fill)
+     - 21,440
+   * - cell_count (without fill)
+     - 1,456
+   * - power_mw (typical, default activity)
+     - 2.79
+
+The worst setup path at slow runs from reg_addr through the read multiplexer to reg_rdata, within
+the 2.0 ns that the two 4.0 ns port budgets leave of the 10 ns period. The worst hold slack at fast
+lies between the two stages of a synchronizer in the clk domain, where one register drives the
+next directly.
+
+.. image:: plots/pll_ctrl_layout.png
