@@ -35,6 +35,14 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def processor_count():
+    """Cores given to the bench, as nproc counts them for the flow, from the affinity and OMP_NUM_THREADS."""
+    counted = subprocess.run([tool("nproc")], capture_output=True, text=True)
+    if counted.returncode != 0 or not counted.stdout.strip().isdigit():
+        raise BenchError(f"nproc gave no core count: {counted.stdout!r} {counted.stderr!r}")
+    return int(counted.stdout)
+
+
 def environment_path(name):
     value = os.environ.get(name)
     if not value or not Path(value).is_dir():
@@ -77,11 +85,11 @@ def kit_drc(pdk_root, gds, run_folder, log, merged, *options):
     """Violations of the kit's DRC deck in total and by rule, from its merged report."""
     shutil.rmtree(run_folder, ignore_errors=True)
     deck = pdk_root / DRC_DECK
-    cores = len(os.sched_getaffinity(0))
-    progress(f"running {deck.name} {' '.join(options)} on {cores} parts")
+    cores = processor_count()
+    progress(f"running {deck.name} {' '.join(options)} in {cores} parts of {cores} threads")
     python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
     command = [python, str(deck), f"--path={gds}", "--topcell=pll_ctrl", f"--mp={cores}",
-               f"--run_dir={run_folder}", *options]
+               f"--density_thr={cores}", f"--run_dir={run_folder}", *options]
     try:
         run(command, log, "the kit's DRC")
     except BenchError:

@@ -426,7 +426,7 @@ which calls ``signoff sim signoff/pll.toml flow``. The bench has no corners, bec
 own slow and fast corners. To get only the layout, run flow/run.sh, and ``make flow-plot`` then
 draws doc/plots/pll_ctrl_layout.png from the last run's GDS. The flow runs with an empty HOME and
 uses TMPDIR=/tmp, because Yosys's abc hangs under a long TMPDIR. It uses as many cores as
-``nproc`` gives, so ``taskset`` limits it.
+``nproc`` gives, so ``taskset`` and OMP_NUM_THREADS limit it, and signoff gives the bench one.
 
 The flow's ``make lvs`` fails as installed, so it is not used, and no LVS is run on pll_ctrl.
 
@@ -481,8 +481,8 @@ Checks of the bench
 
 route_violations is the last violation count of detailed routing in the route log, and must match
 the entries of the router's DRC report. drc_violations counts the markers of the kit's KLayout
-deck (run_drc.py under $PDK_ROOT, with its extra rule set, --mp set to the cores in use) on the
-final GDS. The flow writes its pins on datatype 2, where the deck reads them, and the bench fails
+deck (run_drc.py under $PDK_ROOT, with its extra rule set) on the final GDS, split into as many
+parts (--mp) and threads (--density_thr) as ``nproc`` gives. The flow writes its pins on datatype 2, where the deck reads them, and the bench fails
 if any shape lies on datatype 16 instead. The deck's global density rules (AFil.g, GFil.g and M1.j
 to M5.j) are run apart with --density_only and printed as drc_density_violations, which no row
 judges. They measure the density over the whole die, so they belong to the chip, where the block
