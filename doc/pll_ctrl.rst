@@ -501,10 +501,11 @@ fb at 200 MHz. A missing report or section, or a count that can't be read, fails
 Results
 ~~~~~~~
 
-These figures come from the flow bench on bb0a0fa, run on 2026-12-23 with ``signoff sim
+These figures come from the flow bench on c81b5a1, run on 2026-12-23 with ``signoff sim
 signoff/pll.toml flow`` pinned to two of the machine's eight cores (``taskset -c 0,1``). They come
-from the extracted routed layout. The bench took 423 s and 9.3 CPU minutes, of which the flow took
-about 260 s (205 s of it in detailed routing, on one thread) and the kit's DRC deck about 150 s.
+from the extracted routed layout. signoff gives the bench one core, so the flow and the DRC deck
+ran on one thread. The bench took 488 s and 8.1 CPU minutes, of which the flow took 277 s (224 s
+of it in detailed routing) and the kit's DRC deck 168 s.
 
 .. list-table::
    :header-rows: 1

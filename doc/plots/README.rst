@@ -31,4 +31,4 @@ flow run.
    * - pll_ctrl_layout.png
      - flow/plot.py (make flow-plot), the routed pll_ctrl from the flow's final GDS in KLayout,
        without the metal fill
-     - flow bench on bb0a0fa, 2026-12-23 (extracted routed layout)
+     - flow bench on c81b5a1, 2026-12-23 (extracted routed layout)
