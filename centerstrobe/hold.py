@@ -80,8 +80,11 @@ def bracket_band(corner, preset, guess, cache, spacing=None):
     return min(candidates, key=lambda band: abs(frequency(band) - lock.TARGET))
 
 
-def crossing(known):
-    """Lock voltage from runs that pin it down, or None while they don't."""
+def crossing(known, slope=None):
+    """Lock voltage from runs that pin it down, or None while they don't.
+
+    slope, the band's local gain read at another temperature of the same supply, lets a single run
+    close to the target pin the lock voltage down."""
     volts = sorted(known)
 
     # two neighbouring levels either side of the target
@@ -95,7 +98,23 @@ def crossing(known):
         if abs(known[nearest] - lock.TARGET) <= CLOSE_HZ:
             partner = min((level for level in volts if level != nearest), key=lambda level: abs(level - nearest))
             return lock.crossing_voltage([nearest, partner], [known[nearest], known[partner]])[0]
+
+    # one level close to the target and the slope from elsewhere
+    if len(volts) == 1 and slope:
+        (level, frequency), = known.items()
+        if abs(frequency - lock.TARGET) <= CLOSE_HZ:
+            return level + (lock.TARGET - frequency) / slope
     return None
+
+
+def local_slope(known):
+    """Slope (Hz/V) of the straight line through the two runs nearest the target, or None."""
+    if len(known) < 2:
+        return None
+    low, high = sorted(sorted(known, key=lambda level: abs(known[level] - lock.TARGET))[:2])
+    if high - low > PAIR_V or known[high] <= known[low]:
+        return None
+    return (known[high] - known[low]) / (high - low)
 
 
 def next_level(known, preset, gain, estimate=None):
@@ -141,13 +160,14 @@ class Point:
         nearest = min(self.bands, key=lambda other: (abs(other - band), other))
         return self.bands[nearest] - (band - nearest) * abs(spacing)
 
-    def lock_voltage(self, band, gain, spacing=None):
+    def lock_voltage(self, band, gain, spacing=None, slope=None):
         """Tune voltage at which band runs at the target here, from as few tuning runs as pin it down.
 
         A band that the walk has not run here starts where the spacing from its nearest run band
         and the gain put the target, rather than at the preset. A lock point beyond the levels
         tried is extended along the last straight line, which places it outside the monitor's
-        window but not exactly."""
+        window but not exactly. slope, the band's local gain from another point, lets a band that
+        the walk has not run here lock from one run close to the target."""
         if band in self.locks:
             return self.locks[band]
         known = self.levels.setdefault(band, {})
@@ -155,7 +175,7 @@ class Point:
             known.setdefault(self.preset, self.bands[band])
         estimate = None if known else self.preset_estimate(band, spacing)
         for _ in range(MOST_RUNS + 1):
-            found = crossing(known)
+            found = crossing(known, slope)
             if found is not None:
                 self.locks[band] = found
                 return found
@@ -222,7 +242,7 @@ def lock_voltages(corner, band, levels, gain, searched=None):
             other = next(end for end in TEMPERATURES if end != temp)
             here, there = chosen[vdd, temp], chosen[vdd, other]
             calibrated = here.lock_voltage(here.band, gain, spacing)
-            moved = there.lock_voltage(here.band, gain, spacing)
+            moved = there.lock_voltage(here.band, gain, spacing, local_slope(here.levels[here.band]))
             blocks.progress(f"hold: band {here.band} at {vdd:g} V locks at {calibrated:.3f} V at {temp:g} C "
                             f"and at {moved:.3f} V at {other:g} C")
             rows.append((vdd, temp, other, calibrated, moved))

@@ -183,3 +183,35 @@ def test_an_unrun_band_locks_in_two_runs_from_the_estimate(monkeypatch):
     print(f"hold: band 3 locks at {found:.4f} V against {exact:.4f} V in {here.runs} runs")
     assert found == pytest.approx(exact, abs=2e-3)
     assert here.runs == 2
+
+
+def test_the_local_slope_is_the_line_through_the_two_runs_nearest_the_target():
+    print("hold: 6.39 GHz at 0.50 V, 6.41 GHz at 0.60 V and 6.30 GHz at 0.20 V")
+    known = {0.50: 6.39e9, 0.60: 6.41e9, 0.20: 6.30e9}
+    assert hold.local_slope(known) == pytest.approx(200e6)
+    assert hold.local_slope({0.60: 6.41e9, 0.50: 6.39e9}) == pytest.approx(200e6)
+    assert hold.local_slope({0.5: 6.39e9}) is None
+    assert hold.local_slope({0.30: 6.39e9, 0.60: 6.41e9}) is None
+    assert hold.local_slope({0.50: 6.41e9, 0.60: 6.39e9}) is None
+
+
+def test_one_close_run_and_a_slope_pin_the_crossing_down():
+    print("hold: 6.4015 GHz at 0.40 V with 150 MHz/V, and 6.405 GHz too far for one run")
+    assert hold.crossing({0.40: 6.4015e9}, 150e6) == pytest.approx(0.39, abs=1e-9)
+    assert hold.crossing({0.40: 6.3985e9}, 150e6) == pytest.approx(0.41, abs=1e-9)
+    assert hold.crossing({0.40: 6.405e9}, 150e6) is None
+    assert hold.crossing({0.40: 6.4015e9}) is None
+
+
+def test_an_unrun_band_locks_in_one_run_with_a_slope(monkeypatch):
+    def curve(volts):
+        return 6.30e9 + 180e6 * volts - 60e6 * (volts - 0.6) ** 2
+
+    here = point(curve, monkeypatch)
+    here.bands = {5: curve(0.576) - 2 * 25e6}
+    volts = np.linspace(0.2, 1.0, 80001)
+    exact = volts[np.argmin(np.abs(curve(volts) - lock.TARGET))]
+    found = here.lock_voltage(3, 170e6, 25e6, slope=181e6)
+    print(f"hold: band 3 locks at {found:.4f} V against {exact:.4f} V in {here.runs} run")
+    assert found == pytest.approx(exact, abs=2e-3)
+    assert here.runs == 1
