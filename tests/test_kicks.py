@@ -72,6 +72,20 @@ def test_schedule_interleaves_pins_and_alternates_signs():
     assert np.diff(phases) == pytest.approx(1 / kicks.KICKS, abs=1e-6)
 
 
+@pytest.mark.parametrize("pins, cycles, round_cycles", [(("vtune", "vdd_vco", "tank"), 2192, 112),
+                                                       (("vtune", "vdd_vco"), 1672, 88)])
+def test_schedule_length_and_spacing(pins, cycles, round_cycles):
+    print(f"kicks: {len(pins)} pins end {cycles} cycles after the first kick's round begins")
+    times, names, signs, probes, stop = kicks.schedule(pins, FREQUENCY)
+    assert (stop - kicks.FIRST_KICK) / PERIOD == pytest.approx(cycles, abs=1e-6)
+    cycle = np.floor((times - kicks.FIRST_KICK) / PERIOD)
+    assert cycle[1] == 32 and cycle[2] == 88
+    assert cycle[len(pins)] == round_cycles
+    assert np.flatnonzero(probes).tolist() == list(range(8 * len(pins), 9 * len(pins)))
+    after = np.diff(cycle)[np.flatnonzero(probes)[:-1]]
+    assert after.tolist() == [kicks.PROBE_CYCLES] * (len(pins) - 1)
+
+
 def test_two_pins_recover_their_own_ppv():
     print("kicks: vtune and vdd_vco kicked in one synthetic record")
     crossings, plan = record({"vtune": TUNE, "vdd_vco": SUPPLY})
