@@ -87,5 +87,7 @@ Not run
 -------
 
 The cut was run at typical only. At slow and fast the corner's own point is one of the four ends
-and reuses the bench's tuning runs, so the count there was not measured. No whole bench and no CI
-run were made for this note.
+and reuses the bench's tuning runs, so the count there was not measured. The whole model bench
+was run once, ``signoff sim signoff/pll.toml model --corner typical`` on commit 5736001, with the
+shorter kick set of note 330. Its hold made 19 runs in 111 s of CPU and printed
+calibration_hold_c 139.2 with the same four lock point moves as above. No CI run was made.
