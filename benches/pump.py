@@ -14,10 +14,18 @@ BAND = 8
 PAIR = (-5e-12, 15e-12)
 SWEEP = np.arange(-12, 13, 3) * 1e-12
 
+# tune voltage at which the loop bench's settling run locks, by corner
+# The nominal run reads its zero-charge offset there, beside the loop's settled offset. The slow
+# figure is that of the settling run on the drawn bank (band 5).
+LOOP_LOCK = {"slow": 0.596}
+
 
 def main():
     corner = spice.Corner()
     levels = {"low": 0.30, "lock": PRESET_SHARE * corner.vdd, "high": 0.85}
+    judged = list(levels)
+    if corner.seed is None and corner.name in LOOP_LOCK:
+        levels["loop_lock"] = LOOP_LOCK[corner.name]
     sample = f" sample {corner.seed}" if corner.seed is not None else ""
     progress(f"pump: {corner.name}{sample}, lock level {levels['lock']:.3f} V, fb offsets {PAIR[0] * 1e12:+.0f} "
              f"and {PAIR[1] * 1e12:+.0f} ps")
@@ -45,8 +53,8 @@ def main():
         figure(f"zero_offset_{level}_ps", zeros[level] * 1e12)
     figure("varactor_input_ff", points["lock"]["input"] * 1e15)
     figure("pump_gain_ua", gains["lock"] * 1e6)
-    figure("overlap_ps", max(overlaps.values()) * 1e12)
-    figure("static_phase_error_ps", pump.worst(list(zeros.values())) * 1e12)
+    figure("overlap_ps", max(overlaps[level] for level in judged) * 1e12)
+    figure("static_phase_error_ps", pump.worst([zeros[level] for level in judged]) * 1e12)
 
     # sweep through zero charge for a dead zone
     if corner.name == "fast":
