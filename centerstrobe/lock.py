@@ -191,6 +191,12 @@ def drift(offsets):
     return float(np.polyfit(np.arange(offsets.size), offsets, 1)[0])
 
 
+def tail_slope(offsets, cycles):
+    """Slope of a straight line through the last cycles offsets of a settling run, in seconds a cycle."""
+    offsets = finite(offsets, max(cycles, 3), "the settling offsets")
+    return drift(offsets[-cycles:])
+
+
 def step_change(before, after):
     """Change of the (fb - ref) offset at each edge from the first delayed one, with the trend taken off.
 

@@ -359,3 +359,23 @@ def test_in_order_past_needs_the_regular_edge_and_the_time_after_it():
     early = time < 8e-9
     assert not lock.in_order_past(time[early], fb[early], 0.6, 0.0)
     assert not lock.in_order_past(time, np.zeros(time.size), 0.6, 0.0)
+
+
+def test_tail_slope_reads_only_the_last_cycles():
+    print("lock: slope of the last 20 of 60 offsets, a decay before them and a -0.05 ps a cycle line in them")
+    early = 40e-12 * np.exp(-np.arange(40) / 20.0)
+    tail = 3e-12 - 0.05e-12 * np.arange(20)
+    offsets = np.concatenate([early, tail])
+    assert lock.tail_slope(offsets, 20) == pytest.approx(-0.05e-12, rel=1e-9)
+    assert lock.tail_slope(-offsets, 20) == pytest.approx(0.05e-12, rel=1e-9)
+    assert lock.tail_slope(offsets, 40) < -0.1e-12
+
+
+def test_tail_slope_refuses_short_or_garbled_offsets():
+    print("lock: slope of too few or unreadable offsets")
+    with pytest.raises(lock.LockError):
+        lock.tail_slope(np.zeros(10), 20)
+    with pytest.raises(lock.LockError):
+        lock.tail_slope(np.where(np.arange(30) == 25, np.nan, 1e-12), 20)
+    with pytest.raises(lock.LockError):
+        lock.tail_slope(np.zeros(30), 2)
