@@ -14,6 +14,7 @@ from centerstrobe.blocks import Stopwatch, block_runs, progress  # noqa: E402
 MACROMODEL = "benches/macromodel.sp"
 PHASE_ERROR = 500e-12
 SETTLING = 1.6e-6
+SETTLING_CAP = 3.2e-6
 LAST_CYCLES = 20
 SETTLED_SHARE = 0.01
 REFERENCE_EDGE = 100e-12
@@ -70,10 +71,20 @@ def start_offset(fit, volts):
     return fstatic + gain1 * d + gain2 * d ** 2 + gain3 * d ** 3 - lock.TARGET
 
 
-def settling(corner, fit, start, stop=SETTLING):
+def settled_offsets(data, level):
+    """Reference edges, and the times and fb - ref offsets of the edges that have an fb edge near them."""
+    reference = waves.crossings(data["time"], data["v(ref)"], level, "rise")
+    feedback = waves.crossings(data["time"], data["v(fb)"], level, "rise")
+    times, offsets = waves.nearest_offsets(reference, feedback)
+    return reference, feedback, times, offsets
+
+
+def settling(corner, fit, start, stop=SETTLING, cap=SETTLING_CAP):
     """Settling run: the macromodel around the transistor pfd, cp, filter, bias, preset, refbuf and monitor.
 
-    The tune node starts at the preset's level and hold falls 2 ns before the first reference edge."""
+    The tune node starts at the preset's level and hold falls 2 ns before the first reference edge.
+    The run pauses at stop and ends there if the offset over the last LAST_CYCLES edges moves by
+    less than DRIFT_LIMIT a cycle. Otherwise it goes on to cap, and must meet that limit there."""
     reference_start = 5e-9
     reference_at_pfd = reference_start + fit["reference_delay"]
     feedback = reference_at_pfd + PHASE_ERROR
@@ -117,10 +128,25 @@ def settling(corner, fit, start, stop=SETTLING):
         "* stretches between them can take 100 ps steps.",
         f".option trtol={SETTLING_TRTOL}",
         f".save {' '.join(saves)}",
-        spice.control(f"tran 5p {stop:.6e} 0 {SETTLING_MAX_STEP:.0e}", f"wrdata {table} {' '.join(saves)}"),
     ])
-    spice.run(corner, "settling", body, includes=[MACROMODEL])
-    return started_at(spice.table(table, ["time", *saves]), start)
+
+    # go on past stop only while the offset still moves
+    def moving(data):
+        slope = lock.tail_slope(settled_offsets(data, corner.vdd / 2)[3], LAST_CYCLES)
+        progress(f"loop: the settling offset moves by {slope * 1e12:+.4f} ps a cycle over the last {LAST_CYCLES} "
+                 f"edges at {data['time'][-1] * 1e6:.2f} us")
+        return abs(slope) >= DRIFT_LIMIT
+
+    went_on, _ = spice.paused_run(corner, "settling", body, f"tran 5p {cap:.6e} 0 {SETTLING_MAX_STEP:.0e}", table,
+                                  saves, stop, lambda data: moving(started_at(data, start)), includes=[MACROMODEL])
+    data = started_at(spice.table(table, ["time", *saves]), start)
+    if not went_on:
+        # drop the steps past the pause, which a run that ends at stop does not have
+        return {name: values[data["time"] <= stop] for name, values in data.items()}
+    if moving(data):
+        raise lock.LockError(f"the settling offset still moves by {DRIFT_LIMIT * 1e12:g} ps a cycle or more at "
+                             f"{cap * 1e6:g} us")
+    return data
 
 
 def started_at(data, volts):
@@ -249,8 +275,11 @@ def alignment_run(corner, fit, band, name, volts, lag):
     return dict(align=align, room=lock.step_room(tank, align), rise=rise)
 
 
-def lock_search(corner, fit, band):
+def lock_search(corner, fit, band, drop=0.0):
     """Lock voltage of the whole transistor deck, by a secant step from the block runs' lock point.
+
+    The held run has no pump current, so the step lands on the vctl of lock, and C1 is then set
+    below it by the drop that the pump's current puts across R1 in the settling run's last cycles.
 
     The tank's start lifts vctl by about 10 mV above C1 within 2 ns, and vctl then falls back
     through R1 over tens of nanoseconds, which would sweep the frequency across the cycles before
@@ -264,7 +293,8 @@ def lock_search(corner, fit, band):
     # step with the pin-driven gain
     # A second held run gave the deck's own gain within 2.5% of it, and the step it refined is
     # smaller than the error left by the pump's draw after release, which the retune corrects.
-    volts = lock.secant_voltage(held["mean"], held["frequency"], fit["direct"], 0.1)
+    volts = lock.secant_voltage(held["mean"], held["frequency"], fit["direct"], 0.1) - drop
+    progress(f"loop: C1 set {drop * 1e3:+.2f} mV below the lock vctl of the held run for the pump's drop on R1")
     lifted = alignment_run(corner, fit, band, "lift_lock", volts, held["rise"])
 
     # repeat the start that the ten cycles will have
@@ -419,20 +449,26 @@ def main():
     figure("start_frequency_error_mhz", start_offset(fit, start) / 1e6)
     data = settling(corner, fit, start)
     clock.lap("loop: settling run with the PPV macromodel")
-    half = corner.vdd / 2
-    reference = waves.crossings(data["time"], data["v(ref)"], half, "rise")
-    feedback = waves.crossings(data["time"], data["v(fb)"], half, "rise")
-    times, offsets = waves.nearest_offsets(reference, feedback)
+    reference, feedback, times, offsets = settled_offsets(data, corner.vdd / 2)
     figure("initial_phase_error_ps", offsets[0] * 1e12)
     figure("lock_phase_error_ps", waves.worst_phase_error(reference, feedback, LAST_CYCLES) * 1e12)
     settled = float(np.mean(offsets[-LAST_CYCLES:]))
     figure("lock_offset_ps", settled * 1e12)
     figure("settle_time_us", lock.settle_time(times, offsets, SETTLED_SHARE * PHASE_ERROR, LAST_CYCLES) * 1e6)
+    figure("settle_slope_ps_per_cycle", lock.tail_slope(offsets, LAST_CYCLES) * 1e12)
     figure("lock_vtune_v", float(np.mean(data["v(vtune)"][data["time"] > data["time"][-1] - 100e-9])))
     plot(corner, data, reference, feedback)
 
+    # read the pump's drop across R1 at the settled offset
+    # The pump's mean current at the settled offset still charges C1 through R1 when the run ends,
+    # and the reference cycles on transistors start at that offset, so their vctl sits above C1 by
+    # the same drop.
+    drop = waves.average(data["time"], data["v(vctl)"] - data["v(xfilter.zero)"], reference[-LAST_CYCLES - 1],
+                         reference[-1])
+    figure("settle_vctl_above_c1_mv", drop * 1e3)
+
     # find the lock voltage of the whole transistor deck
-    search = lock_search(corner, fit, band)
+    search = lock_search(corner, fit, band, drop)
     clock.lap(f"loop: the whole deck locks at {search['volts']:.4f} V")
     figure("deck_offset_at_block_lock_mhz", search["offset"] / 1e6)
     progress(f"loop: the lock search stepped with the pin-driven gain of {search['slope'] / 1e6:.1f} MHz/V")
