@@ -61,8 +61,9 @@ finding yet, the last column says so, and the item stands on the pending list (s
      - Major
      - C1 of 16 pF (zero at 0.41 MHz), 1 ns of loop delay in the model and a bias core in moderate
        or weak inversion. Finding G later moved the zero again.
-     - Row phase_margin (bench model, every corner), and the planted fault loop_filter_one_plate,
-       which builds C1 from one plate and must fail that row.
+     - Row phase_margin (bench model, every corner). The planted fault loop_filter_one_plate, which
+       builds C1 from one plate, must fail the project row margin_phase (bench margin, every corner,
+       finding P).
    * - 6
      - With the capacitor steps centred on the middle code and a large fixed cmim share, the lowest
        band misses 6.24 GHz at the fast corner.
