@@ -89,21 +89,29 @@ Results
 The figures of every row at every corner are in the results page (doc/results.rst), which
 doc/tables.py generates from the values of the last whole sign-off run and which names that run.
 The rows that are not met stand in signoff/pending with their reasons. In the run of .ci/run on
-2026-12-23 (commit 29227d1, schematic with the extracted bank) the output range, band overlap,
-divider recovery, start-up time, reference spur, static phase error, phase margin, lock time,
-power, the loop's settling, count, correction and step agreement, and the logic's bench were met
-at every corner they name. The settling error at slow reads 14.4 ps against 4.0 ps in the run on
-a0a07c7 (schematic bank), within the 50 ps of its row. The supply spur rows and the jitter row are
-not met, and the flow of the logic is not built. signoff/capbank.toml ends SIGNOFF PASS.
+2026-12-24 (commit 6c2e69f, schematic with the extracted bank, pinned to two cores) the output
+range, band overlap, divider recovery, start-up time, reference spur, static phase error, phase
+margin, lock time, power, the loop's settling, count, correction and step agreement, the logic's
+bench and the six rows of its flow were met at every corner they name. The supply spur rows and
+the jitter row are not met. signoff/capbank.toml ends SIGNOFF PASS.
+
+The settling error at slow reads 14.35 ps against 4.0 ps in the run on a0a07c7 (schematic bank),
+within the 50 ps of its row. About 9.7 ps of it is the settling deck's static offset at the slow
+lock voltage of 0.596 V and 3.7 ps a tail of the R1 C1 pole that has not died out at 1.6 us, where
+the run ends with a slope of -0.045 ps a cycle (doc/notes/320-lock-offset-at-slow.rst). The
+nominal pump alone reads a zero-charge offset of 5.95 ps at that voltage.
 
 The settling run now steps by the truncation error of every edge, with a tolerance of 1 and a
 maximum step of 100 ps, where it took 20 ps steps before (doc/notes/200-settling-run-time-step.rst).
 Its lock error at typical reads 3.8 ps against 1.5 ps with the old step, and a run with a 10 ps
 step reads 3.7 ps, so the new figure is the better converged one. The whole loop on transistors
 gives 4.1 ps (doc/loop_full.rst). The step agreement at typical reads 3.2% in the runs on 087f6c1 and a0a07c7,
-1.8% on 29227d1 with the extracted bank, and read 6.1% in the run on f28651c, whose ten cycles began from another start. Starts of C1
-0.3 mV either side give 2.9 and 4.2%, so the figure at typical moves by about 3 points with the
-start alone (doc/notes/201-lock-search-and-retune.rst).
+1.8% on 29227d1 with the extracted bank, 2.4% on 6c2e69f, and read 6.1% in the run on f28651c,
+whose ten cycles began from another start. Starts of C1 0.3 mV either side give 2.9 and 4.2%, so
+the figure at typical moves by about 3 points with the start alone
+(doc/notes/201-lock-search-and-retune.rst). Since 6c2e69f the lock search sets C1 below the held
+run's lock by the drop across R1 that the settling run ends with, so the ten cycles start in lock
+at every corner without a retune (doc/notes/321-lock-search-with-the-pump-drop.rst).
 
 Oscillator
 ----------
@@ -367,8 +375,9 @@ The model (model/) takes its parameters from block runs that its bench makes at 
 pump current, the filter's values from an AC run, the local oscillator gain over the tune window
 of the band in use, the divider and detector delay, the PPVs of vtune, vdd_vco and the tank from
 one kick run, and device noise from .noise at 12 points along the oscillator's cycle. Its figures
-are model figures. The table gives the model bench's runs in the sign-off run of 2026-12-22 on
-commit 3492750 (first-cut core, present filter). Jitter is an estimate from simulated sensitivities and device noise, because
+are model figures. The table gives the model bench's runs in the two-core CI run of 2026-12-24 on
+commit 6c2e69f (first-cut core, extracted bank). The margin bench builds the same loop from its
+own block runs and read the same margins in that run. Jitter is an estimate from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. list-table:: model bench (model figures)
@@ -380,24 +389,24 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
      - fast
    * - phase margin, least over the tune window (deg)
      - 67.5
-     - 65.3
+     - 65.2
      - 63.8
    * - cold start to lock (us)
      - 10.0
      - 10.0
      - 10.0
    * - jitter, 10 kHz to 100 MHz (ps rms)
-     - 3.06
-     - 1.24
-     - 3.74
+     - 3.08
+     - 1.32
+     - 3.88
    * - of which bias and tail (ps rms)
-     - 3.05
-     - 1.22
-     - 3.74
+     - 3.08
+     - 1.30
+     - 3.87
    * - of which pump, filter, oscillator, dividers (ps rms)
      - 0.13, 0.09, 0.09, 0.03
      - 0.17, 0.12, 0.10, 0.06
-     - 0.10, 0.08, 0.08, 0.02
+     - 0.10, 0.07, 0.08, 0.02
 
 The jitter is not met. The tail mirror copies the bias block's 10 uA and its noise 300 times into
 the core with no filter, and the core's frequency moves by about -92 MHz/mA of supply current.
@@ -406,6 +415,44 @@ about 0.1 ps (model, doc/notes/100-tail-current-noise.rst). The withdrawn second
 put the sink gate behind a 2 us low-pass and brought the whole estimate to 0.35 ps at typical
 (doc/notes/170-supply-rejection-attempt-two.rst). Every other source is within its budget. The cold start is the sequencer's fixed times, because the loop settles within the 1.5 us
 wait after hold is released at every corner.
+
+Control logic
+-------------
+
+pll_ctrl is synthesised from rtl/pll_ctrl.sv, placed and routed by the kit's stock OpenROAD flow
+with flow/run.sh, and checked by the flow bench (``make flow``). The figures below come from the
+routed layout in the flow bench of the two-core CI run on commit 6c2e69f (2026-12-24), which gave
+the same figures as the bench's first run on c81b5a1. The slacks are read with one
+corner's Liberty loaded at a time and a derate of 0.95 early and 1.05 late, and the DRC count is
+the kit's KLayout deck on the final GDS. The constraints and settings are on the control logic
+page (doc/pll_ctrl.rst).
+
+.. list-table:: flow bench (routed layout)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells without fill
+     - 1,456
+   * - cell area without fill (um2)
+     - 21,440
+   * - power at typical, default activity (mW)
+     - 2.79
+   * - worst setup and hold slack at slow (ns)
+     - 0.416, 0.141
+   * - worst setup and hold slack at fast (ns)
+     - 1.233, 0.058
+   * - routing violations, DRC violations
+     - 0, 0
+
+The kit's global density rules are not met on the block's own die (Activ 22.9%, GatPoly 14.1%,
+Metal1 to Metal5 13.8 to 33.1%), because they measure the whole die, and they are left to the
+chip's fill. No LVS is run on the routed logic.
+
+With pll_ctrl's 2.79 mW the whole PLL draws about 15.2 mW at typical: 12.41 mW in the analog
+blocks (loop bench, CI run of 6c2e69f, which the power row judges) and the logic's estimate. The
+plan gave the logic 0.5 mW, and half of its power is the registers' clocking, so that budget is
+listed as missed in signoff/pending.
 
 Crossings
 ---------

@@ -5,7 +5,8 @@ The plan was reviewed before design work began, by working concrete cases throug
 recomputing its budgets. No circuit was simulated for the review. A second reading of the plan
 later added the cases R1 to R4. After the first loop closed, its results were reviewed (L1 to
 L8), and the changed plan was reviewed once more by reading and by the loop's linear equations
-(E to I). A third review, of the loop with its corner benches and CI's run time, added T1 to T4.
+(E to I). A third review, of the loop with its corner benches and CI's run time, added T1 to T4,
+and a review of the drawn bank and of CI's run on two cores added P to T.
 This table keeps each finding with its fix and the run that covers it. Where no run covers a
 finding yet, the last column says so, and the item stands on the pending list (signoff/pending).
 
@@ -279,3 +280,53 @@ finding yet, the last column says so, and the item stands on the pending list (s
        run on 3c288f7 with the same figures 214.9 CPU minutes and 58.0 minutes (doc/notes/312).
      - CI's printed times. Neither the whole run nor the longest bench is met: pending item
        budget-bench-cpu.
+   * - P
+     - The planted fault loop_filter_one_plate reruns the whole model bench at every corner (623 to
+       651 s a corner in the CI run of df18ea6), though a filter change moves only the phase margin.
+     - Major
+     - The model bench stays whole for the locked rows. A margin bench runs only the block runs
+       that the loop's gain needs (band search, tuning, divider latency, pump current, window
+       gains, filter, vctl node and detector) and prints the model's phase margin, judged by the
+       project row margin_phase at 55 deg at every corner. The fault is aimed at that row.
+     - Row margin_phase (bench margin, every corner). With one plate the fault read 40.62 deg at
+       fast in 201 s, and the product 67.54 deg at typical in 157 s (doc/notes/313).
+   * - Q
+     - CI's time on two cores was an estimate, and wrong: a run of df18ea6 pinned to two cores took
+       104.9 minutes against CI's 120, 30.6 of them the filter fault's three model-bench corners
+       one after another.
+     - Critical
+     - The run of record is .ci/run pinned to two cores on a clean clone with an empty HOME, and it
+       must finish under 85 minutes. The filter fault moved to the margin bench (finding P), the
+       loop's lock search sets C1 by the settling run's drop across R1 so that no corner retunes,
+       and the kick set and the calibration hold were shortened (doc/notes/313, 321, 330, 331).
+     - .ci/run on a clean clone of 6c2e69f pinned to two cores: 82.0 minutes and 157.3 CPU minutes,
+       73.0 of spec rows and 8.3 of faults, the flow included (doc/notes/314). .ci/run prints the
+       wall time against the 85 minutes. The loop bench's 1137 s at fast stays over its 15 minutes
+       (pending item budget-bench-cpu).
+   * - R
+     - The lock error at slow rose from 4.0 to 14.35 ps with the drawn bank.
+     - Minor
+     - About 9.7 ps is the settling deck's static offset at 0.596 V and 3.7 ps a tail of the
+       R1 C1 pole, read from a run of the settling deck to 3.2 us and from the drop across R1. The
+       nominal pump's own zero-charge offset falls from 7.71 ps at 0.547 V to 5.95 ps at 0.596 V,
+       so the pump does not cause the rise. The settling run now ends at 1.6 us only if the slope
+       of its last 20 offsets is under 0.2 ps a cycle, and goes on to 3.2 us otherwise.
+     - The loop bench prints settle_slope_ps_per_cycle (-0.045 ps a cycle at slow) and the project
+       row pump_offset_at_loop_lock judges the pump bench's nominal offset at 0.596 V at slow
+       (doc/notes/320). The 3.8 ps between the settling deck and the pump bench at the same
+       voltage was not split between the detector's fb edge and the macromodel.
+   * - S
+     - The fourth core's tail capacitor makes each settled oscillator run cost about 50 to 105 s of
+       CPU at slow, against about 40 band runs a bench and corner.
+     - Major
+     - Planned for the fourth core: one settled run per bench and corner, other bands and levels
+       starting from its values, checked once against long runs at bands 0 and 15.
+     - Not covered yet: the fourth core is not built (issue of the fourth core). The two-core run
+       of finding Q is the room left for it.
+   * - T
+     - make loop runs for about 20 minutes without a line, since the bench's progress goes only to
+       its command.log.
+     - Minor
+     - make loop names that log and shows it as it grows.
+     - Not a run of the bench: the make target's shell was run around the logic bench, which printed
+       every progress line of its log.

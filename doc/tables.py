@@ -31,7 +31,7 @@ SOURCES = {
     "ripple.spur_predicted_dbc": "PPV model",
     "ripple.prediction_error_db": "PPV model against schematic",
 }
-BENCH_SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "routed logic"}
+BENCH_SOURCES = {"model": "model", "margin": "model", "logic": "RTL in Icarus", "flow": "routed logic"}
 
 
 class TablesError(RuntimeError):

@@ -40,7 +40,7 @@ every corner and the rows that are not met, is [doc/results.rst](doc/results.rst
 [signoff/pending](signoff/pending) lists every open item with its reason.
 
 <!-- results begin -->
-Figures from `signoff run signoff/pll.toml`, finished 2026-12-23 14:45 UTC on commit 29227d1c940b with the verdict SIGNOFF OPEN.
+Figures from `signoff run signoff/pll.toml`, finished 2026-12-24 00:57 UTC on commit 6c2e69ff2caf with the verdict SIGNOFF OPEN.
 
 | Row | Limit | typical | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
@@ -48,36 +48,46 @@ Figures from `signoff run signoff/pll.toml`, finished 2026-12-23 14:45 UTC on co
 | range_high | at least 6.56 GHz | 6.677 | 6.637 | 6.653 | met | schematic, capbank extracted |
 | band_overlap | at least 20% | 58.2 | 57.44 | 60.28 | met | schematic, capbank extracted |
 | supply_spur_bench | at most -40 dBc | -25.84 | -26.53 | -24.66 | missed | schematic, capbank extracted |
-| supply_spur_model | at most -40 dBc | -26.64 | -29.6 | -24.36 | missed | PPV model |
-| supply_spur_agreement | -3 to 3 dB | -0.7948 | -3.069 | 0.3088 | missed | PPV model against schematic |
+| supply_spur_model | at most -40 dBc | -26.6 | -29.65 | -24.39 | missed | PPV model |
+| supply_spur_agreement | -3 to 3 dB | -0.7629 | -3.116 | 0.277 | missed | PPV model against schematic |
 | divider_recovery | at most 8 | 5 | 5 | 5 | met | schematic |
 | reference_spur | at most -40 dBc | -103.4 | -83.04 | -89.59 | met | schematic, capbank extracted |
 | static_phase_error | -40 to 40 ps | not required | 26.76 (worst of 20 samples) | not required | met | schematic, capbank extracted |
 | phase_margin | at least 55 deg | 67.54 | 65.19 | 63.81 | met | model |
-| jitter | at most 1.5 ps | 3.077 | 1.322 | 3.877 | missed | model |
-| jitter_stretch | at most 1.2 ps | 3.077 | 1.322 | 3.877 | missed (stretch) | model |
+| jitter | at most 1.5 ps | 3.082 | 1.322 | 3.875 | missed | model |
+| jitter_stretch | at most 1.2 ps | 3.082 | 1.322 | 3.875 | missed (stretch) | model |
 | lock_time | at most 15 us | 10 | 10 | 10 | met | model |
 | calibration_hold | at least 165 C | 139.2 | 109.3 | 157.5 | missed (stretch) | model |
-| lock_typical | at most 50 ps | 2.023 | not required | not required | met | PPV macromodel around transistors |
-| lock_every_corner | at most 50 ps | 2.023 | 14.35 | 1.994 | met | PPV macromodel around transistors |
+| lock_typical | at most 50 ps | 1.905 | not required | not required | met | PPV macromodel around transistors |
+| lock_every_corner | at most 50 ps | 1.905 | 14.35 | 3.004 | met | PPV macromodel around transistors |
 | lock_count | exactly 32 | 32 | 32 | 32 | met | schematic, capbank extracted |
-| lock_correction | 0.5 to 2 | 0.8712 | 0.9123 | 0.899 | met | schematic, capbank extracted |
-| model_agreement | at most 20% | 1.801 | 0.662 | 3.845 | met | model against schematic |
+| lock_correction | 0.5 to 2 | 0.8751 | 0.9156 | 0.8968 | met | schematic, capbank extracted |
+| model_agreement | at most 20% | 2.417 | 0.6139 | 2.614 | met | model against schematic |
 | power | at most 35 mW | 12.41 | not required | not required | met | schematic, capbank extracted |
 | logic_bench | at most 0 | 0 | not required | not required | met | RTL in Icarus |
 | logic_cases | at least 4 | 24 | not required | not required | met | RTL in Icarus |
 | logic_reset | at most 0 | 0 | not required | not required | met | RTL in Icarus |
-| flow_route | at most 0 | not measured | not required | not required | not measured | routed logic |
-| flow_drc | at most 0 | not measured | not required | not required | not measured | routed logic |
-| flow_setup_slow | at least 0 ns | not measured | not required | not required | not measured | routed logic |
-| flow_hold_slow | at least 0 ns | not measured | not required | not required | not measured | routed logic |
-| flow_setup_fast | at least 0 ns | not measured | not required | not required | not measured | routed logic |
-| flow_hold_fast | at least 0 ns | not measured | not required | not required | not measured | routed logic |
+| flow_route | at most 0 | 0 | not required | not required | met | routed logic |
+| flow_drc | at most 0 | 0 | not required | not required | met | routed logic |
+| flow_setup_slow | at least 0 ns | 0.4162 | not required | not required | met | routed logic |
+| flow_hold_slow | at least 0 ns | 0.141 | not required | not required | met | routed logic |
+| flow_setup_fast | at least 0 ns | 1.233 | not required | not required | met | routed logic |
+| flow_hold_fast | at least 0 ns | 0.0575 | not required | not required | met | routed logic |
+| pump_offset_at_loop_lock (project row) | -40 to 40 ps | not required | 5.951 | not required | met | schematic, capbank extracted |
+| margin_phase (project row) | at least 55 deg | 67.54 | 65.19 | 63.81 | met | model |
 | startup_time (project row) | at most 0.5 us | 0.03473 | 0.04952 | 0.0268 | met | schematic, capbank extracted |
 <!-- results end -->
 
 That run ended SIGNOFF OPEN: every row that it missed stands on the pending list with its reason,
-and each of the three planted faults failed its row.
+and each of the three planted faults of signoff/pll.toml failed its row (the fourth, capbank's,
+fails its LVS in signoff/capbank.toml, which ends SIGNOFF PASS).
+
+pll_ctrl goes through the kit's stock OpenROAD flow (`make flow`). In the same run the routed
+block held 1,456 cells in 21,440 um2 without fill, with 0.416 ns of setup and 0.141 ns of hold
+slack at slow and 1.233 and 0.058 ns at fast, no routing or DRC violation, and an estimated
+2.79 mW at typical (OpenSTA's default activity), which brings the whole PLL to about 15.2 mW with
+the analog blocks' 12.41 mW. The control logic page ([doc/pll_ctrl.rst](doc/pll_ctrl.rst)) gives
+the constraints and the flow's settings.
 
 The loop bench's settling run starts from the band that the search picks, with the tune node at
 vtune_preset's own level, hold released at the start and a 500 ps phase error, and runs until the
@@ -89,8 +99,9 @@ the same transistor deck.
 You need `signoff` (the project's sign-off tool), ngspice 45 with the kit's OSDI models, the
 ihp-sg13g2 kit under `PDK_ROOT`, Magic, a Python with the klayout module (`PYTHON_EXE`, by default
 /opt/eda/bin/python3) to draw capbank from the kit's PCells, GNU make, Python 3.11 with venv,
-Icarus Verilog and GNU time (`make` installs Debian's iverilog and time packages where they are
-missing). Only a last line of
+Icarus Verilog, GNU time (`make` installs Debian's iverilog and time packages where they are
+missing), and OpenROAD, Yosys with read_slang and KLayout with the stock OpenROAD flow under
+`FLOW_HOME` for the logic's flow. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list, and the design is not signed off.
 
@@ -102,13 +113,15 @@ make loop    # main job: the locked loop at typical, prints its figures, writes 
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make loop` takes 17 to 28 minutes of one core, and `make test` 178 to 215 CPU minutes, which
-signoff spreads over the cores (48.5 and 58.0 minutes on 8 cores in the runs of .ci/run on 29227d1
-and 3c288f7).
+`make loop` takes about 17 to 28 minutes of one core (1037 s at typical in the CI run of
+6c2e69f), and `make test` about 157 CPU minutes, which signoff spreads over the cores: 81.9 minutes
+pinned to two cores in the run of .ci/run on 6c2e69f (doc/notes/314-ci-on-two-cores.rst). The
+main job prints the path of its bench's log and shows that log as it grows.
 
 `make loop CORNER=slow` runs another corner. `make vco`, `make divider`, `make startup`,
 `make ripple`, `make refspur`, `make model`, `make margin` and `make logic` run one bench at
-typical (or at `CORNER`), `make pump` runs the 20 mismatch samples at slow and `make pump-fast` the dead-zone
+typical (or at `CORNER`), `make flow` runs the logic's flow bench and `make flow-plot` redraws
+doc/plots/pll_ctrl_layout.png, `make pump` runs the 20 mismatch samples at slow and `make pump-fast` the dead-zone
 sweep at fast. `make loop-full` runs the whole closed loop on transistors (about 100 CPU minutes, doc/loop_full.rst) and `make loop-full-plot` draws its settling over the macromodel's, and
 `make crossings` runs the shortest benches at the crossings of the supply, temperature and
 process ranges ([doc/crossings.rst](doc/crossings.rst)). After a whole sign-off run,
@@ -126,6 +139,7 @@ target does both first), and `make layout-plot` redraws doc/plots/capbank_layout
 | model/ | the phase-domain loop model: loop gain and margin, noise and jitter, spurs, cold start |
 | rtl/, tb/ | pll_ctrl in SystemVerilog, and its Icarus testbench around the model |
 | layout/ | capbank's layout script, its extraction and the layout plot |
+| flow/ | pll_ctrl's flow script, its config.mk and SDC, and the timing and DRC steps of the flow bench |
 | signoff/ | pll.toml, capbank.toml, the locked limits files and the pending list |
 | tests/ | pytest tests, planted faults (tests/faults/), test inputs |
 | doc/ | datasheet, design review table, control logic description, design notes, plots |
