@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from centerstrobe import flowreport  # noqa: E402
+from centerstrobe.blocks import figure  # noqa: E402
 
 WORK = ROOT / "build" / "flow"
 BASE = Path("ihp-sg13g2") / "pll_ctrl" / "base"
@@ -29,10 +30,6 @@ class BenchError(Exception):
 
 def progress(text):
     print(f"flow: {text}", flush=True)
-
-
-def figure(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}", flush=True)
 
 
 def processor_count():
@@ -103,13 +100,21 @@ def kit_drc(pdk_root, gds, run_folder, log, merged, *options):
     return sum(by_rule.values()), by_rule
 
 
+def routed_report(script, results, liberty, report, log, what, extra=None):
+    """Run one of the flow's OpenROAD report scripts on the routed block with one Liberty file."""
+    platform = environment_path("FLOW_HOME") / "platforms" / "ihp-sg13g2"
+    run([tool("openroad"), "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / script)], log, what,
+        {"ROUTED_ODB": str(results / "6_final.odb"), "ROUTED_SPEF": str(results / "6_final.spef"),
+         "ROUTED_SDC": str(SDC), "ROUTED_LIBERTY": str(platform / "lib" / liberty), "REPORT": str(report),
+         **(extra or {})})
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", WORK / "bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        flow_home = environment_path("FLOW_HOME")
+        environment_path("FLOW_HOME")
         pdk_root = environment_path("PDK_ROOT")
-        platform = flow_home / "platforms" / "ihp-sg13g2"
         for name in ("make", "openroad", "yosys", "klayout"):
             tool(name)
 
@@ -146,11 +151,8 @@ def main():
         for corner in ("slow", "fast"):
             report = folder / f"timing_{corner}.rpt"
             report.unlink(missing_ok=True)
-            run([tool("openroad"), "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "timing.tcl")],
-                folder / f"timing_{corner}.log", f"timing at {corner}",
-                {"TIMING_ODB": str(results / "6_final.odb"), "TIMING_SPEF": str(results / "6_final.spef"),
-                 "TIMING_SDC": str(SDC), "TIMING_LIBERTY": str(platform / "lib" / LIBERTY[corner]),
-                 "TIMING_REPORT": str(report), "TIMING_CORNER": corner})
+            routed_report("timing.tcl", results, LIBERTY[corner], report, folder / f"timing_{corner}.log",
+                          f"timing at {corner}", {"TIMING_CORNER": corner})
             slacks[corner] = flowreport.timing_slacks(read(report), corner)
             progress(f"{corner}: setup slack {slacks[corner]['setup']:.3f} ns, "
                      f"hold slack {slacks[corner]['hold']:.3f} ns")
@@ -158,11 +160,7 @@ def main():
         # count the cells and estimate the power at typical
         report = folder / "design.rpt"
         report.unlink(missing_ok=True)
-        run([tool("openroad"), "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "design.tcl")],
-            folder / "design.log", "the design report",
-            {"DESIGN_ODB": str(results / "6_final.odb"), "DESIGN_SPEF": str(results / "6_final.spef"),
-             "DESIGN_SDC": str(SDC), "DESIGN_LIBERTY": str(platform / "lib" / LIBERTY["typical"]),
-             "DESIGN_REPORT": str(report)})
+        routed_report("design.tcl", results, LIBERTY["typical"], report, folder / "design.log", "the design report")
         text = read(report)
         design = flowreport.design_figures(text)
         power = flowreport.total_power_w(text)

@@ -291,8 +291,8 @@ def lock_search(corner, fit, band, drop=0.0):
     held = held_run(corner, fit, band, "held_first", fit["vlock"], 0.0)
 
     # step with the pin-driven gain
-    # A second held run gave the deck's own gain within 2.5% of it, and the step it refined is
-    # smaller than the error left by the pump's draw after release, which the retune corrects.
+    # A second held run gave the deck's own gain within 2.5% of it. The pump's draw after release,
+    # which no held run has, is taken off by the drop, and the retune corrects what is left.
     volts = lock.secant_voltage(held["mean"], held["frequency"], fit["direct"], 0.1) - drop
     progress(f"loop: C1 set {drop * 1e3:+.2f} mV below the lock vctl of the held run for the pump's drop on R1")
     lifted = alignment_run(corner, fit, band, "lift_lock", volts, held["rise"])

@@ -1,19 +1,7 @@
 # Cells, area and power of the routed pll_ctrl
 
 # read the routed block at the typical corner
-foreach name {DESIGN_ODB DESIGN_SPEF DESIGN_SDC DESIGN_LIBERTY DESIGN_REPORT} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    puts stderr "design: $name is not set"
-    exit 1
-  }
-}
-foreach liberty $::env(DESIGN_LIBERTY) {
-  read_liberty $liberty
-}
-read_db $::env(DESIGN_ODB)
-read_sdc $::env(DESIGN_SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(DESIGN_SPEF)
+source [file join [file dirname [info script]] read_routed.tcl]
 
 # count the cells, leaving out fill
 set cells 0
@@ -29,7 +17,7 @@ foreach instance [$block getInsts] {
 }
 
 # write the power with the default activity
-set report $::env(DESIGN_REPORT)
+set report $::env(REPORT)
 puts "design: writing $report"
 report_power > $report
 set out [open $report a]

@@ -1,22 +1,14 @@
 # Timing of the routed pll_ctrl at one corner
 
-# read the routed block, one corner's Liberty and the flow's parasitics
-foreach name {TIMING_ODB TIMING_SPEF TIMING_SDC TIMING_LIBERTY TIMING_REPORT TIMING_CORNER} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    puts stderr "timing: $name is not set"
-    exit 1
-  }
+# read the routed block with one corner's Liberty
+source [file join [file dirname [info script]] read_routed.tcl]
+if {![info exists ::env(TIMING_CORNER)] || $::env(TIMING_CORNER) eq ""} {
+  puts stderr "timing: TIMING_CORNER is not set"
+  exit 1
 }
-foreach liberty $::env(TIMING_LIBERTY) {
-  read_liberty $liberty
-}
-read_db $::env(TIMING_ODB)
-read_sdc $::env(TIMING_SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(TIMING_SPEF)
 
 # write the checks and the worst slacks
-set report $::env(TIMING_REPORT)
+set report $::env(REPORT)
 puts "timing: corner $::env(TIMING_CORNER), writing $report"
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -fields {slew cap fanout} > $report
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -fields {slew cap fanout} >> $report

@@ -171,7 +171,8 @@ def test_the_first_level_of_an_unrun_band_follows_its_neighbours():
     assert hold.next_level({0.6: 6.39e9}, 0.576, 150e6, 6.36e9) == pytest.approx(0.6 + 0.01 / 0.15, abs=1e-9)
 
 
-def test_an_unrun_band_locks_in_two_runs_from_the_estimate(monkeypatch):
+@pytest.mark.parametrize("slope, runs", [(None, 2), (181e6, 1)])
+def test_an_unrun_band_locks_from_the_estimate(monkeypatch, slope, runs):
     def curve(volts):
         return 6.30e9 + 180e6 * volts - 60e6 * (volts - 0.6) ** 2
 
@@ -179,10 +180,10 @@ def test_an_unrun_band_locks_in_two_runs_from_the_estimate(monkeypatch):
     here.bands = {5: curve(0.576) - 2 * 25e6}
     volts = np.linspace(0.2, 1.0, 80001)
     exact = volts[np.argmin(np.abs(curve(volts) - lock.TARGET))]
-    found = here.lock_voltage(3, 170e6, 25e6)
-    print(f"hold: band 3 locks at {found:.4f} V against {exact:.4f} V in {here.runs} runs")
+    found = here.lock_voltage(3, 170e6, 25e6, slope=slope)
+    print(f"hold: band 3 locks at {found:.4f} V against {exact:.4f} V in {here.runs} runs, slope {slope}")
     assert found == pytest.approx(exact, abs=2e-3)
-    assert here.runs == 2
+    assert here.runs == runs
 
 
 def test_the_local_slope_is_the_line_through_the_two_runs_nearest_the_target():
@@ -201,17 +202,3 @@ def test_one_close_run_and_a_slope_pin_the_crossing_down():
     assert hold.crossing({0.40: 6.3985e9}, 150e6) == pytest.approx(0.41, abs=1e-9)
     assert hold.crossing({0.40: 6.405e9}, 150e6) is None
     assert hold.crossing({0.40: 6.4015e9}) is None
-
-
-def test_an_unrun_band_locks_in_one_run_with_a_slope(monkeypatch):
-    def curve(volts):
-        return 6.30e9 + 180e6 * volts - 60e6 * (volts - 0.6) ** 2
-
-    here = point(curve, monkeypatch)
-    here.bands = {5: curve(0.576) - 2 * 25e6}
-    volts = np.linspace(0.2, 1.0, 80001)
-    exact = volts[np.argmin(np.abs(curve(volts) - lock.TARGET))]
-    found = here.lock_voltage(3, 170e6, 25e6, slope=181e6)
-    print(f"hold: band 3 locks at {found:.4f} V against {exact:.4f} V in {here.runs} run")
-    assert found == pytest.approx(exact, abs=2e-3)
-    assert here.runs == 1
