@@ -12,7 +12,7 @@ Density rules
 The kit's KLayout deck, run with its density rules, reported 7 violations: the global minimum
 density of Activ (22.9% against 35%), GatPoly (14.1% against 15%) and Metal1 to Metal5 (13.8 to
 33.1% against 35%). Cause: these rules measure the density over the whole die, and the flow's die
-is pll_ctrl alone, a 45% utilized block with platform metal fill and no active or poly fill. On
+is pll_ctrl alone, a block placed at 45% utilization with the platform's fill. On
 the chip the block sits among the analog cells and the chip's own fill, where the rule applies.
 Fix: the bench runs the deck twice, once with ``--no_density``, whose count is drc_violations
 and is judged by row flow_drc (0), and once with ``--density_only``, whose count is printed as
