@@ -300,7 +300,8 @@ finding yet, the last column says so, and the item stands on the pending list (s
        loop's lock search sets C1 by the settling run's drop across R1 so that no corner retunes,
        and the kick set and the calibration hold were shortened (doc/notes/313, 321, 330, 331).
      - .ci/run on a clean clone of 6c2e69f pinned to two cores: 82.0 minutes and 157.3 CPU minutes,
-       73.0 of spec rows and 8.3 of faults, the flow included (doc/notes/314). .ci/run prints the
+       73.0 of spec rows and 8.3 of faults, the flow included, and 77.8 minutes and 148.8 CPU
+       minutes in a second run on ad7c367 with the same figures (doc/notes/314). .ci/run prints the
        wall time against the 85 minutes. The loop bench's 1137 s at fast stays over its 15 minutes
        (pending item budget-bench-cpu).
    * - R

@@ -79,3 +79,15 @@ a two-core run of this code could take up to about 114 minutes on a slow day, st
 120 but not with the 85-minute margin. The longest bench run, the loop bench at fast, took 1137 s
 against the plan's 15 minutes, and that stays listed as budget-bench-cpu. The fourth core's
 settled starts (finding S) must fit in these 3 minutes, or come with cuts of their own.
+
+A second run
+------------
+
+.ci/run on a clean clone of ad7c367 (6c2e69f with the flow's report scripts sharing their
+reading step, a merged test and documents; no deck changed), pinned to cores 0 and 1 with an
+empty HOME, a copy of the shared documents beside it and the session's own PATH, on 2026-12-24,
+exited 0 in 77.8 minutes: make test took 77.8 minutes and 148.8 CPU minutes, the spec rows 69.1
+minutes and the faults 8.0. Every row printed the same figure as on 6c2e69f. The loop bench took
+997, 919 and 1043 s, the model bench 569, 554 and 587 s, the margin bench 146, 147 and 160 s, the
+flow bench 383 s and the filter fault's margin runs 157, 157 and 156 s. The same code thus moved
+by 5% in CPU between two runs of this machine.

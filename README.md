@@ -40,7 +40,7 @@ every corner and the rows that are not met, is [doc/results.rst](doc/results.rst
 [signoff/pending](signoff/pending) lists every open item with its reason.
 
 <!-- results begin -->
-Figures from `signoff run signoff/pll.toml`, finished 2026-12-24 00:57 UTC on commit 6c2e69ff2caf with the verdict SIGNOFF OPEN.
+Figures from `signoff run signoff/pll.toml`, finished 2026-12-24 02:32 UTC on commit 445baf56ced8 with the verdict SIGNOFF OPEN.
 
 | Row | Limit | typical | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
@@ -115,7 +115,8 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 
 `make loop` takes about 17 to 28 minutes of one core (1037 s at typical in the CI run of
 6c2e69f), and `make test` about 157 CPU minutes, which signoff spreads over the cores: 81.9 minutes
-pinned to two cores in the run of .ci/run on 6c2e69f (doc/notes/314-ci-on-two-cores.rst). The
+pinned to two cores in the run of .ci/run on 6c2e69f and 77.8 on ad7c367
+(doc/notes/314-ci-on-two-cores.rst). The
 main job prints the path of its bench's log and shows that log as it grows.
 
 `make loop CORNER=slow` runs another corner. `make vco`, `make divider`, `make startup`,
