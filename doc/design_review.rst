@@ -6,7 +6,8 @@ recomputing its budgets. No circuit was simulated for the review. A second readi
 later added the cases R1 to R4. After the first loop closed, its results were reviewed (L1 to
 L8), and the changed plan was reviewed once more by reading and by the loop's linear equations
 (E to I). A third review, of the loop with its corner benches and CI's run time, added T1 to T4,
-and a review of the drawn bank and of CI's run on two cores added P to T.
+a review of the drawn bank and of CI's run on two cores added P to T, and a review of the
+plan's fourth oscillator core added J to N, with O from the whole loop on transistors.
 This table keeps each finding with its fix and the run that covers it. Where no run covers a
 finding yet, the last column says so, and the item stands on the pending list (signoff/pending).
 
@@ -322,8 +323,10 @@ finding yet, the last column says so, and the item stands on the pending list (s
      - Major
      - Planned for the fourth core: one settled run per bench and corner, other bands and levels
        starting from its values, checked once against long runs at bands 0 and 15.
-     - Not covered yet: the fourth core is not built (issue of the fourth core). The two-core run
-       of finding Q is the room left for it.
+     - Not covered yet: the fourth core is built on the branch core4, not landed. Its settled run
+       costs 35 to 51 s of CPU a bench and corner, and 115 s in the vco bench at typical, which
+       together with the longer startup bench does not fit the 7 minutes of wall time that the
+       two-core run of ad7c367 left under 85 (doc/notes/370 on that branch).
    * - T
      - make loop runs for about 20 minutes without a line, since the bench's progress goes only to
        its command.log.
@@ -331,3 +334,45 @@ finding yet, the last column says so, and the item stands on the pending list (s
      - make loop names that log and shows it as it grows.
      - Not a run of the bench: the make target's shell was run around the logic bench, which printed
        every progress line of its log.
+   * - J
+     - Re-centring the bank can't bring both range rows back 20 MHz clear with the fourth core,
+       because a shift of the fixed share moves every corner alike.
+     - Critical
+     - A wider span and the varactor bias placed so that the band ends sit symmetrically in the
+       range.
+     - Not covered yet on main. The fourth core and a bank trimmed for it on the extracted layout
+       (24 fF unit, 8.27 um fixed share) stand on the branch core4, not landed. There the vco bench
+       at slow read f_high 6.654 GHz (94 MHz clear), and a scratch run of band 15 at 0.30 V at fast
+       on the extracted bank read 6.141 GHz (99 MHz clear). The extracted bank narrows the span at
+       its top by about 100 MHz against the schematic, because its floating plates carry more
+       capacitance (doc/notes/355 on that branch).
+   * - L
+     - The tail capacitor makes every oscillator run settle for 22 to 44 ns at slow, and the
+       filtered gate and the tail node need a real start.
+     - Major
+     - One settled run per bench and corner, other runs starting from its values, and a pre-charge
+       from en released by a timer once the tail node has charged.
+     - Not covered yet on main. On the branch core4 the startup bench reads a start of 0.331,
+       0.374 and 0.309 us and a release of 0.397, 0.439 and 0.382 us at typical, slow and fast,
+       at 218 to 305 s of CPU a corner, and the 1.5 us run for the late swing costs about 600 s a
+       corner at the start-up step, since no coarser step converged. One settled run of band 8
+       left bands 0 and 15 up to 5.3 MHz from 300 ns runs, and the model bench stops at the check
+       of a settled start against a 14 ns run from the kick (doc/notes/355, 370 and 380 there).
+   * - M
+     - A swing that passes the range rows can still starve vco_buffer at slow.
+     - Major
+     - The vco bench counts clk_out and clk_div edges at bands 0 and 15 at every corner.
+     - Not covered yet: the count is built on the branch core4 with the fourth core, not landed.
+   * - O
+     - vtune carries about 133 mV peak to peak at 12.8 GHz in lock, and tune_monitor's
+       preamplifiers read that node.
+     - Major
+     - tune_monitor reads vtune through a 50 kOhm rppd and a 25 fF plate inside the monitor, a pole
+       near 85 MHz that adds about 36 fF to vtune at the loop's frequencies.
+     - Not covered yet: the copy is built on the branch core4, not landed. In the two-core CI run of
+       452171c, which carried it, the loop bench read 136.1, 107.0 and 223.4 mV on vtune and 1.36,
+       0.99 and 2.30 mV on the monitor's copy at typical, slow and fast, with the deck's offset from
+       the block runs at -3.16, -3.71 and -2.45 MHz, and every row that was met before stayed met.
+       That run took 90.2 minutes against 85, with the loop bench at 1223, 1240 and 1266 s of CPU
+       against 997, 919 and 1043 s on ad7c367, partly from another simulation on a third core and
+       partly from the copy in the loop bench's transistor decks.
