@@ -342,7 +342,7 @@ finding yet, the last column says so, and the item stands on the pending list (s
        range.
      - Not covered yet on main. The fourth core and a bank trimmed for it on the extracted layout
        (24 fF unit, 8.27 um fixed share) stand on the branch core4, not landed. There the vco bench
-       at slow read f_high 6.654 GHz (94 MHz clear), and a scratch run of band 15 at 0.30 V at fast
+       at slow on 5f77d14 read f_high 6.654 GHz (94 MHz clear), and a scratch run of band 15 at 0.30 V at fast
        on the extracted bank read 6.141 GHz (99 MHz clear). The extracted bank narrows the span at
        its top by about 100 MHz against the schematic, because its floating plates carry more
        capacitance (doc/notes/355 on that branch).
@@ -352,7 +352,8 @@ finding yet, the last column says so, and the item stands on the pending list (s
      - Major
      - One settled run per bench and corner, other runs starting from its values, and a pre-charge
        from en released by a timer once the tail node has charged.
-     - Not covered yet on main. On the branch core4 the startup bench reads a start of 0.331,
+     - Not covered yet on main. On the branch core4 the startup bench (512453f at slow, 4a689a8 at
+       typical and fast) reads a start of 0.331,
        0.374 and 0.309 us and a release of 0.397, 0.439 and 0.382 us at typical, slow and fast,
        at 218 to 305 s of CPU a corner, and the 1.5 us run for the late swing costs about 600 s a
        corner at the start-up step, since no coarser step converged. One settled run of band 8
@@ -363,6 +364,7 @@ finding yet, the last column says so, and the item stands on the pending list (s
      - Major
      - The vco bench counts clk_out and clk_div edges at bands 0 and 15 at every corner.
      - Not covered yet: the count is built on the branch core4 with the fourth core, not landed.
+       The vco bench at slow on 5f77d14 counted 23 of 24 clk_out edges at band 15 and 0.30 V.
    * - O
      - vtune carries about 133 mV peak to peak at 12.8 GHz in lock, and tune_monitor's
        preamplifiers read that node.
