@@ -342,8 +342,9 @@ finding yet, the last column says so, and the item stands on the pending list (s
        range.
      - Not covered yet on main. The fourth core and a bank trimmed for it on the extracted layout
        (24 fF unit, 8.27 um fixed share) stand on the branch core4, not landed. There the vco bench
-       at slow on 5f77d14 read f_high 6.654 GHz (94 MHz clear), and a scratch run of band 15 at 0.30 V at fast
-       on the extracted bank read 6.141 GHz (99 MHz clear). The extracted bank narrows the span at
+       with settled starts at both band ends (068d7f3 at typical and fast, eee3ff0 at slow) read
+       f_low 6.0890, 6.1424 and 5.9747 GHz and f_high 6.7033, 6.6849 and 6.6541 GHz at typical,
+       fast and slow, at least 94 MHz clear of both range rows, with band_overlap met. The extracted bank narrows the span at
        its top by about 100 MHz against the schematic, because its floating plates carry more
        capacitance (doc/notes/355 on that branch).
    * - L
@@ -352,19 +353,28 @@ finding yet, the last column says so, and the item stands on the pending list (s
      - Major
      - One settled run per bench and corner, other runs starting from its values, and a pre-charge
        from en released by a timer once the tail node has charged.
-     - Not covered yet on main. On the branch core4 the startup bench (512453f at slow, 4a689a8 at
-       typical and fast) reads a start of 0.331,
-       0.374 and 0.309 us and a release of 0.397, 0.439 and 0.382 us at typical, slow and fast,
-       at 218 to 305 s of CPU a corner, and the 1.5 us run for the late swing costs about 600 s a
-       corner at the start-up step, since no coarser step converged. One settled run of band 8
-       left bands 0 and 15 up to 5.3 MHz from 300 ns runs, and the model bench stops at the check
-       of a settled start against a 14 ns run from the kick (doc/notes/355, 370 and 380 there).
+     - Not covered yet on main. On the branch core4 the startup bench reads start, release and late
+       swing from one run 1.5 us past en at 32 steps a cycle, with vco_buffer replaced by its input
+       (doc/notes/382 there): on 3bbaadb a start of 0.335, 0.395 and 0.304 us, a release of 0.397,
+       0.439 and 0.382 us and a late swing that moves by 0.03, 0.11 and 0.15% at typical, slow and
+       fast, at 377 to 423 s of CPU a corner; the planted pre-charge fault fails the bench at 0.9 us
+       after en (235 s at typical, 233 s at fast). Each bench's chosen band now has its own settled
+       run, and the vco bench settles bands 0 and 15 with the bands between on a line: every
+       settled run ends within 0.5 MHz of a 300 ns run at bands 0, 8 and 15 at every corner
+       (starts bench on 068d7f3, doc/notes/372 there). Runs at other tune levels and supplies start
+       from the band's settled levels (doc/notes/373 there; pin-held runs still read about 0.47 MHz
+       high at typical). The settled run of band 8 at fast, which did not pass in 8 restarts on
+       d9a86f4, settled 120 ns into one paused run on eaa4706 (doc/notes/374 there). The merged
+       branch head was not run as a whole.
    * - M
      - A swing that passes the range rows can still starve vco_buffer at slow.
      - Major
      - The vco bench counts clk_out and clk_div edges at bands 0 and 15 at every corner.
      - Not covered yet: the count is built on the branch core4 with the fourth core, not landed.
-       The vco bench at slow on 5f77d14 counted 23 of 24 clk_out edges at band 15 and 0.30 V.
+       The vco bench at slow on 5f77d14 counted 23 of 24 clk_out edges at band 15 and 0.30 V; that
+       edge lay in vco_buffer's own start in the run's first nanosecond. With the count kept 2 ns
+       into each run, the vco bench at slow on d9a86f4 counted 24 of 24 at both ends of bands 0 and
+       15 (doc/notes/383 there); typical and fast were not rerun.
    * - O
      - vtune carries about 133 mV peak to peak at 12.8 GHz in lock, and tune_monitor's
        preamplifiers read that node.
